@@ -1,0 +1,540 @@
+// schedinterp controller: sequences the coarse SAR, the two evaluations of the
+// dynamic amplifier and the two fine SARs, runs the start-up calibration and
+// forms the output code. The 16-cycle count follows clk_smp, which is sampled on
+// falling edges of clk_bit; every other register changes on falling edges, so
+// the switch controls move while clk_bit is low and the comparator strobes
+// (clk_bit gated by stb_*) are never cut short.
+
+`timescale 1ns / 1ps
+
+module sar_ctrl (
+    input  logic       clk_bit,
+    input  logic       clk_smp,
+    input  logic       rst_n,
+
+    // comparator latch outputs, coarse and fine a, b
+    input  logic       cmp_c_p,
+    input  logic       cmp_c_n,
+    input  logic       cmp_a_p,
+    input  logic       cmp_a_n,
+    input  logic       cmp_b_p,
+    input  logic       cmp_b_n,
+
+    // coarse array, one set a side
+    output logic [5:1] c_hi_p,
+    output logic [5:1] c_lo_p,
+    output logic       c_lsb_p,
+    output logic       c_sft_p,
+    output logic [5:1] c_hi_n,
+    output logic [5:1] c_lo_n,
+    output logic       c_lsb_n,
+    output logic       c_sft_n,
+
+    // fine arrays a and b
+    output logic [6:1] a_hi_p,
+    output logic [6:1] a_lo_p,
+    output logic [6:1] a_hi_n,
+    output logic [6:1] a_lo_n,
+    output logic [6:1] b_hi_p,
+    output logic [6:1] b_lo_p,
+    output logic [6:1] b_hi_n,
+    output logic [6:1] b_lo_n,
+
+    // amplifier, strobe enables, sampler
+    output logic       amp_rst,
+    output logic       amp_en,
+    output logic       sel_a,
+    output logic       sel_b,
+    output logic       stb_c,
+    output logic       stb_a,
+    output logic       stb_b,
+    output logic       smp_cal,
+
+    output logic [8:0] dout,
+    output logic       dvalid,
+    output logic       cal_busy,
+    output logic       cal_error,
+
+    // raw codes of the last output sample, for test
+    output logic [5:0] raw_d1,
+    output logic [6:0] raw_dp,
+    output logic [6:0] raw_dm
+);
+
+    // Calibration limits on the sum of four Dp - Dm (mean 8 to 48)
+    localparam int unsigned SUM_DELTA_MIN = 32;
+    localparam int unsigned SUM_DELTA_MAX = 192;
+    localparam int unsigned CAL_DISCARD   = 2;
+    localparam int unsigned CAL_AVERAGE   = 4;
+    localparam int unsigned CAL_TRIES     = 3;
+    // R = 2^12 / (Dp - Dm) for a gain of 5.7 (4A = 22.8), used after a failed calibration
+    localparam logic [10:0] R_DEFAULT     = 11'd180;
+
+    // ------------------------------------------------------------------
+    // cycle count
+    logic       smp_seen, smp_prev, synced;
+    logic [3:0] cycle;
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) smp_seen <= 1'b0;
+        else        smp_seen <= clk_smp;
+
+    // The count restarts on the rising edge after clk_smp is seen high, so the
+    // sample sequence lines up with the sampling clock whatever the reset phase.
+    always_ff @(posedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            smp_prev <= 1'b0;
+            synced   <= 1'b0;
+            cycle    <= 4'd0;
+        end else begin
+            smp_prev <= smp_seen;
+            if (smp_seen && !smp_prev) begin
+                cycle  <= 4'd1;
+                synced <= 1'b1;
+            end else begin
+                cycle  <= cycle + 4'd1;
+            end
+        end
+
+    // A sample counts once its track phase began after synchronisation.
+    logic running;
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n)                                running <= 1'b0;
+        else if (synced && cycle == 4'd1 && !running) running <= 1'b1;
+
+    wire at = running;
+
+    // Equal latch outputs (a comparator that did not decide) read as 0.
+    wire dec_c = cmp_c_p & ~cmp_c_n;
+    wire dec_a = cmp_a_p & ~cmp_a_n;
+    wire dec_b = cmp_b_p & ~cmp_b_n;
+
+    // ------------------------------------------------------------------
+    // coarse SAR and shift
+    logic [5:0] d1, d1_hold;
+    logic       valid_now, valid_hold;     // sample tracked after synchronisation
+    logic       cal_now, cal_hold;         // sample tracked vcm
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            c_hi_p  <= '1;  c_lo_p  <= '0;  c_lsb_p <= 1'b1;  c_sft_p <= 1'b1;
+            c_hi_n  <= '1;  c_lo_n  <= '0;  c_lsb_n <= 1'b1;  c_sft_n <= 1'b1;
+            stb_c   <= 1'b0;
+            d1      <= '0;
+            d1_hold <= '0;
+            valid_now  <= 1'b0;
+            valid_hold <= 1'b0;
+            cal_now    <= 1'b0;
+            cal_hold   <= 1'b0;
+        end else if (at) begin
+            case (cycle)
+                4'd1: begin
+                    valid_now <= 1'b1;
+                    cal_now   <= smp_cal;
+                end
+                4'd2: stb_c <= 1'b1;
+                4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin
+                    // weight 2^(k) units, k = 5 .. 1, moved on both sides
+                    d1[8 - cycle] <= dec_c;
+                    if (dec_c) begin
+                        c_hi_p[8 - cycle] <= 1'b0;
+                        c_lo_n[8 - cycle] <= 1'b1;
+                    end else begin
+                        c_lo_p[8 - cycle] <= 1'b1;
+                        c_hi_n[8 - cycle] <= 1'b0;
+                    end
+                end
+                4'd8: begin
+                    // last decision moves the LSB unit, and the shift goes to +1/2
+                    d1[0] <= dec_c;
+                    if (dec_c) c_lsb_p <= 1'b0;
+                    else       c_lsb_n <= 1'b0;
+                    c_sft_n <= 1'b0;
+                    stb_c   <= 1'b0;
+                end
+                4'd11: begin
+                    // shift to -1/2: both shift units move at once
+                    c_sft_p <= 1'b0;
+                    c_sft_n <= 1'b1;
+                end
+                4'd14: begin
+                    // residue no longer needed: back to the track state
+                    d1_hold    <= d1;
+                    valid_hold <= valid_now;
+                    cal_hold   <= cal_now;
+                    c_hi_p  <= '1;  c_lo_p  <= '0;  c_lsb_p <= 1'b1;  c_sft_p <= 1'b1;
+                    c_hi_n  <= '1;  c_lo_n  <= '0;  c_lsb_n <= 1'b1;  c_sft_n <= 1'b1;
+                end
+                default: ;
+            endcase
+        end
+
+    // ------------------------------------------------------------------
+    // amplifier and array selection
+    // Ping takes the +1/2 evaluation (integrating from cycle 9), pong the -1/2
+    // one (from cycle 12), and fine arrays a and b swap roles every sample.
+    // The amplifier reset rises on the rising edge after an output switch has
+    // opened, so a held fine array never sees the reset kick. amp_rst is the AND
+    // of a falling-edge and a rising-edge register, which never change together.
+    logic ping_is_a;
+    logic rst_fall, rst_rise;
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            rst_fall  <= 1'b1;
+            amp_en    <= 1'b0;
+            sel_a     <= 1'b0;
+            sel_b     <= 1'b0;
+            ping_is_a <= 1'b1;
+        end else if (at) begin
+            case (cycle)
+                4'd8: begin
+                    sel_a <= ping_is_a;
+                    sel_b <= !ping_is_a;
+                end
+                4'd9, 4'd12: begin
+                    rst_fall <= 1'b0;
+                    amp_en   <= 1'b1;
+                end
+                4'd11: begin
+                    amp_en   <= 1'b0;
+                    rst_fall <= 1'b1;
+                    sel_a    <= !ping_is_a;
+                    sel_b    <= ping_is_a;
+                end
+                4'd14: begin
+                    amp_en   <= 1'b0;
+                    rst_fall <= 1'b1;
+                    sel_a    <= 1'b0;
+                    sel_b    <= 1'b0;
+                end
+                4'd15: ping_is_a <= !ping_is_a;
+                default: ;
+            endcase
+        end
+
+    // cycle still holds the previous value at a rising edge
+    always_ff @(posedge clk_bit or negedge rst_n)
+        if (!rst_n)
+            rst_rise <= 1'b1;
+        else if (running)
+            case (cycle)
+                4'd10, 4'd13: rst_rise <= 1'b0;
+                4'd11, 4'd14: rst_rise <= 1'b1;
+                default: ;
+            endcase
+
+    assign amp_rst = rst_fall & rst_rise;
+
+    // ------------------------------------------------------------------
+    // fine SARs
+    // An engine is loaded when its array is connected to the amplifier, starts
+    // strobing one cycle before its first decision, and reads seven decisions.
+    // Ping decides in cycles 12 to 2 of the next sample, pong in 15 to 5.
+    logic [2:0] step_a, step_b;
+    logic [6:0] code_a, code_b;
+    logic       role_p_a, role_p_b;     // engine holds the +1/2 evaluation
+    logic       done_a, done_b;
+    logic [6:0] dp, dm;
+    logic       dp_new, dm_new;
+
+    wire load_a  = at && ((cycle == 4'd8 && ping_is_a) || (cycle == 4'd11 && !ping_is_a));
+    wire load_b  = at && ((cycle == 4'd8 && !ping_is_a) || (cycle == 4'd11 && ping_is_a));
+    wire start_a = at && ((cycle == 4'd11 && ping_is_a) || (cycle == 4'd14 && !ping_is_a));
+    wire start_b = at && ((cycle == 4'd11 && !ping_is_a) || (cycle == 4'd14 && ping_is_a));
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            a_hi_p <= '1; a_lo_p <= '0; a_hi_n <= '1; a_lo_n <= '0;
+            stb_a  <= 1'b0;
+            step_a <= '0;
+            code_a <= '0;
+            role_p_a <= 1'b0;
+            done_a <= 1'b0;
+        end else begin
+            done_a <= 1'b0;
+            if (load_a) begin
+                a_hi_p <= '1; a_lo_p <= '0; a_hi_n <= '1; a_lo_n <= '0;
+                role_p_a <= (cycle == 4'd8);
+            end
+            if (start_a) begin
+                stb_a  <= 1'b1;
+                step_a <= '0;
+            end else if (stb_a) begin
+                code_a[6 - step_a] <= dec_a;
+                if (step_a != 3'd6) begin
+                    if (dec_a) begin
+                        a_hi_p[6 - step_a] <= 1'b0;
+                        a_lo_n[6 - step_a] <= 1'b1;
+                    end else begin
+                        a_lo_p[6 - step_a] <= 1'b1;
+                        a_hi_n[6 - step_a] <= 1'b0;
+                    end
+                    step_a <= step_a + 3'd1;
+                end else begin
+                    stb_a  <= 1'b0;
+                    done_a <= 1'b1;
+                end
+            end
+        end
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            b_hi_p <= '1; b_lo_p <= '0; b_hi_n <= '1; b_lo_n <= '0;
+            stb_b  <= 1'b0;
+            step_b <= '0;
+            code_b <= '0;
+            role_p_b <= 1'b0;
+            done_b <= 1'b0;
+        end else begin
+            done_b <= 1'b0;
+            if (load_b) begin
+                b_hi_p <= '1; b_lo_p <= '0; b_hi_n <= '1; b_lo_n <= '0;
+                role_p_b <= (cycle == 4'd8);
+            end
+            if (start_b) begin
+                stb_b  <= 1'b1;
+                step_b <= '0;
+            end else if (stb_b) begin
+                code_b[6 - step_b] <= dec_b;
+                if (step_b != 3'd6) begin
+                    if (dec_b) begin
+                        b_hi_p[6 - step_b] <= 1'b0;
+                        b_lo_n[6 - step_b] <= 1'b1;
+                    end else begin
+                        b_lo_p[6 - step_b] <= 1'b1;
+                        b_hi_n[6 - step_b] <= 1'b0;
+                    end
+                    step_b <= step_b + 3'd1;
+                end else begin
+                    stb_b  <= 1'b0;
+                    done_b <= 1'b1;
+                end
+            end
+        end
+
+    // finished codes by evaluation; a ping result arrives before the pong one
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            dp <= '0;
+            dm <= '0;
+        end else begin
+            if (done_a) begin
+                if (role_p_a) dp <= code_a;
+                else          dm <= code_a;
+            end
+            if (done_b) begin
+                if (role_p_b) dp <= code_b;
+                else          dm <= code_b;
+            end
+        end
+
+    // A sample is complete when its pong engine finishes (cycle 5 of the next
+    // sample); the coarse code of that sample was kept at its cycle 14.
+    wire sample_done = (done_a && !role_p_a) || (done_b && !role_p_b);
+
+    // ------------------------------------------------------------------
+    // interpolation
+    // With the fine zero between codes 63 and 64, sigma = Dp + Dm - 127 and
+    // delta = Dp - Dm give f = sigma / (2 delta), and in units of 2^-10 output
+    // LSB the code is (8 D1 + 4) 2^10 + sigma R with R = 2^12 / delta.
+    logic signed [8:0]  sigma;
+    logic        [7:0]  delta;
+    logic        [5:0]  d1_out;
+    logic               out_valid, out_cal;
+    wire         [6:0]  dm_done = (done_a && !role_p_a) ? code_a : code_b;
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            sigma     <= '0;
+            delta     <= '0;
+            d1_out    <= '0;
+            out_valid <= 1'b0;
+            out_cal   <= 1'b0;
+            raw_d1    <= '0;
+            raw_dp    <= '0;
+            raw_dm    <= '0;
+        end else if (sample_done) begin
+            sigma     <= $signed({2'b00, dp}) + $signed({2'b00, dm_done}) - 9'sd127;
+            delta     <= {1'b0, dp} - {1'b0, dm_done};
+            d1_out    <= d1_hold;
+            out_valid <= valid_hold;
+            out_cal   <= cal_hold;
+            raw_d1    <= d1_hold;
+            raw_dp    <= dp;
+            raw_dm    <= dm_done;
+        end
+
+    // shift-and-add multiplier, one bit of the multiplier a cycle
+    logic               mul_go, mul_busy, mul_done;
+    logic signed [11:0] mul_a;      // sigma, or a sum of four
+    logic        [10:0] mul_b;      // R
+    logic        [3:0]  mul_bit;
+    logic signed [23:0] mul_acc;
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            mul_busy <= 1'b0;
+            mul_done <= 1'b0;
+            mul_bit  <= '0;
+            mul_acc  <= '0;
+        end else begin
+            mul_done <= 1'b0;
+            if (mul_go) begin
+                mul_busy <= 1'b1;
+                mul_bit  <= '0;
+                mul_acc  <= '0;
+            end else if (mul_busy) begin
+                if (mul_b[mul_bit])
+                    mul_acc <= mul_acc + (24'(mul_a) <<< mul_bit);
+                if (mul_bit == 4'd10) begin
+                    mul_busy <= 1'b0;
+                    mul_done <= 1'b1;
+                end
+                mul_bit <= mul_bit + 4'd1;
+            end
+        end
+
+    // ------------------------------------------------------------------
+    // calibration and output
+    typedef enum logic [2:0] {
+        CAL_COLLECT, CAL_DIVIDE, CAL_OFFSET, CAL_WAIT_EDGE, CAL_RUN
+    } cal_state_t;
+
+    cal_state_t         cal_state;
+    logic [2:0]         cal_count;     // results seen in this attempt
+    logic [1:0]         cal_tries;
+    logic [9:0]         sum_delta;
+    logic signed [11:0] sum_sigma;
+    logic [8:0]         sum_d1;
+    logic [10:0]        r_gain;
+    logic signed [23:0] cal_mean;      // mean code of the calibration, 2^-10 LSB
+    logic [15:0]        div_rem;
+    logic [15:0]        div_quot;
+    logic [4:0]         div_bit;
+    logic               result_pending, convert_pending;
+
+    // one conversion result a sample: capture, then multiply
+    wire take_result = sample_done;
+
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) begin
+            cal_state <= CAL_COLLECT;
+            cal_count <= '0;
+            cal_tries <= '0;
+            sum_delta <= '0;
+            sum_sigma <= '0;
+            sum_d1    <= '0;
+            r_gain    <= R_DEFAULT;
+            cal_mean  <= 24'sd262144;
+            div_rem   <= '0;
+            div_quot  <= '0;
+            div_bit   <= '0;
+            cal_busy  <= 1'b1;
+            cal_error <= 1'b0;
+            smp_cal   <= 1'b1;
+            mul_go    <= 1'b0;
+            mul_a     <= '0;
+            mul_b     <= '0;
+            result_pending  <= 1'b0;
+            convert_pending <= 1'b0;
+            dout      <= '0;
+            dvalid    <= 1'b0;
+        end else begin
+            mul_go <= 1'b0;
+            result_pending <= take_result;
+
+            if (at && cycle == 4'd7) dvalid <= 1'b0;
+
+            case (cal_state)
+                CAL_COLLECT: if (result_pending && out_valid && out_cal) begin
+                    if (cal_count >= CAL_DISCARD) begin
+                        sum_delta <= sum_delta + 10'(delta);
+                        sum_sigma <= sum_sigma + 12'(sigma);
+                        sum_d1    <= sum_d1 + 9'(d1_out);
+                    end
+                    if (cal_count == CAL_DISCARD + CAL_AVERAGE - 1) begin
+                        cal_state <= CAL_DIVIDE;
+                        // 2^15 / sum, rounded below into R = 2^14 / sum
+                        div_rem   <= '0;
+                        div_quot  <= '0;
+                        div_bit   <= 5'd16;
+                    end
+                    cal_count <= cal_count + 3'd1;
+                end
+
+                CAL_DIVIDE: begin
+                    if (sum_delta < SUM_DELTA_MIN || sum_delta > SUM_DELTA_MAX) begin
+                        // out of window: try again, and give up after three attempts
+                        cal_count <= '0;
+                        sum_delta <= '0;
+                        sum_sigma <= '0;
+                        sum_d1    <= '0;
+                        if (cal_tries == 2'(CAL_TRIES - 1)) begin
+                            cal_error <= 1'b1;
+                            r_gain    <= R_DEFAULT;
+                            cal_mean  <= 24'sd262144;
+                            cal_state <= CAL_WAIT_EDGE;
+                        end else begin
+                            cal_tries <= cal_tries + 2'd1;
+                            cal_state <= CAL_COLLECT;
+                        end
+                    end else if (div_bit != 0) begin
+                        // restoring division, one quotient bit a cycle
+                        logic [16:0] trial;
+                        trial = {div_rem, (div_bit == 5'd16)};
+                        if (trial >= 17'(sum_delta)) begin
+                            div_rem  <= 16'(trial - 17'(sum_delta));
+                            div_quot <= {div_quot[14:0], 1'b1};
+                        end else begin
+                            div_rem  <= trial[15:0];
+                            div_quot <= {div_quot[14:0], 1'b0};
+                        end
+                        div_bit <= div_bit - 5'd1;
+                    end else begin
+                        r_gain    <= 11'((div_quot + 16'd1) >> 1);
+                        mul_a     <= sum_sigma;
+                        mul_b     <= 11'((div_quot + 16'd1) >> 1);
+                        mul_go    <= 1'b1;
+                        cal_state <= CAL_OFFSET;
+                    end
+                end
+
+                CAL_OFFSET: if (mul_done) begin
+                    // mean of (8 D1 + 4) 2^10 + sigma R over the four conversions
+                    cal_mean  <= ((24'(sum_d1) <<< 13) + 24'sd16384 + mul_acc) >>> 2;
+                    cal_state <= CAL_WAIT_EDGE;
+                end
+
+                CAL_WAIT_EDGE: if (at && cycle == 4'd14) begin
+                    // leave calibration between samples, before the next track phase
+                    cal_busy  <= 1'b0;
+                    smp_cal   <= 1'b0;
+                    cal_state <= CAL_RUN;
+                end
+
+                CAL_RUN: begin
+                    if (result_pending && out_valid && !out_cal) begin
+                        mul_a  <= 12'(sigma);
+                        mul_b  <= r_gain;
+                        mul_go <= 1'b1;
+                        convert_pending <= 1'b1;
+                    end
+                    if (mul_done && convert_pending) begin
+                        logic signed [23:0] code_fine;
+                        logic signed [14:0] code_round;
+                        code_fine = (24'(d1_out) <<< 13) + 24'sd4096 + mul_acc - cal_mean + 24'sd262144;
+                        code_round = 15'((code_fine + 24'sd512) >>> 10);
+                        if (code_round < 0)         dout <= 9'd0;
+                        else if (code_round > 511)  dout <= 9'd511;
+                        else                        dout <= 9'(code_round);
+                        dvalid <= 1'b1;
+                        convert_pending <= 1'b0;
+                    end
+                end
+
+                default: cal_state <= CAL_COLLECT;
+            endcase
+        end
+
+endmodule
