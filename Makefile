@@ -4,8 +4,8 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists rtl clean
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -17,3 +17,10 @@ build/netlist/%.spice: design/%.sch
 
 clean:
 	rm -rf build
+
+# controller compiled for d_cosim
+rtl: build/rtl/sar_ctrl_cosim.vvp
+
+build/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
