@@ -1,0 +1,165 @@
+sacmp_decision: StrongARM comparators deciding 0.5 mV held on 1.1 pF top plates
+
+.param vcmn=0.88 vcmp=0.72 vhalf=0.25m
+.param period=6.25n first=2n
+.param t1={first+period}
+
+* supplies, one per comparator for its energy
+vdd_n vddn 0 {vdd}
+vdd_p vddp 0 {vdd}
+vss vss 0 0
+
+* strobe, gated half of the 160 MHz bit clock
+vstrobe strobe_src 0 pulse(0 {vdd} {first} 100p 100p 3.025n {period})
+rstrobe strobe_src clk 50
+
+* track pulse for the input switches, closed only while the strobe is low
+vtrack track 0 pulse(0 3.3 {first+3.25n} 100p 100p 2.6n {period})
+
+* differential drive: -0.5, +0.5, -0.5 mV, changed while the switches are open
+vdiff diff 0 pwl(0 {-vhalf} {first+1n} {-vhalf} {first+1.1n} {vhalf}
++ {t1+1n} {vhalf} {t1+1.1n} {-vhalf})
+bdrive_np drv_np 0 v={vcmn}+v(diff)
+bdrive_nn drv_nn 0 v={vcmn}-v(diff)
+bdrive_pp drv_pp 0 v={vcmp}+v(diff)
+bdrive_pn drv_pn 0 v={vcmp}-v(diff)
+
+* source resistance and switch onto each held plate
+* The switch is a thick-oxide NMOS with a 3.3 V gate because 1.8 V switches
+* barely conduct at 0.88 V with a 1.62 V supply at -40 C. Its charge injection
+* lowers the held common mode by about 20 mV and leaves about 0.51 mV held.
+.subckt hold drive top track vss
+rsrc drive sw 50
+xsw sw track top vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xc top vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
+.ends
+
+xhold_np drv_np inp_n track vss hold
+xhold_nn drv_nn inn_n track vss hold
+xhold_pp drv_pp inp_p track vss hold
+xhold_pn drv_pn inn_p track vss hold
+
+* comparators with their bridge and wiring load
+xcmp_n inp_n inn_n clk outp_n outn_n vddn vss sacmp
+xcmp_p inp_p inn_p clk outp_p outn_p vddp vss sacmp_p
+xload1 outp_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xload2 outn_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xload3 outp_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xload4 outn_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+
+.ic v(inp_n)={vcmn-vhalf} v(inn_n)={vcmn+vhalf} v(inp_p)={vcmp-vhalf} v(inn_p)={vcmp+vhalf}
+
+.control
+set num_threads=1
+save clk vddn vdd_n#branch vdd_p#branch outp_n outn_n outp_p outn_p inp_n inn_n inp_p inn_p
+tran 5p 21n
+
+let vsup = v(vddn)[0]
+let vmid = vsup / 2
+let failed = 0
+let wrong = 0
+
+* Strobe 1 holds +0.5 mV and strobe 2 -0.5 mV. The delay runs to the later of
+* the two outputs, so that both already show the decision.
+
+* NMOS input
+let tc1 = -1
+let tc2 = -1
+let up1 = -1
+let dn1 = -1
+let up2 = -1
+let dn2 = -1
+let q = 1
+meas tran tc1 when v(clk)=$&vmid rise=1 td=8n
+meas tran tc2 when v(clk)=$&vmid rise=1 td=14n
+meas tran up1 when v(outp_n)=$&vmid cross=1 td=8.2n
+meas tran dn1 when v(outn_n)=$&vmid cross=1 td=8.2n
+meas tran up2 when v(outn_n)=$&vmid cross=1 td=14.45n
+meas tran dn2 when v(outp_n)=$&vmid cross=1 td=14.45n
+meas tran q integ i(vdd_n) from=8.1n to=20.6n
+if tc1 < 0 or tc2 < 0 or up1 < 0 or dn1 < 0 or up2 < 0 or dn2 < 0 or q >= 0
+  let failed = failed + 1
+end
+let delay_n = 1e9 * max(max(up1, dn1) - tc1, max(up2, dn2) - tc2)
+let energy_n = -0.5e15 * q * vsup
+
+* read at each strobe fall and again just before the next strobe
+meas tran op1 find v(outp_n) at=11.33n
+meas tran on1 find v(outn_n) at=11.33n
+meas tran op1h find v(outp_n) at=14.4n
+meas tran on1h find v(outn_n) at=14.4n
+meas tran op2 find v(outp_n) at=17.58n
+meas tran on2 find v(outn_n) at=17.58n
+meas tran op2h find v(outp_n) at=20.65n
+meas tran on2h find v(outn_n) at=20.65n
+if op1 < vmid or on1 > vmid or op1h < vmid or on1h > vmid
+  let wrong = wrong + 1
+end
+if op2 > vmid or on2 < vmid or op2h > vmid or on2h < vmid
+  let wrong = wrong + 1
+end
+
+* held difference moved by the decision
+meas tran ka find v(inp_n) at=8.2n
+meas tran kb find v(inn_n) at=8.2n
+meas tran kc find v(inp_n) at=11.2n
+meas tran kd find v(inn_n) at=11.2n
+let kick_n = 1e6 * abs((kc - kd) - (ka - kb))
+
+* PMOS input
+let tc1 = -1
+let tc2 = -1
+let up1 = -1
+let dn1 = -1
+let up2 = -1
+let dn2 = -1
+let q = 1
+meas tran tc1 when v(clk)=$&vmid rise=1 td=8n
+meas tran tc2 when v(clk)=$&vmid rise=1 td=14n
+meas tran up1 when v(outp_p)=$&vmid cross=1 td=8.2n
+meas tran dn1 when v(outn_p)=$&vmid cross=1 td=8.2n
+meas tran up2 when v(outn_p)=$&vmid cross=1 td=14.45n
+meas tran dn2 when v(outp_p)=$&vmid cross=1 td=14.45n
+meas tran q integ i(vdd_p) from=8.1n to=20.6n
+if tc1 < 0 or tc2 < 0 or up1 < 0 or dn1 < 0 or up2 < 0 or dn2 < 0 or q >= 0
+  let failed = failed + 1
+end
+let delay_p = 1e9 * max(max(up1, dn1) - tc1, max(up2, dn2) - tc2)
+let energy_p = -0.5e15 * q * vsup
+
+* read at each strobe fall and again just before the next strobe
+meas tran op1 find v(outp_p) at=11.33n
+meas tran on1 find v(outn_p) at=11.33n
+meas tran op1h find v(outp_p) at=14.4n
+meas tran on1h find v(outn_p) at=14.4n
+meas tran op2 find v(outp_p) at=17.58n
+meas tran on2 find v(outn_p) at=17.58n
+meas tran op2h find v(outp_p) at=20.65n
+meas tran on2h find v(outn_p) at=20.65n
+if op1 < vmid or on1 > vmid or op1h < vmid or on1h > vmid
+  let wrong = wrong + 1
+end
+if op2 > vmid or on2 < vmid or op2h > vmid or on2h < vmid
+  let wrong = wrong + 1
+end
+
+* held difference moved by the decision
+meas tran ka find v(inp_p) at=8.2n
+meas tran kb find v(inn_p) at=8.2n
+meas tran kc find v(inp_p) at=11.2n
+meas tran kd find v(inn_p) at=11.2n
+let kick_p = 1e6 * abs((kc - kd) - (ka - kb))
+
+echo "wrong_decisions = $&wrong"
+if failed > 0
+  echo "error: $&failed comparators gave no complete transition, no delay or energy printed"
+else
+  echo "delay_n_ns = $&delay_n"
+  echo "delay_p_ns = $&delay_p"
+  echo "energy_n_fj = $&energy_n"
+  echo "energy_p_fj = $&energy_p"
+  echo "kickback_n_uv = $&kick_n"
+  echo "kickback_p_uv = $&kick_p"
+end
+.endc
+.end

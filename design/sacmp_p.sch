@@ -1,0 +1,167 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} 0 -680 0 0 {name=p1 lab=inp}
+C {ipin.sym} 0 -640 0 0 {name=p2 lab=inn}
+C {ipin.sym} 0 -600 0 0 {name=p3 lab=clk}
+C {opin.sym} 0 -560 0 0 {name=p4 lab=outp}
+C {opin.sym} 0 -520 0 0 {name=p5 lab=outn}
+C {iopin.sym} 0 -480 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 -440 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=clkb}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {strobe inverter: drives tail and resets} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M0 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=clkb}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
+T {tail: 1.3 ns decision at 0.85 V, ss_cold} 460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l9 lab=clkb}
+C {lab_pin.sym} -20 250 0 0 {name=l10 lab=clk}
+C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
+T {strobe inverter} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=M1 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 380 250 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} 420 280 0 1 {name=l15 lab=xn}
+C {lab_pin.sym} 420 250 0 1 {name=l16 lab=vdd}
+T {input pair: offset 4 mV, lvt for 0.85 V common mode} 460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 250 0 0 {name=M2 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 780 250 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 820 280 0 1 {name=l19 lab=xp}
+C {lab_pin.sym} 820 250 0 1 {name=l20 lab=vdd}
+T {input pair: matched to M1} 860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l21 lab=xn}
+C {lab_pin.sym} -20 500 0 0 {name=l22 lab=clkb}
+C {lab_pin.sym} 20 530 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l24 lab=vss}
+T {drain reset: no memory of the last decision} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M3 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l25 lab=xn}
+C {lab_pin.sym} 380 500 0 0 {name=l26 lab=bp}
+C {lab_pin.sym} 420 530 0 1 {name=l27 lab=bn}
+C {lab_pin.sym} 420 500 0 1 {name=l28 lab=vdd}
+T {latch PMOS: lvt, regenerates at 1.62 V} 460 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=M4 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l29 lab=xp}
+C {lab_pin.sym} 780 500 0 0 {name=l30 lab=bn}
+C {lab_pin.sym} 820 530 0 1 {name=l31 lab=bp}
+C {lab_pin.sym} 820 500 0 1 {name=l32 lab=vdd}
+T {latch PMOS: matched to M3} 860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l33 lab=xp}
+C {lab_pin.sym} 1180 500 0 0 {name=l34 lab=clkb}
+C {lab_pin.sym} 1220 530 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1220 500 0 1 {name=l36 lab=vss}
+T {drain reset: matched to M9} 1260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l37 lab=bn}
+C {lab_pin.sym} -20 750 0 0 {name=l38 lab=clkb}
+C {lab_pin.sym} 20 780 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l40 lab=vss}
+T {output reset: settles in the low phase} 60 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 750 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l41 lab=bn}
+C {lab_pin.sym} 380 750 0 0 {name=l42 lab=bp}
+C {lab_pin.sym} 420 780 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 420 750 0 1 {name=l44 lab=vss}
+T {latch NMOS: lvt, regenerates at 1.62 V} 460 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 750 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 720 0 1 {name=l45 lab=bp}
+C {lab_pin.sym} 780 750 0 0 {name=l46 lab=bn}
+C {lab_pin.sym} 820 780 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 820 750 0 1 {name=l48 lab=vss}
+T {latch NMOS: matched to M5} 860 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l49 lab=bp}
+C {lab_pin.sym} 1180 750 0 0 {name=l50 lab=clkb}
+C {lab_pin.sym} 1220 780 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 750 0 1 {name=l52 lab=vss}
+T {output reset: matched to M7} 1260 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l54 lab=bp}
+C {lab_pin.sym} 1820 30 0 1 {name=l55 lab=ep}
+C {lab_pin.sym} 1820 0 0 1 {name=l56 lab=vdd}
+T {buffer: only resets, kept small} 1860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l57 lab=ep}
+C {lab_pin.sym} 2180 0 0 0 {name=l58 lab=bp}
+C {lab_pin.sym} 2220 30 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 2220 0 0 1 {name=l60 lab=vss}
+T {buffer: equal loads whatever the latch holds} 2260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 2580 0 0 0 {name=l62 lab=bn}
+C {lab_pin.sym} 2620 30 0 1 {name=l63 lab=en}
+C {lab_pin.sym} 2620 0 0 1 {name=l64 lab=vdd}
+T {buffer: matched to M11} 2660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l65 lab=en}
+C {lab_pin.sym} 2980 0 0 0 {name=l66 lab=bn}
+C {lab_pin.sym} 3020 30 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=l68 lab=vss}
+T {buffer: matched to M12} 3060 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1780 250 0 0 {name=l70 lab=ep}
+C {lab_pin.sym} 1820 280 0 1 {name=l71 lab=outp}
+C {lab_pin.sym} 1820 250 0 1 {name=l72 lab=vdd}
+T {NAND: drives the 10 fF load} 1860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 250 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2180 250 0 0 {name=l74 lab=outn}
+C {lab_pin.sym} 2220 280 0 1 {name=l75 lab=outp}
+C {lab_pin.sym} 2220 250 0 1 {name=l76 lab=vdd}
+T {NAND: holds the decision} 2260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 2580 250 0 0 {name=l78 lab=en}
+C {lab_pin.sym} 2620 280 0 1 {name=l79 lab=outn}
+C {lab_pin.sym} 2620 250 0 1 {name=l80 lab=vdd}
+T {NAND: matched to M15} 2660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 250 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 220 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 2980 250 0 0 {name=l82 lab=outp}
+C {lab_pin.sym} 3020 280 0 1 {name=l83 lab=outn}
+C {lab_pin.sym} 3020 250 0 1 {name=l84 lab=vdd}
+T {NAND: matched to M16} 3060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=outp}
+C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=ep}
+C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=sp}
+C {lab_pin.sym} 1820 500 0 1 {name=l88 lab=vss}
+T {NAND: series NMOS} 1860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l89 lab=sp}
+C {lab_pin.sym} 2180 500 0 0 {name=l90 lab=outn}
+C {lab_pin.sym} 2220 530 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 2220 500 0 1 {name=l92 lab=vss}
+T {NAND: series NMOS} 2260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=M21 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l93 lab=outn}
+C {lab_pin.sym} 2580 500 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 2620 530 0 1 {name=l95 lab=sn}
+C {lab_pin.sym} 2620 500 0 1 {name=l96 lab=vss}
+T {NAND: matched to M17} 2660 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 500 0 0 {name=M22 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 470 0 1 {name=l97 lab=sn}
+C {lab_pin.sym} 2980 500 0 0 {name=l98 lab=outp}
+C {lab_pin.sym} 3020 530 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 3020 500 0 1 {name=l100 lab=vss}
+T {NAND: matched to M18} 3060 440 0 0 0.2 0.2 {}
+T {generated by design/gen_sacmp.py} 0 -500 0 0 0.3 0.3 {}
+T {PMOS-input StrongARM, evaluates while clk is high (clkb low). bp rises first when inp > inn.} 0 -760 0 0 0.3 0.3 {}
+T {NAND set-reset latch behind buffers. A strobe that ends undecided leaves bn and bp both high,} 1800 -760 0 0 0.3 0.3 {}
+T {so ep and en are low and outp = outn = 1, which the logic reads as 0.} 1800 -720 0 0 0.3 0.3 {}
