@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl clean
+.PHONY: all netlists rtl test clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -24,3 +24,7 @@ rtl: build/rtl/sar_ctrl_cosim.vvp
 build/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# unit tests of the measurement code and the controller's quick check
+test: rtl
+	python3 -m pytest -q tests

@@ -1,0 +1,134 @@
+Design review findings
+======================
+
+The plan was reviewed once before any circuit was drawn, by reading and
+calculation, and a second time later from the plan and the specification
+alone. Each finding is listed with the case that fails, how serious it is,
+what was changed, and the test or run that now covers it. "Not yet covered"
+names the part that will cover it when it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Toggling one shift unit on one side moves the difference by only half a
+       coarse LSB, so Dp - Dm halves and an 8 LSB sawtooth appears on every
+       coarse code.
+     - serious
+     - Each side has its own shift control; sft_n drops for the +1/2
+       evaluation and sft_p for the -1/2 one, so the two evaluations are one
+       coarse LSB apart at one common mode.
+     - adc_steps (a bin centre, 0.171875 V, and coarse boundaries, 0 V and
+       0.5 V, among the 12 steps; the project row dp_minus_dm holds
+       mean(Dp - Dm) between 16 and 32). Not yet covered: ctrl_tb checking
+       sft_p and sft_n in every cycle.
+   * - R2
+     - In the noiseless schematic the calibration input is exactly on a
+       coarse threshold and one evaluation is exactly on a fine one, so a
+       latch sits mid-rail and an unknown enters every later code.
+     - serious
+     - The input bridges have one threshold at vdd/2, and sar_ctrl reads both
+       latch outputs and takes equal outputs as a 0.
+     - adc_steps at tt calibrates on exactly 0 V, and its post script fails on
+       an unknown or out-of-range code. Not yet covered: ctrl_tb with equal
+       comparator outputs during calibration.
+   * - R3
+     - Without clk_smp the controller's cycle 0 falls wherever rst_n is
+       released, and only 2 of 16 release phases work.
+     - serious
+     - clk_smp is sampled on falling edges of clk_bit and restarts the count.
+     - adc_steps releases rst_n 37 ns into a sample. Not yet covered: ctrl_tb
+       at all 16 release phases.
+   * - R4
+     - With the amplifier's reset and detector on vdd the gain spans 3.6 to
+       9.5 over the crossings, wider than any centring allows.
+     - serious
+     - The amplifier resets to vrefa and its detector runs from vrefa.
+     - amp_gain at tt, ss_cold and ff_hot in CI. Not yet covered: the four
+       crossings, and the model's span check at the largest gain.
+   * - R5
+     - Calibration assumed the pins at the common mode; a 1.2 V input during
+       calibration divides by zero.
+     - serious
+     - While calibrating, the bootstrapped switches stay open and the top
+       plates track vcm; a denominator outside 8 to 48 repeats calibration,
+       and three failures raise cal_error.
+     - adc_steps holds its first step (-0.92 V) at the pins from power-up.
+       Not yet covered: ctrl_tb with 0.5 V, a full-scale sine, 1.2 V and a
+       clipped denominator.
+   * - R6
+     - clk_smp fell on the edge that strobes the first coarse decision.
+     - minor
+     - Tracking ends on the falling edge of cycle 2, 3.1 ns before the first
+       strobe.
+     - adc_steps prints strobe_after_sample_ns, held to at least 1 ns by a
+       project row at every corner.
+   * - R7
+     - The DNL budget left out the rounding of Dp - Dm in calibration.
+     - minor
+     - DNL budgeted as 3/A, design centre A = 5.7.
+     - Not yet covered: the model's dnl and gain_spread rows.
+   * - R8
+     - The settling window left out the controller's 1.5 ns, and a one-cycle
+       multiply does not fit.
+     - minor
+     - Arrays settle in 1.6 ns, d_cosim carries 1 ns of output delay, and
+       the multiply is shift and add over 11 cycles.
+     - adc_steps at ss_cold with the 1 ns delay. Not yet covered: ctrl_slack_slow.
+   * - R9
+     - The CPU budget had no margin.
+     - minor
+     - Faults are aimed at short benches; the deck fixes its step and
+       tolerances.
+     - CI's log of the whole run; the README states the time of one adc_steps run.
+   * - R10
+     - The amplifier's noise term was loose and the comparator had no target.
+     - minor
+     - Budget rewritten; comparator noise at most 400 uV rms.
+     - The noise row at 85 C on every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Every bench drove the sampler with DC, so a switch whose Ron rises at
+       high inputs would pass while the 4.9 MHz SNDR is missed.
+     - serious
+     - A bench runs the sampler on a 4.9 MHz, -0.5 dBFS sine through 50 ohm.
+     - boot_track at every corner, its sample_error_uv held to the 300 uV of
+       the sampler budget by a project row. Not yet covered: feeding it to the
+       model.
+   * - S2
+     - The controller's slack was not tied to the 1 ns that the SAR loops
+       assume, so a routed controller could leave the fine array 0.75 ns.
+     - serious
+     - Not yet built: ctrl_flow must constrain clk_bit's falling edge to every
+       switch output to 1 ns at the slow corner, and the routed delays go
+       into the bridges.
+     - Not yet covered: ctrl_flow.
+   * - S3
+     - A plain vcm switch leaves a smaller pedestal than the bootstrapped one,
+       so the gain is calibrated at another common mode.
+     - serious
+     - The vcm path is an identical bootstrapped switch, fed through 50 ohm
+       like the input, since the held pedestal follows the source impedance.
+     - bootsw schematic. Not yet covered: dynamp gain at the two common modes
+       and the model's separate calibration gain.
