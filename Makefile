@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl test converter-tt clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -25,6 +25,19 @@ build/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# unit tests of the measurement code and the controller's quick check
-test: rtl
+# Python packages of the measurement code
+build/.python-deps: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q -r requirements.txt
+	@touch $@
+
+# unit tests of the measurement code
+test: build/.python-deps rtl
 	python3 -m pytest -q tests
+
+# the whole converter at tt: prints the figures, then every output code
+RUN_TT := build/signoff/schedinterp.sim.adc_steps/spec/adc_steps/tt
+converter-tt: build/.python-deps all
+	signoff sim signoff/schedinterp.toml adc_steps --corner tt
+	@echo "time_ns dout d1 dp dm cal_busy cal_error"
+	@grep '^code' $(RUN_TT)/ctrl_trace.txt | cut -d' ' -f2-

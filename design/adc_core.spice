@@ -58,9 +58,8 @@ xcmp_c top_p top_n strobe_c cmp_c_p cmp_c_n vdd vss sacmp
 xcmp_a fa_p fa_n strobe_a cmp_a_p cmp_a_n vdd vss sacmp_p
 xcmp_b fb_p fb_n strobe_b cmp_b_p cmp_b_n vdd vss sacmp_p
 
-* residue amplifier; its outputs fall faster on the side of the higher input,
-* so the amplified residue reaches the fine arrays crossed
-xamp top_p top_n fa_n fa_p fb_n fb_p amp_en amp_rst sel_a sel_b vrefa vdd vss dynamp
+* residue amplifier into fine arrays a and b
+xamp top_p top_n fa_p fa_n fb_p fb_n amp_en amp_rst sel_a sel_b vrefa vdd vss dynamp
 
 * fine arrays a and b
 xfa_p fa_p a_hi_p6 a_hi_p5 a_hi_p4 a_hi_p3 a_hi_p2 a_hi_p1 a_lo_p6 a_lo_p5 a_lo_p4 a_lo_p3 a_lo_p2 a_lo_p1

@@ -173,15 +173,13 @@ module sar_ctrl (
     // amplifier and array selection
     // Ping takes the +1/2 evaluation (integrating from cycle 9), pong the -1/2
     // one (from cycle 12), and fine arrays a and b swap roles every sample.
-    // The amplifier reset rises on the rising edge after an output switch has
-    // opened, so a held fine array never sees the reset kick. amp_rst is the AND
-    // of a falling-edge and a rising-edge register, which never change together.
+    // dynamp opens its array switches before its reset starts, so the held
+    // ping array and the amplifier reset may change on the same edge.
     logic ping_is_a;
-    logic rst_fall, rst_rise;
 
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) begin
-            rst_fall  <= 1'b1;
+            amp_rst   <= 1'b1;
             amp_en    <= 1'b0;
             sel_a     <= 1'b0;
             sel_b     <= 1'b0;
@@ -193,38 +191,25 @@ module sar_ctrl (
                     sel_b <= !ping_is_a;
                 end
                 4'd9, 4'd12: begin
-                    rst_fall <= 1'b0;
-                    amp_en   <= 1'b1;
+                    amp_rst <= 1'b0;
+                    amp_en  <= 1'b1;
                 end
                 4'd11: begin
-                    amp_en   <= 1'b0;
-                    rst_fall <= 1'b1;
-                    sel_a    <= !ping_is_a;
-                    sel_b    <= ping_is_a;
+                    amp_en  <= 1'b0;
+                    amp_rst <= 1'b1;
+                    sel_a   <= !ping_is_a;
+                    sel_b   <= ping_is_a;
                 end
                 4'd14: begin
-                    amp_en   <= 1'b0;
-                    rst_fall <= 1'b1;
-                    sel_a    <= 1'b0;
-                    sel_b    <= 1'b0;
+                    amp_en  <= 1'b0;
+                    amp_rst <= 1'b1;
+                    sel_a   <= 1'b0;
+                    sel_b   <= 1'b0;
                 end
                 4'd15: ping_is_a <= !ping_is_a;
                 default: ;
             endcase
         end
-
-    // cycle still holds the previous value at a rising edge
-    always_ff @(posedge clk_bit or negedge rst_n)
-        if (!rst_n)
-            rst_rise <= 1'b1;
-        else if (running)
-            case (cycle)
-                4'd10, 4'd13: rst_rise <= 1'b0;
-                4'd11, 4'd14: rst_rise <= 1'b1;
-                default: ;
-            endcase
-
-    assign amp_rst = rst_fall & rst_rise;
 
     // ------------------------------------------------------------------
     // fine SARs
