@@ -89,7 +89,9 @@ First review
      - minor
      - Faults are aimed at short benches; the deck fixes its step and
        tolerances.
-     - CI's log of the whole run; the README states the time of one adc_steps run.
+     - CI's log of the whole run; the README states the time of one adc_steps run
+       (about 19 minutes of CPU time at tt, above the 15 minute budget, listed
+       in signoff/pending).
    * - R10
      - The amplifier's noise term was loose and the comparator had no target.
      - minor

@@ -27,21 +27,31 @@ SARs, calibrates the denominator at start-up and forms the output code.
 
 ## Results
 
-Every figure names the `signoff` run that made it and whether it comes from the schematic,
-an extracted layout or the model. Nothing is drawn or modelled yet, so every figure below is
-from the schematic with estimated wire loads.
+Every figure comes from `signoff sim signoff/schedinterp.toml BENCH --corner CORNER` on the
+schematic with estimated wire loads (nothing is drawn or modelled yet). The limits are the
+specification's; the last four rows are the project's own.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| line_typ, line_corners: worst distance from the best-fit line | 1.5 LSB at tt, 3 LSB | see below | | | adc_steps, schematic |
-| full_scale | 1.9 to 2.1 Vpp | | | | adc_steps, schematic |
-| power | 0.6 mW at tt | | | | adc_steps, schematic |
-| amp_gain | 4 to 8 | | | | amp_gain, schematic |
-| noise (estimate) | 450 µV rms at 85 °C | | | | noise, schematic |
-| boot_startup | at least 0.95 | | | | boot_startup, schematic |
+| line_typ, line_corners: worst distance from the best-fit line | 1.5 LSB at tt, 3 LSB at every corner | 0.56 | 0.61 | 0.72 | adc_steps |
+| full_scale | 1.9 to 2.1 Vpp | 2.029 | 2.053 | 1.994 | adc_steps |
+| power | 0.6 mW at tt | 0.277 | 0.237 | 0.340 | adc_steps |
+| amp_gain | 4 to 8 | 5.61 | 7.01 | 4.84 | amp_gain |
+| noise, estimate at 85 °C | 450 µV rms | 233 | 214 | 256 | noise |
+| boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup |
+| dp_minus_dm: mean Dp - Dm | 16 to 32 | 23.4 | 28.1 | 21.6 | adc_steps |
+| strobe_after_sample | at least 1 ns | 3.24 | 3.33 | 3.22 | adc_steps |
+| sampler_error: 4.9 MHz sine, rms after a sine fit | 300 µV | 25 | 32 | 149 | boot_track |
+| cmp_decision_coarse, _fine: 0.5 mV input | 1.5 ns | 0.46, 0.57 | 0.67, 0.93 | 0.35, 0.46 | sacmp_decision |
+
+In adc_steps the converter calibrates with -0.92 V at its pins, then converts 12 DC steps from
+-0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). At tt the
+codes are 24, 72, 125, 177, 221, 256, 300, 340, 383, 410, 453 and 493. The noise figure is an
+estimate from `.noise` at representative bias points plus kT/C, doubled for what `.noise`
+cannot see (see `bench/noise.sp`).
 
 The model rows (sndr, dnl, the stretch rows, model_agreement) and the controller's rows
-(ctrl_*) are not built yet and are listed in `signoff/pending`.
+(ctrl_*) are not built yet and are listed in `signoff/pending` with everything else that is open.
 
 ## Sign-off
 
@@ -62,8 +72,10 @@ make test           # the tests of the measurement code
 
 `make converter-tt` builds the xschem netlists and the controller, runs `adc_steps` at tt and
 prints its line error, full scale and power, then every output code with the raw coarse and
-fine codes behind it. One adc_steps run at tt takes about 9 minutes of CPU time on one thread
-(measured on this machine with the final cells; see the table of runs in the datasheet).
+fine codes behind it. One adc_steps run at tt took about 19 minutes of CPU time on one thread
+(the ngspice process's CPU time read at the end of the run, on this 8-core machine with five
+other simulations running), above the 15 minutes the plan allows; ss_cold and ff_hot took a
+little less.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs `make test`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
