@@ -21,7 +21,7 @@ clean:
 # controller compiled for d_cosim
 rtl: build/rtl/sar_ctrl_cosim.vvp
 
-build/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+build/rtl/sar_ctrl_cosim.vvp: rtl/fine_sar.sv rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -213,90 +213,32 @@ module sar_ctrl (
 
     // ------------------------------------------------------------------
     // fine SARs
-    // An engine is loaded when its array is connected to the amplifier, starts
-    // strobing one cycle before its first decision, and reads seven decisions.
-    // Ping decides in cycles 12 to 2 of the next sample, pong in 15 to 5.
-    logic [2:0] step_a, step_b;
+    // An array is loaded when it is connected to the amplifier and starts
+    // strobing one cycle before its first decision. Ping decides in cycles 12
+    // to 2 of the next sample, pong in 15 to 5.
     logic [6:0] code_a, code_b;
-    logic       role_p_a, role_p_b;     // engine holds the +1/2 evaluation
+    logic       role_p_a, role_p_b;     // array holds the +1/2 evaluation
     logic       done_a, done_b;
     logic [6:0] dp, dm;
-    logic       dp_new, dm_new;
 
     wire load_a  = at && ((cycle == 4'd8 && ping_is_a) || (cycle == 4'd11 && !ping_is_a));
     wire load_b  = at && ((cycle == 4'd8 && !ping_is_a) || (cycle == 4'd11 && ping_is_a));
     wire start_a = at && ((cycle == 4'd11 && ping_is_a) || (cycle == 4'd14 && !ping_is_a));
     wire start_b = at && ((cycle == 4'd11 && !ping_is_a) || (cycle == 4'd14 && ping_is_a));
 
-    always_ff @(negedge clk_bit or negedge rst_n)
-        if (!rst_n) begin
-            a_hi_p <= '1; a_lo_p <= '0; a_hi_n <= '1; a_lo_n <= '0;
-            stb_a  <= 1'b0;
-            step_a <= '0;
-            code_a <= '0;
-            role_p_a <= 1'b0;
-            done_a <= 1'b0;
-        end else begin
-            done_a <= 1'b0;
-            if (load_a) begin
-                a_hi_p <= '1; a_lo_p <= '0; a_hi_n <= '1; a_lo_n <= '0;
-                role_p_a <= (cycle == 4'd8);
-            end
-            if (start_a) begin
-                stb_a  <= 1'b1;
-                step_a <= '0;
-            end else if (stb_a) begin
-                code_a[6 - step_a] <= dec_a;
-                if (step_a != 3'd6) begin
-                    if (dec_a) begin
-                        a_hi_p[6 - step_a] <= 1'b0;
-                        a_lo_n[6 - step_a] <= 1'b1;
-                    end else begin
-                        a_lo_p[6 - step_a] <= 1'b1;
-                        a_hi_n[6 - step_a] <= 1'b0;
-                    end
-                    step_a <= step_a + 3'd1;
-                end else begin
-                    stb_a  <= 1'b0;
-                    done_a <= 1'b1;
-                end
-            end
-        end
+    fine_sar sar_a (
+        .clk_bit, .rst_n,
+        .load (load_a), .load_plus (cycle == 4'd8), .start (start_a), .decision (dec_a),
+        .hi_p (a_hi_p), .lo_p (a_lo_p), .hi_n (a_hi_n), .lo_n (a_lo_n),
+        .strobe (stb_a), .code (code_a), .plus (role_p_a), .done (done_a)
+    );
 
-    always_ff @(negedge clk_bit or negedge rst_n)
-        if (!rst_n) begin
-            b_hi_p <= '1; b_lo_p <= '0; b_hi_n <= '1; b_lo_n <= '0;
-            stb_b  <= 1'b0;
-            step_b <= '0;
-            code_b <= '0;
-            role_p_b <= 1'b0;
-            done_b <= 1'b0;
-        end else begin
-            done_b <= 1'b0;
-            if (load_b) begin
-                b_hi_p <= '1; b_lo_p <= '0; b_hi_n <= '1; b_lo_n <= '0;
-                role_p_b <= (cycle == 4'd8);
-            end
-            if (start_b) begin
-                stb_b  <= 1'b1;
-                step_b <= '0;
-            end else if (stb_b) begin
-                code_b[6 - step_b] <= dec_b;
-                if (step_b != 3'd6) begin
-                    if (dec_b) begin
-                        b_hi_p[6 - step_b] <= 1'b0;
-                        b_lo_n[6 - step_b] <= 1'b1;
-                    end else begin
-                        b_lo_p[6 - step_b] <= 1'b1;
-                        b_hi_n[6 - step_b] <= 1'b0;
-                    end
-                    step_b <= step_b + 3'd1;
-                end else begin
-                    stb_b  <= 1'b0;
-                    done_b <= 1'b1;
-                end
-            end
-        end
+    fine_sar sar_b (
+        .clk_bit, .rst_n,
+        .load (load_b), .load_plus (cycle == 4'd8), .start (start_b), .decision (dec_b),
+        .hi_p (b_hi_p), .lo_p (b_lo_p), .hi_n (b_hi_n), .lo_n (b_lo_n),
+        .strobe (stb_b), .code (code_b), .plus (role_p_b), .done (done_b)
+    );
 
     // finished codes by evaluation; a ping result arrives before the pong one
     always_ff @(negedge clk_bit or negedge rst_n)
@@ -402,6 +344,12 @@ module sar_ctrl (
     // one conversion result a sample: capture, then multiply
     wire take_result = sample_done;
 
+    // dividend bits of 2^15 enter from the top, one a cycle
+    wire        [16:0] div_trial  = {div_rem, (div_bit == 5'd16)};
+    // output code in 2^-10 LSB, then rounded
+    wire signed [23:0] code_fine  = $signed(24'(d1_out) <<< 13) + 24'sd4096 + mul_acc - cal_mean + 24'sd262144;
+    wire signed [14:0] code_round = 15'((code_fine + 24'sd512) >>> 10);
+
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) begin
             cal_state <= CAL_COLLECT;
@@ -466,13 +414,11 @@ module sar_ctrl (
                         end
                     end else if (div_bit != 0) begin
                         // restoring division, one quotient bit a cycle
-                        logic [16:0] trial;
-                        trial = {div_rem, (div_bit == 5'd16)};
-                        if (trial >= 17'(sum_delta)) begin
-                            div_rem  <= 16'(trial - 17'(sum_delta));
+                        if (div_trial >= 17'(sum_delta)) begin
+                            div_rem  <= 16'(div_trial - 17'(sum_delta));
                             div_quot <= {div_quot[14:0], 1'b1};
                         end else begin
-                            div_rem  <= trial[15:0];
+                            div_rem  <= div_trial[15:0];
                             div_quot <= {div_quot[14:0], 1'b0};
                         end
                         div_bit <= div_bit - 5'd1;
@@ -506,10 +452,6 @@ module sar_ctrl (
                         convert_pending <= 1'b1;
                     end
                     if (mul_done && convert_pending) begin
-                        logic signed [23:0] code_fine;
-                        logic signed [14:0] code_round;
-                        code_fine = (24'(d1_out) <<< 13) + 24'sd4096 + mul_acc - cal_mean + 24'sd262144;
-                        code_round = 15'((code_fine + 24'sd512) >>> 10);
                         if (code_round < 0)         dout <= 9'd0;
                         else if (code_round > 511)  dout <= 9'd511;
                         else                        dout <= 9'(code_round);
