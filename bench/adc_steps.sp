@@ -93,7 +93,7 @@ aout [d_c_hi_p5 d_c_hi_p4 d_c_hi_p3 d_c_hi_p2 d_c_hi_p1 d_c_lo_p5 d_c_lo_p4 d_c_
 .control
 set num_threads=1
 save srcp srcn vdd_src vrefp_src vrefn_src vrefa_src vcm_src
-+ i(vvdd) i(vvrefp) i(vvrefn) i(vvrefa) i(vvcm) xcore.smp xcore.strobe_c
++ i(vvdd) i(vvrefp) i(vvrefn) i(vvrefa) i(vvcm) xcore.smp xcore.strobe_c xcore.top_p xcore.top_n
 tran 20p 2430n 0 100p
 
 * input at each sampling instant (falling edge of clk_smp)
@@ -107,6 +107,20 @@ while k < 12
   meas tran vin find vdiff at=$&tsample
   echo "sample $&sample $&vin" >> adc_steps.meas
   let k = k + 1
+end
+
+* common mode of the held coarse plates just before the first evaluation,
+* for the calibration samples (4 to 7) and the stepped ones (11 to 22)
+let cm = (v(xcore.top_p) + v(xcore.top_n)) / 2
+let sample = 4
+while sample < 23
+  if sample < 8 | sample > 10
+    let tcm = (100 * sample + 60) * 1e-9
+    let vcm_plate = -999
+    meas tran vcm_plate find cm at=$&tcm
+    echo "plate_cm $&sample $&vcm_plate" >> adc_steps.meas
+  end
+  let sample = sample + 1
 end
 
 * supply and reference power over the stepped conversions

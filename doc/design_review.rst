@@ -132,5 +132,8 @@ Second review
      - serious
      - The vcm path is an identical bootstrapped switch, fed through 50 ohm
        like the input, since the held pedestal follows the source impedance.
-     - bootsw schematic. Not yet covered: dynamp gain at the two common modes
-       and the model's separate calibration gain.
+     - adc_steps measures the coarse plates' common mode before evaluation in
+       the calibration and the stepped samples, and the project row
+       plate_cm_shift holds the difference within 10 mV (about 1.5 % of
+       gain, from amp_gain's 5.96 at 0.85 V and 5.20 at 0.92 V). Not yet
+       covered: the model's separate calibration and conversion gains.

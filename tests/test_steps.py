@@ -32,6 +32,8 @@ def ideal_run(gain=4):
         dout = round(256 + 256 * vin)
         codes.append(Code(output_time(sample), dout, dout // 8, 64 + 2 * gain, 64 - 2 * gain, 0, 0))
     measures.supplies = {"vdd": (1.8, -100e-6), "vrefp": (1.45, -20e-6), "vrefn": (0.35, 10e-6)}
+    measures.plate_cm = {sample: 0.880 for sample in range(4, 8)}
+    measures.plate_cm.update({sample: 0.883 for sample in measures.inputs})
     return codes, measures
 
 
@@ -44,6 +46,15 @@ def test_figures_of_an_ideal_run():
     assert result["power_mw"] == pytest.approx(1.8 * 0.1 + 1.45 * 0.02 - 0.35 * 0.01)
     assert result["mean_dp_minus_dm"] == pytest.approx(20)
     assert result["strobe_after_sample_ns"] == pytest.approx(3.1)
+    # conversions sit 3 mV above calibration, not below
+    assert result["plate_cm_shift_mv"] == pytest.approx(3.0)
+
+
+def test_missing_plate_cm_fails():
+    codes, measures = ideal_run()
+    del measures.plate_cm[15]
+    with pytest.raises(RunError, match="plate common mode"):
+        figures(codes, measures)
 
 
 def test_a_wrong_code_shows():

@@ -33,6 +33,7 @@ class Code:
 class Measures:
     inputs: dict = field(default_factory=dict)      # sample -> V differential
     supplies: dict = field(default_factory=dict)    # name -> (level V, mean current A)
+    plate_cm: dict = field(default_factory=dict)    # sample -> coarse plate common mode before evaluation, V
     switch_open_s: float = math.nan
     first_strobe_s: float = math.nan
 
@@ -96,6 +97,8 @@ def read_measures(path):
         elif key == "supply" and len(words) == 4:
             measures.supplies[words[1]] = (_number(words[2], f"{words[1]} level"),
                                            _number(words[3], f"{words[1]} current"))
+        elif key == "plate_cm" and len(words) == 3:
+            measures.plate_cm[int(_number(words[1], "plate_cm sample"))] = _number(words[2], f"plate_cm of sample {words[1]}")
         elif key == "switch_open" and len(words) == 2:
             measures.switch_open_s = _number(words[1], "switch_open")
         elif key == "first_strobe" and len(words) == 2:
@@ -104,6 +107,8 @@ def read_measures(path):
             raise RunError(f"measurement line not understood: {line!r}")
     if not measures.inputs:
         raise RunError("the measurement file holds no sampled inputs")
+    if not measures.plate_cm:
+        raise RunError("the measurement file holds no plate common mode")
     for name in ("switch_open_s", "first_strobe_s"):
         if math.isnan(getattr(measures, name)):
             raise RunError(f"the measurement file has no {name[:-2]}")
@@ -137,6 +142,15 @@ def stepped_codes(codes, samples):
     return chosen
 
 
+def plate_cm_shift(measures, samples):
+    """Plate common mode of the stepped samples less that of the calibration samples."""
+    stepped = [measures.plate_cm[s] for s in samples if s in measures.plate_cm]
+    calibration = [v for s, v in measures.plate_cm.items() if s < min(samples)]
+    if len(stepped) != len(samples) or not calibration:
+        raise RunError("plate common mode is missing for some stepped or all calibration samples")
+    return sum(stepped) / len(stepped) - sum(calibration) / len(calibration)
+
+
 def figures(codes, measures):
     samples = sorted(measures.inputs)
     chosen = stepped_codes(codes, samples)
@@ -149,4 +163,5 @@ def figures(codes, measures):
         "power_mw": power_w * 1e3,
         "mean_dp_minus_dm": sum(c.dp - c.dm for c in chosen) / len(chosen),
         "strobe_after_sample_ns": (measures.first_strobe_s - measures.switch_open_s) * 1e9,
+        "plate_cm_shift_mv": plate_cm_shift(measures, samples) * 1e3,
     }
