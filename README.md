@@ -41,6 +41,7 @@ specification's; the last four rows are the project's own.
 | boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup |
 | dp_minus_dm: mean Dp - Dm | 16 to 32 | 23.4 | 28.1 | 21.6 | adc_steps |
 | strobe_after_sample | at least 1 ns | 3.24 | 3.33 | 3.22 | adc_steps |
+| plate_cm_shift: coarse plate common mode, conversions less calibration | ±10 mV | -1.5 | -1.1 | -2.3 | adc_steps |
 | sampler_error: 4.9 MHz sine, rms after a sine fit | 300 µV | 25 | 32 | 149 | boot_track |
 | cmp_decision_coarse, _fine: 0.5 mV input | 1.5 ns | 0.46, 0.57 | 0.67, 0.93 | 0.35, 0.46 | sacmp_decision |
 
@@ -72,13 +73,14 @@ make test           # the tests of the measurement code
 
 `make converter-tt` builds the xschem netlists and the controller, runs `adc_steps` at tt and
 prints its line error, full scale and power, then every output code with the raw coarse and
-fine codes behind it. One adc_steps run at tt took about 19 minutes of CPU time on one thread
-(the ngspice process's CPU time read at the end of the run, on this 8-core machine with five
-other simulations running), above the 15 minutes the plan allows; ss_cold and ff_hot took a
-little less.
+fine codes behind it. One adc_steps run at tt took 19 to 23 minutes of CPU time on one thread
+(the ngspice process's CPU time read at the end of two runs on this 8-core machine, with three
+to five other simulations running), above the 15 minutes the plan allows.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a fresh
+clone on this 8-core machine the whole of it took 23 minutes and ended in `SIGNOFF OPEN`,
+with the three adc_steps corners running side by side.
 
 ## Layout of the repository
 
