@@ -147,8 +147,8 @@ meas tran iavg avg i(vvcm) from=1100n to=2300n
 echo "supply vcm $&level $&iavg" >> adc_steps.meas
 
 * first coarse strobe after the sampling edge of the first stepped sample
-let topen = -1
-let tstrobe = -1
+let topen = -999
+let tstrobe = -999
 meas tran topen when v(xcore.smp)=$&half fall=1 td=1100n
 meas tran tstrobe when v(xcore.strobe_c)=$&half rise=1 td=1100n
 echo "switch_open $&topen" >> adc_steps.meas

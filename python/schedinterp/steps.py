@@ -11,7 +11,8 @@ SAMPLE_PERIOD_NS = 100.0
 SAMPLING_EDGE_NS = 15.675
 # an output leaves the controller between its third and fourth sampling edge
 OUTPUT_LATENCY = 2
-FAILED_MEASURE = {-999.0, 999.0, -1.0}
+# sentinels the deck sets before each measure; no real input, current or time takes them
+FAILED_MEASURE = {-999.0, 999.0}
 
 
 class RunError(Exception):
