@@ -44,6 +44,11 @@ xabn obn vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vrefp vrefn vdd 0 cdac7
 .control
 set num_threads=1
 option reltol=1e-4
+
+* the main run at +-20 mV, then +-5 mV and +-45 mV for the compression
+foreach vres_run 0.02 0.005 0.045
+alterparam vres=$vres_run
+reset
 tran 10p 44n
 
 let vda = v(oap) - v(oan)
@@ -77,28 +82,52 @@ meas tran ton2 when v(en)=0.9 rise=2
 meas tran toff1 when v(xdut.tailg)=0.725 fall=1 td=10.5n
 meas tran toff2 when v(xdut.tailg)=0.725 fall=1 td=29.2n
 
-if va > -90 and vb > -90 and ina > 0.002 and inb < -0.002
-  let gain = (va - vb) / (ina - inb)
-  print gain
-  if cma > -90 and cmb > -90
-    let vcm_out = (cma + cmb) / 2
-    print vcm_out
-  end
-  let offset_mv = 1000 * ((va + vb) / (2 * gain) - (ina + inb) / 2)
-  print offset_mv
+let run_gain = -99
+if va > -90 and vb > -90 and ina > 0.001 and inb < -0.001
+  let run_gain = (va - vb) / (ina - inb)
 else
-  echo "error: held outputs not measured"
+  echo "error: held outputs not measured at vres $vres_run"
 end
 
-* tail off inside its own en pulse
-if toff1 > ton1 and ton1 > 0 and toff1 < 22.875n and toff2 > ton2 and ton2 > 0 and toff2 < 41.625n
-  let t_int_ns = 1e9 * (toff1 - ton1)
-  if toff2 - ton2 > toff1 - ton1
-    let t_int_ns = 1e9 * (toff2 - ton2)
+if $vres_run = 0.02
+  if run_gain > -90
+    let gain = run_gain
+    print gain
+    if cma > -90 and cmb > -90
+      let vcm_out = (cma + cmb) / 2
+      print vcm_out
+    end
+    let offset_mv = 1000 * ((va + vb) / (2 * gain) - (ina + inb) / 2)
+    print offset_mv
   end
-  print t_int_ns
+
+  * tail off inside its own en pulse
+  if toff1 > ton1 and ton1 > 0 and toff1 < 22.875n and toff2 > ton2 and ton2 > 0 and toff2 < 41.625n
+    let t_int_ns = 1e9 * (toff1 - ton1)
+    if toff2 - ton2 > toff1 - ton1
+      let t_int_ns = 1e9 * (toff2 - ton2)
+    end
+    print t_int_ns
+  else
+    echo "error: the tail did not turn off by itself"
+  end
+end
+if $vres_run = 0.005
+  set gain_small = "$&run_gain"
+end
+if $vres_run = 0.045
+  set gain_large = "$&run_gain"
+end
+end
+
+* gain at +-45 mV over the gain at +-5 mV
+let gain_5mv = $gain_small
+let gain_45mv = $gain_large
+if gain_5mv > 0 and gain_45mv > 0
+  let compression = gain_45mv / gain_5mv
+  print gain_5mv gain_45mv compression
 else
-  echo "error: the tail did not turn off by itself"
+  echo "error: compression not measured"
 end
 .endc
 
