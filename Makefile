@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test converter-tt clean
+.PHONY: all netlists rtl test converter-tt clean mismatch
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -41,3 +41,7 @@ converter-tt: build/.python-deps all
 	signoff sim signoff/schedinterp.toml adc_steps --corner tt
 	@echo "time_ns dout d1 dp dm cal_busy cal_error"
 	@grep '^code' $(RUN_TT)/ctrl_trace.txt | cut -d' ' -f2-
+
+# mismatch spread of the blocks at tt, seeded, outside CI
+mismatch: all
+	signoff run mismatch/mismatch.toml
