@@ -54,8 +54,10 @@ proc channel {name top nets} {
     global track span pitch chan_bottom
     set y $top
     foreach net $nets {
-        set track($name,$net) $y
-        set span($name,$net) {}
+        if {$net ne "-"} {
+            set track($name,$net) $y
+            set span($name,$net) {}
+        }
         set y [expr {$y - $pitch}]
     }
     set chan_bottom($name) [expr {$y + $pitch}]
@@ -104,7 +106,9 @@ proc device {name model w l nf x y gates sd gate gchan sdchan {gx {}}} {
     # diffusion columns
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [expr {$x - $half + 0.145 + $i * $colpitch}]
-        stub $sdchan [lindex $sd $i] $cx $y
+        if {[lindex $sd $i] ne "-"} {
+            stub $sdchan [lindex $sd $i] $cx $y
+        }
     }
 
     # gates
@@ -147,6 +151,22 @@ proc tap_rail {kind x0 x1 y chan net taps} {
     }
 }
 
+# Inverter output on m1: from the drain column of the upper device, down the
+# side at x and into the drain column of the lower device, landing on the
+# track of net in chan where it crosses it.
+proc strap {upper yupper lower ylower x chan net} {
+    global track
+    set top [expr {$yupper + 0.3}]
+    set bottom [expr {$ylower - 0.3}]
+    rect m1 [expr {$upper - 0.115}] $yupper [expr {$upper + 0.115}] [expr {$top + 0.115}]
+    rect m1 [expr {min($upper, $x) - 0.115}] [expr {$top - 0.115}] [expr {max($upper, $x) + 0.115}] [expr {$top + 0.115}]
+    rect m1 [expr {$x - 0.115}] [expr {$bottom - 0.115}] [expr {$x + 0.115}] [expr {$top + 0.115}]
+    rect m1 [expr {min($lower, $x) - 0.115}] [expr {$bottom - 0.115}] [expr {max($lower, $x) + 0.115}] [expr {$bottom + 0.115}]
+    rect m1 [expr {$lower - 0.115}] [expr {$bottom - 0.115}] [expr {$lower + 0.115}] $ylower
+    via1 $x $track($chan,$net)
+    land $chan $net $x
+}
+
 proc riser {net x chans} {
     global track span
     set ys {}
@@ -175,12 +195,16 @@ set row2 [expr {$chan_bottom(c1) - 0.6 - 0.4 - 5.0}]
 channel c2 [expr {$row2 - 1.1}] {rst1 rst2 rstb selab selbb obp oap oan obn outp outn vss tail}
 set row3 [expr {$chan_bottom(c2) - 1.1}]
 set pads3 [expr {$row3 - 4.5 - 0.4}]
-channel c3 [expr {$pads3 - 0.6}] {inp inn vss tailg det foota footb foot det1 det2 enb}
+channel c3 [expr {$pads3 - 0.6}] {inp inn vss tailg foota footb foot - det}
 set row4 [expr {$chan_bottom(c3) - 1.1}]
 set pads4 [expr {$row4 - 4.0 - 0.4}]
-channel c4 [expr {$pads4 - 0.6}] {sela selb tailg oap oan obp obn enb det det1 en det2 selab selbb}
+channel c4 [expr {$pads4 - 0.6}] {sela selb tailg oap oan obp obn enb selab selbb}
 set row5 [expr {$chan_bottom(c4) - 0.6 - 0.4 - 4.0}]
-channel c5 [expr {$row5 - 1.1}] {heada headb det vrefa hold det1 det2 enb nor tailg}
+channel c5 [expr {$row5 - 1.1}] {det - heada headb hold vrefa enb nor tailg}
+set row6 [expr {$chan_bottom(c5) - 1.1 - 4.0}]
+channel c6 [expr {$row6 - 0.4 - 0.6}] {en det - det1 det2 enb}
+set row7 [expr {$chan_bottom(c6) - 0.6 - 0.4}]
+channel c7 [expr {$row7 - 2.0 - 1.1}] {enb tailg vss}
 
 # row 1: reset switches, array switch PMOS, vdd inverters (vdd well)
 set xr4 2.025
@@ -228,46 +252,57 @@ device M3a $nlvt 9 0.35 2 -6.57 $row3 s {vss tail vss} tailg c3 c2 -6.89
 device M3b $nlvt 9 0.35 2 6.57 $row3 s {vss tail vss} tailg c3 c2 6.89
 tap_rail p -8.2 8.2 [expr {$row3 + 0.5}] c2 vss {-7.9 -5.285 5.285 7.9}
 
-# rows 4 and 5: detector, latch, buffers and NOR; halves a and b mirrored
-set xs {-14.235 -11.665 -9.515 -7.785}
-set xc {-6.055 -4.325 -2.595 -0.865 0.865 2.595 4.325 6.055}
+# rows 4 and 5: detector halves a and b mirrored, the det pull-down and latch
+# device at the centre
+set xs {-9.26 -7.53 -5.7 -3.7}
 lassign $xs s1 s2 s3 s4
-device M16 $nlvt 1.5 0.35 1 $s1 $row4 s {det foota} oap c4 c3
-device M18 $nlvt 1.5 0.35 1 $s2 $row4 s {foota det} oan c4 c3
-device M19a $nfet 4 0.15 1 $s3 $row4 s {foota foot} sela c4 c3
-device M19b $nfet 4 0.15 1 $s4 $row4 s {foot foota} sela c4 c3
-device M22 $nlvt 1.5 0.35 1 [expr {-$s1}] $row4 s {footb det} obp c4 c3
-device M24 $nlvt 1.5 0.35 1 [expr {-$s2}] $row4 s {det footb} obn c4 c3
-device M25a $nfet 4 0.15 1 [expr {-$s3}] $row4 s {foot footb} selb c4 c3
-device M25b $nfet 4 0.15 1 [expr {-$s4}] $row4 s {footb foot} selb c4 c3
-lassign $xc c1 c2 c3 c4 c5 c6 c7 c8
-device M27 $nfet 0.42 0.15 1 $c1 $row4 s {vss det} enb c4 c3
-device M31 $nfet 0.84 0.15 1 $c2 $row4 s {vss det1} det c4 c3
-device M33 $nfet 0.84 0.15 1 $c3 $row4 s {vss det2} det1 c4 c3
-device M26a $nfet 4 0.15 1 $c4 $row4 s {foot vss} tailg c4 c3
-device M26b $nfet 4 0.15 1 $c5 $row4 s {vss foot} tailg c4 c3
-device M35 $nfet 0.84 0.15 1 $c6 $row4 s {enb vss} en c4 c3
-device M38 $nfet 2 0.15 1 $c7 $row4 s {tailg vss} det2 c4 c3
-device M39 $nfet 2 0.15 1 $c8 $row4 s {tailg vss} enb c4 c3
-tap_rail p -15.8 15.8 [expr {$row4 + 0.5}] c3 vss {-15.45 0 15.45}
+device M19a $nfet 4 0.15 1 $s1 $row4 s {foota foot} sela c4 c3
+device M19b $nfet 4 0.15 1 $s2 $row4 s {foot foota} sela c4 c3
+device M18 $nlvt 1.5 0.35 1 $s3 $row4 s {foota det} oan c4 c3
+device M16 $nlvt 1.5 0.35 1 $s4 $row4 s {det foota} oap c4 c3
+device M22 $nlvt 1.5 0.35 1 [expr {-$s4}] $row4 s {footb det} obp c4 c3
+device M24 $nlvt 1.5 0.35 1 [expr {-$s3}] $row4 s {det footb} obn c4 c3
+device M25b $nfet 4 0.15 1 [expr {-$s2}] $row4 s {footb foot} selb c4 c3
+device M25a $nfet 4 0.15 1 [expr {-$s1}] $row4 s {foot footb} selb c4 c3
+device M26a $nfet 4 0.15 1 -1.73 $row4 s {foot vss} tailg c4 c3
+device M27 $nfet 0.42 0.15 1 0 $row4 s {vss det} enb c4 c3
+device M26b $nfet 4 0.15 1 1.73 $row4 s {vss foot} tailg c4 c3
+tap_rail p -10.5 10.5 [expr {$row4 + 0.5}] c3 vss {-10.2 -2.665 2.665 10.2}
 
-device M15 $plvt 6 0.35 2 $s1 $row5 n {heada det heada} oap c4 c5
-device M17 $plvt 6 0.35 2 $s2 $row5 n {heada det heada} oan c4 c5
-device M14a $pfet 4 0.15 1 $s3 $row5 n {vrefa heada} selab c4 c5
-device M14b $pfet 4 0.15 1 $s4 $row5 n {heada vrefa} selab c4 c5
-device M21 $plvt 6 0.35 2 [expr {-$s1}] $row5 n {headb det headb} obp c4 c5
-device M23 $plvt 6 0.35 2 [expr {-$s2}] $row5 n {headb det headb} obn c4 c5
-device M20a $pfet 4 0.15 1 [expr {-$s3}] $row5 n {headb vrefa} selbb c4 c5
-device M20b $pfet 4 0.15 1 [expr {-$s4}] $row5 n {vrefa headb} selbb c4 c5
-device M29 $pfet 0.42 0.15 1 $c1 $row5 n {det hold} enb c4 c5
-device M30 $pfet 0.84 0.15 1 $c2 $row5 n {vrefa det1} det c4 c5
-device M32 $pfet 1.68 0.15 1 $c3 $row5 n {vrefa det2} det1 c4 c5
-device M28 $pfet 0.42 0.15 1 $c4 $row5 n {hold vrefa} det1 c4 c5
-device M34 $pfet 1.68 0.15 1 $c6 $row5 n {vrefa enb} en c4 c5
-device M37 $pfet 4 0.15 1 $c7 $row5 n {tailg nor} det2 c4 c5
-device M36 $pfet 4 0.15 1 $c8 $row5 n {nor vrefa} enb c4 c5
-tap_rail n -15.8 15.8 [expr {$row5 - 0.5}] c5 vrefa {-15.45 -5.19 0 5.19 15.45}
-rect nwell -16.3 [expr {$row5 - 1.0}] 16.3 [expr {$row5 + 4.0 + 0.7}]
+device M14a $pfet 4 0.15 1 $s1 $row5 n {vrefa heada} selab c4 c5
+device M14b $pfet 4 0.15 1 $s2 $row5 n {heada vrefa} selab c4 c5
+device M17 $plvt 6 0.35 2 $s3 $row5 n {heada det heada} oan c4 c5
+device M15 $plvt 6 0.35 2 $s4 $row5 n {heada det heada} oap c4 c5
+device M21 $plvt 6 0.35 2 [expr {-$s4}] $row5 n {headb det headb} obp c4 c5
+device M23 $plvt 6 0.35 2 [expr {-$s3}] $row5 n {headb det headb} obn c4 c5
+device M20b $pfet 4 0.15 1 [expr {-$s2}] $row5 n {vrefa headb} selbb c4 c5
+device M20a $pfet 4 0.15 1 [expr {-$s1}] $row5 n {headb vrefa} selbb c4 c5
+device M29 $pfet 0.42 0.15 1 0 $row5 n {det hold} enb c4 c5
+tap_rail n -10.5 10.5 [expr {$row5 - 0.5}] c5 vrefa {-10.2 -8.395 -1.64 1.64 8.395 10.2}
+
+# rows 6 and 7: buffers, latch PMOS and NOR as inverter pairs with their gates
+# facing. Both rows are aligned on the gate side, so the det1 and det2 risers
+# stay short; these two nets set the delay that the gain depends on.
+set xl {-4.325 -2.595 -0.865 0.865 2.595 4.325}
+lassign $xl l1 l2 l3 l4 l5 l6
+device M34 $pfet 1.68 0.15 1 $l1 [expr {$row6 + 1.68}] s {vrefa enb} en c6 c5
+device M30 $pfet 0.84 0.15 1 $l2 [expr {$row6 + 0.84}] s {vrefa -} det c6 c5
+device M28 $pfet 0.42 0.15 1 $l3 [expr {$row6 + 0.42}] s {vrefa hold} det1 c6 c5
+device M32 $pfet 1.68 0.15 1 $l4 [expr {$row6 + 1.68}] s {vrefa -} det1 c6 c5
+device M37 $pfet 4 0.15 1 $l5 [expr {$row6 + 4.0}] s {tailg nor} det2 c6 c5
+device M36 $pfet 4 0.15 1 $l6 [expr {$row6 + 4.0}] s {nor vrefa} enb c6 c5
+rect nwell -10.9 [expr {$row6 - 0.7}] 10.9 [expr {$row5 + 4.0 + 0.7}]
+
+device M35 $nfet 0.84 0.15 1 $l1 [expr {$row7 - 0.84}] n {vss enb} en c6 c7
+device M31 $nfet 0.84 0.15 1 $l2 [expr {$row7 - 0.84}] n {vss -} det c6 c7
+device M33 $nfet 0.84 0.15 1 $l4 [expr {$row7 - 0.84}] n {vss -} det1 c6 c7
+device M38 $nfet 2 0.15 1 $l5 [expr {$row7 - 2.0}] n {vss tailg} det2 c6 c7
+device M39 $nfet 2 0.15 1 $l6 [expr {$row7 - 2.0}] n {tailg vss} enb c6 c7
+tap_rail p -5.8 5.8 [expr {$row7 - 2.5}] c7 vss {-5.5 -0.865 5.5}
+
+# det1 and det2 stay on m1 beside their inverters
+strap [expr {$l2 + 0.22}] [expr {$row6 + 0.84}] [expr {$l2 + 0.22}] [expr {$row7 - 0.84}] -1.73 c6 det1
+strap [expr {$l4 + 0.22}] [expr {$row6 + 1.68}] [expr {$l4 + 0.22}] [expr {$row7 - 0.84}] 1.73 c6 det2
 
 # risers on m3
 riser outp -3.2 {c0 c2}
@@ -276,9 +311,9 @@ riser oap -4.0 {c0 c2 c4}
 riser oan 4.0 {c0 c2 c4}
 riser obp -4.8 {c0 c2 c4}
 riser obn 4.8 {c0 c2 c4}
-riser vrefa 0 {c0 c5}
-riser vss -8.8 {c2 c3}
-riser vss 8.8 {c2 c3}
+riser vrefa -6.4 {c0 c5}
+riser vss -8.8 {c2 c3 c7}
+riser vss 8.8 {c2 c3 c7}
 riser selab 10.4 {c0 c1 c2 c4}
 riser selbb 11.2 {c0 c1 c2 c4}
 riser sela 12.0 {c1 c4}
@@ -286,11 +321,9 @@ riser selb 12.8 {c1 c4}
 riser rst1 -20.0 {c0 c1 c2}
 riser rst2 -18.3 {c0 c1 c2}
 riser rstb -16.2 {c0 c1 c2}
-riser det -1.6 {c3 c4 c5}
-riser det1 -0.8 {c3 c4 c5}
-riser det2 0.8 {c3 c4 c5}
-riser enb 1.6 {c3 c4 c5}
-riser tailg 2.4 {c3 c4 c5}
+riser det 0 {c3 c5 c6}
+riser enb -3.2 {c4 c5 c6 c7}
+riser tailg 3.2 {c3 c4 c5 c7}
 
 # m2 tracks
 foreach key [array names span] {
@@ -304,7 +337,7 @@ foreach key [array names span] {
 
 # port labels on their tracks, in the schematic's order, and tailg for the testbench
 set index 0
-foreach {net chan} {inp c3 inn c3 oap c0 oan c0 obp c0 obn c0 en c4 rst c1 sela c1 selb c1 vrefa c0 vdd c0 vss c2} {
+foreach {net chan} {inp c3 inn c3 oap c0 oan c0 obp c0 obn c0 en c6 rst c1 sela c1 selb c1 vrefa c0 vdd c0 vss c2} {
     incr index
     set x [tcl::mathfunc::min {*}$span($chan,$net)]
     set y $track($chan,$net)
