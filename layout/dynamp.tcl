@@ -49,12 +49,14 @@ proc extent {cell layers} {
 }
 
 # Channels and their tracks, top track first. A net's track spans every stub
-# and riser that lands on it.
-proc channel {name top nets} {
+# and riser that lands on it. Nets in one slot share a track and must not
+# overlap; a dash leaves a track empty beside a net that must stay quiet.
+proc channel {name top slots} {
     global track span pitch chan_bottom
     set y $top
-    foreach net $nets {
-        if {$net ne "-"} {
+    foreach slot $slots {
+        foreach net $slot {
+            if {$net eq "-"} continue
             set track($name,$net) $y
             set span($name,$net) {}
         }
@@ -195,16 +197,16 @@ set row2 [expr {$chan_bottom(c1) - 0.6 - 0.4 - 5.0}]
 channel c2 [expr {$row2 - 1.1}] {rst1 rst2 rstb selab selbb obp oap oan obn outp outn vss tail}
 set row3 [expr {$chan_bottom(c2) - 1.1}]
 set pads3 [expr {$row3 - 4.5 - 0.4}]
-channel c3 [expr {$pads3 - 0.6}] {inp inn vss tailg foota footb foot - det}
+channel c3 [expr {$pads3 - 0.6}] {inp inn vss tailg {foota footb} foot - det}
 set row4 [expr {$chan_bottom(c3) - 1.1}]
 set pads4 [expr {$row4 - 4.0 - 0.4}]
-channel c4 [expr {$pads4 - 0.6}] {sela selb tailg oap oan obp obn enb selab selbb}
+channel c4 [expr {$pads4 - 0.6}] {{sela selb} tailg {oap obn} oan obp enb {selab selbb}}
 set row5 [expr {$chan_bottom(c4) - 0.6 - 0.4 - 4.0}]
-channel c5 [expr {$row5 - 1.1}] {det - heada headb hold vrefa enb nor tailg}
+channel c5 [expr {$row5 - 1.1}] {det - {heada headb} {hold nor} vrefa {enb tailg}}
 set row6 [expr {$chan_bottom(c5) - 1.1 - 4.0}]
-channel c6 [expr {$row6 - 0.4 - 0.6}] {en det - det1 det2 enb}
+channel c6 [expr {$row6 - 0.4 - 0.6}] {en det - {det1 det2} enb}
 set row7 [expr {$chan_bottom(c6) - 0.6 - 0.4}]
-channel c7 [expr {$row7 - 2.0 - 1.1}] {enb tailg vss}
+channel c7 [expr {$row7 - 2.0 - 1.1}] {{enb tailg} vss}
 
 # row 1: reset switches, array switch PMOS, vdd inverters (vdd well)
 set xr4 2.025
@@ -254,20 +256,20 @@ tap_rail p -8.2 8.2 [expr {$row3 + 0.5}] c2 vss {-7.9 -5.285 5.285 7.9}
 
 # rows 4 and 5: detector halves a and b mirrored, the det pull-down and latch
 # device at the centre
-set xs {-9.26 -7.53 -5.7 -3.7}
+set xs {-7.33 -5.6 -3.95 -1.85}
 lassign $xs s1 s2 s3 s4
 device M19a $nfet 4 0.15 1 $s1 $row4 s {foota foot} sela c4 c3
 device M19b $nfet 4 0.15 1 $s2 $row4 s {foot foota} sela c4 c3
 device M18 $nlvt 1.5 0.35 1 $s3 $row4 s {foota det} oan c4 c3
-device M16 $nlvt 1.5 0.35 1 $s4 $row4 s {det foota} oap c4 c3
-device M22 $nlvt 1.5 0.35 1 [expr {-$s4}] $row4 s {footb det} obp c4 c3
+device M16 $nlvt 1.5 0.35 1 $s4 $row4 s {foota det} oap c4 c3
+device M22 $nlvt 1.5 0.35 1 [expr {-$s4}] $row4 s {det footb} obp c4 c3
 device M24 $nlvt 1.5 0.35 1 [expr {-$s3}] $row4 s {det footb} obn c4 c3
 device M25b $nfet 4 0.15 1 [expr {-$s2}] $row4 s {footb foot} selb c4 c3
 device M25a $nfet 4 0.15 1 [expr {-$s1}] $row4 s {foot footb} selb c4 c3
-device M26a $nfet 4 0.15 1 -1.73 $row4 s {foot vss} tailg c4 c3
+device M26a $nfet 4 0.15 1 -9.06 $row4 s {foot vss} tailg c4 c3
 device M27 $nfet 0.42 0.15 1 0 $row4 s {vss det} enb c4 c3
-device M26b $nfet 4 0.15 1 1.73 $row4 s {vss foot} tailg c4 c3
-tap_rail p -10.5 10.5 [expr {$row4 + 0.5}] c3 vss {-10.2 -2.665 2.665 10.2}
+device M26b $nfet 4 0.15 1 9.06 $row4 s {vss foot} tailg c4 c3
+tap_rail p -10.2 10.2 [expr {$row4 + 0.5}] c3 vss {-9.9 -8.195 -0.875 0.875 8.195 9.9}
 
 device M14a $pfet 4 0.15 1 $s1 $row5 n {vrefa heada} selab c4 c5
 device M14b $pfet 4 0.15 1 $s2 $row5 n {heada vrefa} selab c4 c5
@@ -278,7 +280,7 @@ device M23 $plvt 6 0.35 2 [expr {-$s3}] $row5 n {headb det headb} obn c4 c5
 device M20b $pfet 4 0.15 1 [expr {-$s2}] $row5 n {vrefa headb} selbb c4 c5
 device M20a $pfet 4 0.15 1 [expr {-$s1}] $row5 n {headb vrefa} selbb c4 c5
 device M29 $pfet 0.42 0.15 1 0 $row5 n {det hold} enb c4 c5
-tap_rail n -10.5 10.5 [expr {$row5 - 0.5}] c5 vrefa {-10.2 -8.395 -1.64 1.64 8.395 10.2}
+tap_rail n -8.6 8.6 [expr {$row5 - 0.5}] c5 vrefa {-8.3 -6.465 6.465 8.3}
 
 # rows 6 and 7: buffers, latch PMOS and NOR as inverter pairs with their gates
 # facing. Both rows are aligned on the gate side, so the det1 and det2 risers
@@ -314,9 +316,9 @@ riser obn 4.8 {c0 c2 c4}
 riser vrefa -6.4 {c0 c5}
 riser vss -8.8 {c2 c3 c7}
 riser vss 8.8 {c2 c3 c7}
-riser selab 10.4 {c0 c1 c2 c4}
+riser selab -12.8 {c0 c1 c2 c4}
 riser selbb 11.2 {c0 c1 c2 c4}
-riser sela 12.0 {c1 c4}
+riser sela -12.0 {c1 c4}
 riser selb 12.8 {c1 c4}
 riser rst1 -20.0 {c0 c1 c2}
 riser rst2 -18.3 {c0 c1 c2}
