@@ -4,8 +4,8 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test converter-tt clean
-all: netlists rtl
+.PHONY: all netlists rtl layout layout-png test converter-tt clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,21 @@ build/netlist/%.spice: design/%.sch
 
 clean:
 	rm -rf build
+
+# layout: Magic draws the amplifier with the kit's device generators
+PYTHON_EXE ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/gds/dynamp.gds
+
+build/gds/dynamp.gds: layout/dynamp.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/dynamp.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/dynamp.log; echo "no GDS from $<"; exit 1; }
+
+# picture of the layout for the notes
+layout-png: build/gds/dynamp.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/dynamp_layout.png 900
 
 # controller compiled for d_cosim
 rtl: build/rtl/sar_ctrl_cosim.vvp
