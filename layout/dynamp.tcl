@@ -1,10 +1,4 @@
-# dynamp layout: kit device generators, tracks on metal2, risers on metal3
-#
-# Run in Magic batch mode with the sky130A magicrc; writes $::env(GDS_OUT).
-# Rows run across the cell with routing channels between them. Every device
-# terminal drops an m1 stub into a channel and lands on its net's m2 track there;
-# nets that live in several channels are joined by m3 risers. The cell is
-# mirrored about x = 0: outp, array a and detector half a on the left.
+# dynamp layout from the kit's device generators (Magic batch, writes $GDS_OUT)
 
 drc off
 snap internal
@@ -48,8 +42,10 @@ proc extent {cell layers} {
     return [lmap v $bb {magic::i2u $v}]
 }
 
-# Channels and their tracks, top track first. A net's track spans every stub
-# and riser that lands on it. Nets in one slot share a track and must not
+# Rows of devices alternate with routing channels. Every terminal drops an m1
+# stub into a channel and lands on its net's m2 track there, and m3 risers join
+# a net's tracks in different channels. Tracks are listed top first, and a
+# track spans every stub and riser that lands on it. Nets in one slot share a track and must not
 # overlap; a dash leaves a track empty beside a net that must stay quiet.
 proc channel {name top slots} {
     global track span pitch chan_bottom
@@ -79,10 +75,10 @@ proc stub {chan net x y0} {
     land $chan $net $x
 }
 
-# Place a device of total width w with its diffusion centred on x and its source/drain edge on
-# the row line y. Gates face the channel on side gates (n or s); sd lists the
-# net of every diffusion column left to right, gate the net of every finger
-# (one net: the pads are strapped and one stub leaves at gx).
+# Place a device of total width w with its diffusion centred on x and its
+# source and drain edge on y, gate pads on side n or s. sd names the net of each
+# diffusion column from the left (a dash for none), gate the net of each finger,
+# or one net for all, with the pads strapped and one stub at gx.
 proc device {name model w l nf x y gates sd gate gchan sdchan {gx {}}} {
     set topc [expr {$gates eq "n"}]
     set finger [expr {$w / double($nf)}]
@@ -97,7 +93,6 @@ proc device {name model w l nf x y gates sd gate gchan sdchan {gx {}}} {
     } else {
         set oy [expr {$y - $dy1}]
     }
-    box values [magic::u2i $ox] [magic::u2i $oy] [magic::u2i $ox] [magic::u2i $oy]
     getcell $cell child 0 0 parent [grid $ox]um [grid $oy]um
     identify $name
 
@@ -181,8 +176,6 @@ proc riser {net x chans} {
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
 }
 
-proc mirror {xs} { lmap x $xs {expr {-$x}} }
-
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
@@ -207,6 +200,9 @@ set row6 [expr {$chan_bottom(c5) - 1.1 - 4.0}]
 channel c6 [expr {$row6 - 0.4 - 0.6}] {en det - {det1 det2} enb}
 set row7 [expr {$chan_bottom(c6) - 0.6 - 0.4}]
 channel c7 [expr {$row7 - 2.0 - 1.1}] {{enb tailg} vss}
+
+# The cell is mirrored about x = 0, with outp, its switches and detector half a
+# on the left.
 
 # row 1: reset switches, array switch PMOS, vdd inverters (vdd well)
 set xr4 2.025
@@ -254,10 +250,9 @@ device M3a $nlvt 9 0.35 2 -6.57 $row3 s {vss tail vss} tailg c3 c2 -6.89
 device M3b $nlvt 9 0.35 2 6.57 $row3 s {vss tail vss} tailg c3 c2 6.89
 tap_rail p -8.2 8.2 [expr {$row3 + 0.5}] c2 vss {-7.9 -5.285 5.285 7.9}
 
-# rows 4 and 5: detector halves a and b mirrored, the det pull-down and latch
-# device at the centre
-set xs {-7.33 -5.6 -3.95 -1.85}
-lassign $xs s1 s2 s3 s4
+# rows 4 and 5: detector halves a and b, mirrored, with the det pull-down and
+# latch device at the centre
+lassign {-7.33 -5.6 -3.95 -1.85} s1 s2 s3 s4
 device M19a $nfet 4 0.15 1 $s1 $row4 s {foota foot} sela c4 c3
 device M19b $nfet 4 0.15 1 $s2 $row4 s {foot foota} sela c4 c3
 device M18 $nlvt 1.5 0.35 1 $s3 $row4 s {foota det} oan c4 c3
@@ -282,11 +277,11 @@ device M20a $pfet 4 0.15 1 [expr {-$s1}] $row5 n {headb vrefa} selbb c4 c5
 device M29 $pfet 0.42 0.15 1 0 $row5 n {det hold} enb c4 c5
 tap_rail n -8.6 8.6 [expr {$row5 - 0.5}] c5 vrefa {-8.3 -6.465 6.465 8.3}
 
-# rows 6 and 7: buffers, latch PMOS and NOR as inverter pairs with their gates
-# facing. Both rows are aligned on the gate side, so the det1 and det2 risers
-# stay short; these two nets set the delay that the gain depends on.
-set xl {-4.325 -2.595 -0.865 0.865 2.595 4.325}
-lassign $xl l1 l2 l3 l4 l5 l6
+# rows 6 and 7: buffers, latch PMOS and NOR as inverter pairs, gates facing
+# Both rows are aligned on the gate side and det1 and det2 are strapped on m1
+# beside their inverters, because every femtofarad on det, det1 and det2 adds
+# to the tail's turn-off delay and so to the gain.
+lassign {-4.325 -2.595 -0.865 0.865 2.595 4.325} l1 l2 l3 l4 l5 l6
 device M34 $pfet 1.68 0.15 1 $l1 [expr {$row6 + 1.68}] s {vrefa enb} en c6 c5
 device M30 $pfet 0.84 0.15 1 $l2 [expr {$row6 + 0.84}] s {vrefa -} det c6 c5
 device M28 $pfet 0.42 0.15 1 $l3 [expr {$row6 + 0.42}] s {vrefa hold} det1 c6 c5
