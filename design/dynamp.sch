@@ -101,8 +101,8 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l70 lab=heada}
 C {lab_pin.sym} 1580 0 0 0 {name=l71 lab=oap}
 C {lab_pin.sym} 1620 30 0 0 {name=l72 lab=det}
 C {lab_pin.sym} 1620 0 0 0 {name=l73 lab=vrefa}
-T {detector: p:n 4:1, held common mode ends near 0.65 V, gain at most 7.3 at ss 1.98 V} 1650 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 100 0 0 {name=M16 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {detector: p:n 6:1, held common mode ends near 0.67 V at tt; narrow n so the gain stays under 7.3 at ss 1.98 V} 1650 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 100 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l74 lab=det}
 C {lab_pin.sym} 1580 100 0 0 {name=l75 lab=oap}
 C {lab_pin.sym} 1620 130 0 0 {name=l76 lab=foota}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1620 170 0 0 {name=l78 lab=heada}
 C {lab_pin.sym} 1580 200 0 0 {name=l79 lab=oan}
 C {lab_pin.sym} 1620 230 0 0 {name=l80 lab=det}
 C {lab_pin.sym} 1620 200 0 0 {name=l81 lab=vrefa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M18 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M18 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l82 lab=det}
 C {lab_pin.sym} 1580 300 0 0 {name=l83 lab=oan}
 C {lab_pin.sym} 1620 330 0 0 {name=l84 lab=foota}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1620 570 0 0 {name=l94 lab=headb}
 C {lab_pin.sym} 1580 600 0 0 {name=l95 lab=obp}
 C {lab_pin.sym} 1620 630 0 0 {name=l96 lab=det}
 C {lab_pin.sym} 1620 600 0 0 {name=l97 lab=vrefa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 700 0 0 {name=M22 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 700 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 0 {name=l98 lab=det}
 C {lab_pin.sym} 1580 700 0 0 {name=l99 lab=obp}
 C {lab_pin.sym} 1620 730 0 0 {name=l100 lab=footb}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1620 770 0 0 {name=l102 lab=headb}
 C {lab_pin.sym} 1580 800 0 0 {name=l103 lab=obn}
 C {lab_pin.sym} 1620 830 0 0 {name=l104 lab=det}
 C {lab_pin.sym} 1620 800 0 0 {name=l105 lab=vrefa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=M24 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=M24 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l106 lab=det}
 C {lab_pin.sym} 1580 900 0 0 {name=l107 lab=obn}
 C {lab_pin.sym} 1620 930 0 0 {name=l108 lab=footb}

@@ -255,10 +255,10 @@ tap_rail p -8.2 8.2 [expr {$row3 + 0.5}] c2 vss {-7.9 -5.285 5.285 7.9}
 lassign {-7.33 -5.6 -3.95 -1.85} s1 s2 s3 s4
 device M19a $nfet 4 0.15 1 $s1 $row4 s {foota foot} sela c4 c3
 device M19b $nfet 4 0.15 1 $s2 $row4 s {foot foota} sela c4 c3
-device M18 $nlvt 1.5 0.35 1 $s3 $row4 s {foota det} oan c4 c3
-device M16 $nlvt 1.5 0.35 1 $s4 $row4 s {foota det} oap c4 c3
-device M22 $nlvt 1.5 0.35 1 [expr {-$s4}] $row4 s {det footb} obp c4 c3
-device M24 $nlvt 1.5 0.35 1 [expr {-$s3}] $row4 s {det footb} obn c4 c3
+device M18 $nlvt 1 0.35 1 $s3 $row4 s {foota det} oan c4 c3
+device M16 $nlvt 1 0.35 1 $s4 $row4 s {foota det} oap c4 c3
+device M22 $nlvt 1 0.35 1 [expr {-$s4}] $row4 s {det footb} obp c4 c3
+device M24 $nlvt 1 0.35 1 [expr {-$s3}] $row4 s {det footb} obn c4 c3
 device M25b $nfet 4 0.15 1 [expr {-$s2}] $row4 s {footb foot} selb c4 c3
 device M25a $nfet 4 0.15 1 [expr {-$s1}] $row4 s {foot footb} selb c4 c3
 device M26a $nfet 4 0.15 1 -9.06 $row4 s {foot vss} tailg c4 c3

@@ -26,16 +26,17 @@ The pair is one diffusion of eight 4 µm fingers at L = 0.5 µm, ordered A A B B
 
 ## Extracted results
 
-`signoff run signoff/dynamp.toml`, extracted amplifier (capacitance only), each output loaded by a `cdac7` schematic, bench `amp_gain`. The last line is `signoff sim signoff/dynamp.toml amp_gain --corner ss_cold --at vdd=1.98`.
+`signoff sim signoff/dynamp.toml amp_gain --corner X`, extracted amplifier (capacitance only), each output loaded by a `cdac7` schematic, with the detector NMOS at 1 µm. The crossings were run with `--at vdd=1.98` at ss_cold and `--at vdd=1.62` at ff_hot.
 
 | Corner | Gain | Compression | t_int (ns) | Offset (mV) | Held common mode (V) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 5.64 | 1.014 | 4.20 | 0.50 | 0.627 |
-| ss_cold, 1.62 V, −40 °C | 7.16 | 1.004 | 5.61 | 0.18 | 0.570 |
-| ff_hot, 1.98 V, 85 °C | 4.82 | 1.014 | 3.23 | 0.03 | 0.678 |
-| ss_cold at 1.98 V | 7.44 | 1.001 | 5.85 | 0.20 | 0.561 |
+| tt, 1.8 V, 27 °C | 5.39 | 1.012 | 4.03 | 0.52 | 0.666 |
+| ss_cold, 1.62 V, −40 °C | 6.99 | 0.993 | 5.48 | 0.17 | 0.593 |
+| ff_hot, 1.98 V, 85 °C | 4.56 | 1.009 | 3.05 | -0.44 | |
+| ss, −40 °C, 1.98 V | 7.27 | 0.990 | 5.70 | 0.19 | |
+| ff, 85 °C, 1.62 V | 4.53 | 1.005 | 3.06 | -0.67 | 0.758 |
 
-DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches. The gain is inside 4 to 8 at all three corners and at most 7.3 at tt, ss_cold and ff_hot. At ss_cold with vdd at 1.98 V it is 7.44, above the 7.3 ceiling (the schematic gave 7.15), which is still open (see below). `signoff sim signoff/schedinterp.toml amp_gain --corner tt` now simulates the extracted amplifier and gives the same 5.64.
+DRC (the kit's KLayout deck and Magic's full rules) is clean and LVS matches. The gain lies inside 4 to 8 everywhere and at most 7.3 at every corner and at both supply crossings, though with little room at either end: 0.4 % under 7.3 at ss and 1.98 V, and 4.53 against the plan's 4.5 at ff and 1.62 V. `signoff sim signoff/schedinterp.toml amp_gain --corner tt` simulates the extracted amplifier.
 
 The gain rises with any capacitance on det, det1 and det2, because these nodes set the delay from the detector trip to the tail turning off, and the common mode keeps falling during that delay. Capacitance on the output nodes lowers it a little. The extracted wiring capacitance of the nets that matter is listed below (totals from `signoff extract signoff/dynamp.toml dynamp`).
 
@@ -61,4 +62,4 @@ About 6 fF of det is the detector's own drain columns (measured on a copy of the
 
 **Gain too high after extraction.** Symptom: the first clean layout gave 6.14 at tt and 7.65 at ss_cold (schematic 5.61 and 7.01). Cause: det carried 28 fF of wiring and det1 and det2 11 fF each. The buffers sat in the 4 µm detector rows, so every inverter output crossed both rows and the channel between them on a riser. We found this by deleting the capacitors of chosen nets from the extracted netlist and rerunning the tt deck. Fix: the buffers, latch PMOS and NOR moved to rows 6 and 7, aligned on their gate side, with det1 and det2 strapped on metal1 beside their inverters. The detector halves were pulled in towards the centre and det got a quiet track. The tt gain came down to 5.64.
 
-**Gain above 7.3 at ss_cold and 1.98 V (open).** Symptom: 7.44 extracted against the 7.3 ceiling. Cause: at this crossing the amplifier has almost no room for wiring. The `amp_gain` deck of that run at 20 mV, rerun by hand on an earlier extraction of this layout (7.47 as extracted), gave 7.18 with every extracted capacitor removed, 7.19 with only det's removed and 7.34 with only det1's and det2's removed. The detector's own drain capacitance alone takes about 0.1 of the 0.12 that is left. Fix: none in the layout yet. Shorter wiring on det could win a few hundredths, but the margin has to come from the detector's sizing in the schematic.
+**Gain above 7.3 at ss_cold and 1.98 V.** Symptom: 7.44 extracted against the 7.3 ceiling, with the detector NMOS at 1.5 µm (the schematic gave 7.15). Cause: at this crossing the amplifier has almost no room for wiring. The `amp_gain` deck of that run, rerun by hand on an earlier extraction of this layout (7.47 as extracted), gave 7.18 with every extracted capacitor removed, 7.19 with only det's removed and 7.34 with only det1's and det2's removed. Fix: the detector NMOS narrowed from 1.5 to 1 µm in the schematic and the layout, which raises the trip point and takes the gain to 7.27 there. It lowers the gain at ff and 85 °C more (4.82 to 4.56), so the window is now 4.53 to 7.27 and a faster detector path is the next step if either end moves.
