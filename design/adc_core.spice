@@ -72,12 +72,10 @@ xfb_n fb_n b_hi_n6 b_hi_n5 b_hi_n4 b_hi_n3 b_hi_n2 b_hi_n1 b_lo_n6 b_lo_n5 b_lo_
 + vrefp vrefn vdd vss cdac7
 
 * estimated wire loads, to be replaced by extraction
+* The amplifier's output wiring is in its extracted netlist now (29 to 32 fF
+* on each of fa_p, fa_n, fb_p, fb_n), more than the 20 fF estimated for it.
 cw_top_p top_p vss 40f
 cw_top_n top_n vss 40f
-cw_fa_p fa_p vss 20f
-cw_fa_n fa_n vss 20f
-cw_fb_p fb_p vss 20f
-cw_fb_n fb_n vss 20f
 cw_smp smp vss 30f
 cw_clk clk_buf vss 30f
 cw_stc strobe_c vss 15f

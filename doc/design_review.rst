@@ -98,8 +98,8 @@ First review
      - Budget rewritten; comparator noise at most 400 uV rms.
      - The noise row at 85 C on every corner.
 
-Second review
--------------
+Cases read from the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - C1
      - Every bench drove the sampler with DC, so a switch whose Ron rises at
        high inputs would pass while the 4.9 MHz SNDR is missed.
      - serious
@@ -118,7 +118,7 @@ Second review
      - boot_track at every corner, its sample_error_uv held to the 300 uV of
        the sampler budget by a project row. Not yet covered: feeding it to the
        model.
-   * - S2
+   * - C2
      - The controller's slack was not tied to the 1 ns that the SAR loops
        assume, so a routed controller could leave the fine array 0.75 ns.
      - serious
@@ -126,7 +126,7 @@ Second review
        switch output to 1 ns at the slow corner, and the routed delays go
        into the bridges.
      - Not yet covered: ctrl_flow.
-   * - S3
+   * - C3
      - A plain vcm switch leaves a smaller pedestal than the bootstrapped one,
        so the gain is calibrated at another common mode.
      - serious
