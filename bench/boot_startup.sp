@@ -22,13 +22,16 @@ rsrc src in 50
 vprb prb 0 pwl(0 1.4 1450n 1.4 1450.1n 1.1 1560n 1.1 1560.1n 0.6 1660n 0.6 1660.1n 0.1)
 rprb top prb 1k
 
-xdut in top vcm smp cal vdd 0 bootsw
+* cell ground on a node of its own, so that the device list below can name it
+vgnd vss 0 0
+xdut in top vcm smp cal vdd vss bootsw
 xarr top vdd vdd vdd vdd vdd 0 0 0 0 0 vdd vdd vrefp vrefn vdd 0 cdac6
 cwire top 0 100f
 
 .control
 set num_threads=1
-save v(in) v(top) v(prb) v(smp) v(vcm) v(vdd) v(xdut.cbc) v(xdut.cbm) v(xdut.ctc) v(xdut.ctm) v(xdut.enc) v(xdut.encd) v(xdut.enm) v(xdut.enmd) v(xdut.gc) v(xdut.gm) v(xdut.pgc) v(xdut.pgm)
+save v(in) v(top) v(prb) v(smp) v(cal) v(vcm) v(vdd) v(vss)
+save v(xdut.calb) v(xdut.nam) v(xdut.enmb) v(xdut.enm) v(xdut.enmd) v(xdut.rdm) v(xdut.dsm) v(xdut.gm) v(xdut.cbm) v(xdut.ctm) v(xdut.pgm) v(xdut.nac) v(xdut.encb) v(xdut.enc) v(xdut.encd) v(xdut.rdc) v(xdut.dsc) v(xdut.gc) v(xdut.cbc) v(xdut.ctc) v(xdut.pgc)
 tran 0.1n 1750n 0 0.5n
 
 * gate drive at the end of the first track after the ramp and of a late one
@@ -50,48 +53,81 @@ meas tran ron_1v4_ohm find ron at=1535n
 meas tran ron_0v9_ohm find ron at=1635n
 meas tran ron_0v4_ohm find ron at=1735n
 
-* Only pairs that touch a boosted or floating net are listed, because every other
-* net of the cell is driven between the rails.
-let stress = vector(38) * 0
-let stress[0] = vecmax(abs(v(xdut.cbc)-v(xdut.ctc)))
-let stress[1] = vecmax(abs(v(xdut.cbc)-v(xdut.enc)))
-let stress[2] = vecmax(abs(v(xdut.cbc)-v(xdut.encd)))
-let stress[3] = vecmax(abs(v(xdut.cbc)-v(xdut.gc)))
-let stress[4] = vecmax(abs(v(xdut.cbc)-v(xdut.pgc)))
-let stress[5] = vecmax(abs(v(xdut.cbc)-v(top)))
-let stress[6] = vecmax(abs(v(xdut.cbc)-v(vcm)))
-let stress[7] = vecmax(abs(v(xdut.cbc)))
-let stress[8] = vecmax(abs(v(xdut.cbm)-v(xdut.ctm)))
-let stress[9] = vecmax(abs(v(xdut.cbm)-v(xdut.enm)))
-let stress[10] = vecmax(abs(v(xdut.cbm)-v(xdut.enmd)))
-let stress[11] = vecmax(abs(v(xdut.cbm)-v(xdut.gm)))
-let stress[12] = vecmax(abs(v(xdut.cbm)-v(in)))
-let stress[13] = vecmax(abs(v(xdut.cbm)-v(xdut.pgm)))
-let stress[14] = vecmax(abs(v(xdut.cbm)-v(top)))
-let stress[15] = vecmax(abs(v(xdut.cbm)))
-let stress[16] = vecmax(abs(v(xdut.ctc)-v(xdut.gc)))
-let stress[17] = vecmax(abs(v(xdut.ctc)-v(xdut.pgc)))
-let stress[18] = vecmax(abs(v(xdut.ctc)-v(vdd)))
-let stress[19] = vecmax(abs(v(xdut.ctm)-v(xdut.gm)))
-let stress[20] = vecmax(abs(v(xdut.ctm)-v(xdut.pgm)))
-let stress[21] = vecmax(abs(v(xdut.ctm)-v(vdd)))
-let stress[22] = vecmax(abs(v(xdut.enc)-v(xdut.gc)))
-let stress[23] = vecmax(abs(v(xdut.enc)-v(xdut.pgc)))
-let stress[24] = vecmax(abs(v(xdut.enm)-v(xdut.gm)))
-let stress[25] = vecmax(abs(v(xdut.enm)-v(xdut.pgm)))
-let stress[26] = vecmax(abs(v(xdut.gc)-v(xdut.pgc)))
-let stress[27] = vecmax(abs(v(xdut.gc)-v(top)))
-let stress[28] = vecmax(abs(v(xdut.gc)-v(vcm)))
-let stress[29] = vecmax(abs(v(xdut.gc)-v(vdd)))
-let stress[30] = vecmax(abs(v(xdut.gc)))
-let stress[31] = vecmax(abs(v(xdut.gm)-v(in)))
-let stress[32] = vecmax(abs(v(xdut.gm)-v(xdut.pgm)))
-let stress[33] = vecmax(abs(v(xdut.gm)-v(top)))
-let stress[34] = vecmax(abs(v(xdut.gm)-v(vdd)))
-let stress[35] = vecmax(abs(v(xdut.gm)))
-let stress[36] = vecmax(abs(v(xdut.pgc)))
-let stress[37] = vecmax(abs(v(xdut.pgm)))
-let max_device_v = vecmax(stress)
+* Largest gate-source, gate-drain, gate-bulk and drain-source voltage of every
+* transistor of the cell over the whole run. Drain and source junctions to the
+* substrate are left out, because they break down far above 1.98 V.
+set devices = ( )
+set devices = ( $devices MLN0 xdut.calb cal vss vss )
+set devices = ( $devices MLP0 xdut.calb cal vdd vdd )
+set devices = ( $devices MNAm xdut.enmb smp xdut.nam vss )
+set devices = ( $devices MNBm xdut.nam xdut.calb vss vss )
+set devices = ( $devices MPAm xdut.enmb smp vdd vdd )
+set devices = ( $devices MPBm xdut.enmb xdut.calb vdd vdd )
+set devices = ( $devices MENm xdut.enm xdut.enmb vss vss )
+set devices = ( $devices MEPm xdut.enm xdut.enmb vdd vdd )
+set devices = ( $devices MDNm xdut.enmd xdut.enm vss vss )
+set devices = ( $devices MDPm xdut.enmd xdut.enm xdut.rdm vdd )
+set devices = ( $devices MRPm xdut.rdm vss vdd vdd )
+set devices = ( $devices MFPm xdut.dsm xdut.enmb vdd vdd )
+set devices = ( $devices MFNm xdut.dsm xdut.enmb vss vss )
+set devices = ( $devices MSm top xdut.gm in xdut.cbm )
+set devices = ( $devices MBm in xdut.gm xdut.cbm xdut.cbm )
+set devices = ( $devices MRm xdut.cbm xdut.enmd vss vss )
+set devices = ( $devices MDm xdut.gm vdd xdut.dsm xdut.dsm )
+set devices = ( $devices MCm xdut.ctm xdut.gm vdd xdut.ctm )
+set devices = ( $devices MTm xdut.gm xdut.pgm xdut.ctm xdut.ctm )
+set devices = ( $devices MGm xdut.pgm xdut.gm xdut.ctm xdut.ctm )
+set devices = ( $devices MNm xdut.pgm xdut.enm xdut.cbm vss )
+set devices = ( $devices MKm xdut.pgm xdut.gm xdut.cbm xdut.cbm )
+set devices = ( $devices MNAc xdut.encb smp xdut.nac vss )
+set devices = ( $devices MNBc xdut.nac cal vss vss )
+set devices = ( $devices MPAc xdut.encb smp vdd vdd )
+set devices = ( $devices MPBc xdut.encb cal vdd vdd )
+set devices = ( $devices MENc xdut.enc xdut.encb vss vss )
+set devices = ( $devices MEPc xdut.enc xdut.encb vdd vdd )
+set devices = ( $devices MDNc xdut.encd xdut.enc vss vss )
+set devices = ( $devices MDPc xdut.encd xdut.enc xdut.rdc vdd )
+set devices = ( $devices MRPc xdut.rdc vss vdd vdd )
+set devices = ( $devices MFPc xdut.dsc xdut.encb vdd vdd )
+set devices = ( $devices MFNc xdut.dsc xdut.encb vss vss )
+set devices = ( $devices MSc top xdut.gc vcm xdut.cbc )
+set devices = ( $devices MBc vcm xdut.gc xdut.cbc xdut.cbc )
+set devices = ( $devices MRc xdut.cbc xdut.encd vss vss )
+set devices = ( $devices MDc xdut.gc vdd xdut.dsc xdut.dsc )
+set devices = ( $devices MCc xdut.ctc xdut.gc vdd xdut.ctc )
+set devices = ( $devices MTc xdut.gc xdut.pgc xdut.ctc xdut.ctc )
+set devices = ( $devices MGc xdut.pgc xdut.gc xdut.ctc xdut.ctc )
+set devices = ( $devices MNc xdut.pgc xdut.enc xdut.cbc vss )
+set devices = ( $devices MKc xdut.pgc xdut.gc xdut.cbc xdut.cbc )
+let count = 42
+let max_device_v = 0
+set worst = none
+let i = 0
+while i < count
+  let k = 5 * i + 1
+  set name = $devices[$&k]
+  let k = k + 1
+  let vd = v($devices[$&k])
+  let k = k + 1
+  let vg = v($devices[$&k])
+  let k = k + 1
+  let vs = v($devices[$&k])
+  let k = k + 1
+  let vb = v($devices[$&k])
+  let gs = vecmax(abs(vg - vs))
+  let gd = vecmax(abs(vg - vd))
+  let gb = vecmax(abs(vg - vb))
+  let ds = vecmax(abs(vd - vs))
+  echo "$name: gs $&gs gd $&gd gb $&gb ds $&ds"
+  foreach pair gs gd gb ds
+    if $pair > max_device_v
+      let max_device_v = $pair
+      set worst = "$name $pair"
+    end
+  end
+  let i = i + 1
+end
+echo "worst device and pair: $worst"
 echo "max_device_v = $&max_device_v"
 .endc
 .end

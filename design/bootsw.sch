@@ -53,26 +53,26 @@ C {lab_pin.sym} 520 470 0 1 {name=l25 lab=enm}
 C {lab_pin.sym} 520 530 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 480 500 0 0 {name=l27 lab=enmb}
 C {lab_pin.sym} 520 500 0 1 {name=l28 lab=vss}
-T {sinks the gate discharge, sets the sampling edge} 590 490 0 0 0.2 0.2 {}
+T {fast fall turns MN off at the sampling edge} 590 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MEPm L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 520 330 0 1 {name=l30 lab=enm}
 C {lab_pin.sym} 480 300 0 0 {name=l31 lab=enmb}
 C {lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
-T {drives MD and MN} 590 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MDNm L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives MN and the reset delay} 590 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MDNm L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l33 lab=enmd}
 C {lab_pin.sym} 920 530 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 880 500 0 0 {name=l35 lab=enm}
 C {lab_pin.sym} 920 500 0 1 {name=l36 lab=vss}
-T {long and weak, delays reset after the gate falls} 990 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MDPm L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l37 lab=vdd}
+T {short, so the falling enable kicks the reset gate little} 990 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MDPm L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l37 lab=rdm}
 C {lab_pin.sym} 920 330 0 1 {name=l38 lab=enmd}
 C {lab_pin.sym} 880 300 0 0 {name=l39 lab=enm}
 C {lab_pin.sym} 920 300 0 1 {name=l40 lab=vdd}
-T {drives reset gate only} 990 290 0 0 0.2 0.2 {}
-T {bootstrap, main path from in; MS, MB and MK sit in an isolated p-well on cbm} -300 860 0 0 0.3 0.3 {}
+T {short, MRP sets the delay before the reset} 990 290 0 0 0.2 0.2 {}
+T {bootstrap, main path from in; MS, MB and MK sit in an isolated p-well on cbm, MD in one on dsm} -300 860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1000 0 0 {name=MSm L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 970 0 1 {name=l41 lab=top}
 C {lab_pin.sym} -280 1030 0 1 {name=l42 lab=in}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 520 1030 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 480 1000 0 0 {name=l51 lab=enmd}
 C {lab_pin.sym} 520 1000 0 1 {name=l52 lab=vss}
 T {resets the cap bottom within hold} 590 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MDm L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MDm L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l53 lab=gm}
-C {lab_pin.sym} 920 1030 0 1 {name=l54 lab=enm}
+C {lab_pin.sym} 920 1030 0 1 {name=l54 lab=dsm}
 C {lab_pin.sym} 880 1000 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 920 1000 0 1 {name=l56 lab=vss}
-T {gate at vdd as a cascode, discharges the gate} 990 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1000 0 1 {name=l56 lab=dsm}
+T {gate at vdd, lvt, bulk on its source, wide: drain-source stays below 1.98 V} 990 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1300 0 0 {name=MCm L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 1270 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} -280 1330 0 1 {name=l58 lab=ctm}
@@ -160,26 +160,26 @@ C {lab_pin.sym} 3520 470 0 1 {name=l95 lab=enc}
 C {lab_pin.sym} 3520 530 0 1 {name=l96 lab=vss}
 C {lab_pin.sym} 3480 500 0 0 {name=l97 lab=encb}
 C {lab_pin.sym} 3520 500 0 1 {name=l98 lab=vss}
-T {sinks the gate discharge, sets the sampling edge} 3590 490 0 0 0.2 0.2 {}
+T {fast fall turns MN off at the sampling edge} 3590 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 300 0 0 {name=MEPc L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 270 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 3520 330 0 1 {name=l100 lab=enc}
 C {lab_pin.sym} 3480 300 0 0 {name=l101 lab=encb}
 C {lab_pin.sym} 3520 300 0 1 {name=l102 lab=vdd}
-T {drives MD and MN} 3590 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 500 0 0 {name=MDNc L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives MN and the reset delay} 3590 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 500 0 0 {name=MDNc L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3920 470 0 1 {name=l103 lab=encd}
 C {lab_pin.sym} 3920 530 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 3880 500 0 0 {name=l105 lab=enc}
 C {lab_pin.sym} 3920 500 0 1 {name=l106 lab=vss}
-T {long and weak, delays reset after the gate falls} 3990 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 300 0 0 {name=MDPc L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3920 270 0 1 {name=l107 lab=vdd}
+T {short, so the falling enable kicks the reset gate little} 3990 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 300 0 0 {name=MDPc L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 270 0 1 {name=l107 lab=rdc}
 C {lab_pin.sym} 3920 330 0 1 {name=l108 lab=encd}
 C {lab_pin.sym} 3880 300 0 0 {name=l109 lab=enc}
 C {lab_pin.sym} 3920 300 0 1 {name=l110 lab=vdd}
-T {drives reset gate only} 3990 290 0 0 0.2 0.2 {}
-T {bootstrap, calibration copy from vcm; MS, MB and MK sit in an isolated p-well on cbc} 2700 860 0 0 0.3 0.3 {}
+T {short, MRP sets the delay before the reset} 3990 290 0 0 0.2 0.2 {}
+T {bootstrap, calibration copy from vcm; MS, MB and MK sit in an isolated p-well on cbc, MD in one on dsc} 2700 860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=MSc L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 970 0 1 {name=l111 lab=top}
 C {lab_pin.sym} 2720 1030 0 1 {name=l112 lab=vcm}
@@ -198,12 +198,12 @@ C {lab_pin.sym} 3520 1030 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 3480 1000 0 0 {name=l121 lab=encd}
 C {lab_pin.sym} 3520 1000 0 1 {name=l122 lab=vss}
 T {resets the cap bottom within hold} 3590 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 1000 0 0 {name=MDc L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 1000 0 0 {name=MDc L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3920 970 0 1 {name=l123 lab=gc}
-C {lab_pin.sym} 3920 1030 0 1 {name=l124 lab=enc}
+C {lab_pin.sym} 3920 1030 0 1 {name=l124 lab=dsc}
 C {lab_pin.sym} 3880 1000 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 3920 1000 0 1 {name=l126 lab=vss}
-T {gate at vdd as a cascode, discharges the gate} 3990 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3920 1000 0 1 {name=l126 lab=dsc}
+T {gate at vdd, lvt, bulk on its source, wide: drain-source stays below 1.98 V} 3990 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1300 0 0 {name=MCc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1270 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 2720 1330 0 1 {name=l128 lab=ctc}
@@ -238,3 +238,39 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1600 0 0 {name=CBc model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2700 1570 0 1 {name=l147 lab=ctc}
 C {lab_pin.sym} 2700 1630 0 1 {name=l148 lab=cbc}
 T {1 pF, gate drive 0.96 vdd against the gate load} 2790 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MFPm L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1320 330 0 1 {name=l202 lab=dsm}
+C {lab_pin.sym} 1280 300 0 0 {name=l203 lab=enmb}
+C {lab_pin.sym} 1320 300 0 1 {name=l204 lab=vdd}
+T {raises the discharge source in track} 1390 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MFNm L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 470 0 1 {name=l205 lab=dsm}
+C {lab_pin.sym} 1320 530 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 1280 500 0 0 {name=l207 lab=enmb}
+C {lab_pin.sym} 1320 500 0 1 {name=l208 lab=vss}
+T {1 um: sets the gate fall, slow for MD, fast for the sample} 1390 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 300 0 0 {name=MFPc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 270 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 4320 330 0 1 {name=l212 lab=dsc}
+C {lab_pin.sym} 4280 300 0 0 {name=l213 lab=encb}
+C {lab_pin.sym} 4320 300 0 1 {name=l214 lab=vdd}
+T {raises the discharge source in track} 4390 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 500 0 0 {name=MFNc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 470 0 1 {name=l215 lab=dsc}
+C {lab_pin.sym} 4320 530 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 4280 500 0 0 {name=l217 lab=encb}
+C {lab_pin.sym} 4320 500 0 1 {name=l218 lab=vss}
+T {1 um: sets the gate fall, slow for MD, fast for the sample} 4390 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MRPm L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 920 130 0 1 {name=l222 lab=rdm}
+C {lab_pin.sym} 880 100 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 920 100 0 1 {name=l224 lab=vdd}
+T {always on, slows the rise of the reset gate} 990 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 100 0 0 {name=MRPc L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 70 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 3920 130 0 1 {name=l232 lab=rdc}
+C {lab_pin.sym} 3880 100 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 3920 100 0 1 {name=l234 lab=vdd}
+T {always on, slows the rise of the reset gate} 3990 90 0 0 0.2 0.2 {}
