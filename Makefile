@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test converter-tt clean
+.PHONY: all netlists rtl test converter-tt crossings clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -41,3 +41,9 @@ converter-tt: build/.python-deps all
 	signoff sim signoff/schedinterp.toml adc_steps --corner tt
 	@echo "time_ns dout d1 dp dm cal_busy cal_error"
 	@grep '^code' $(RUN_TT)/ctrl_trace.txt | cut -d' ' -f2-
+
+# The four crossings of process, supply, temperature and passives, run once outside CI
+# before the corners count as closed. Two simulations at a time unless JOBS says more.
+JOBS ?= 2
+crossings: netlists
+	signoff run -j $(JOBS) crossings/crossings.toml

@@ -31,7 +31,7 @@ cwire top 0 100f
 .control
 set num_threads=1
 save v(in) v(top) v(prb) v(smp) v(cal) v(vcm) v(vdd) v(vss)
-save v(xdut.calb) v(xdut.nam) v(xdut.enmb) v(xdut.enm) v(xdut.enmd) v(xdut.rdm) v(xdut.dsm) v(xdut.gm) v(xdut.cbm) v(xdut.ctm) v(xdut.pgm) v(xdut.nac) v(xdut.encb) v(xdut.enc) v(xdut.encd) v(xdut.rdc) v(xdut.dsc) v(xdut.gc) v(xdut.cbc) v(xdut.ctc) v(xdut.pgc)
+save v(xdut.calb) v(xdut.nam) v(xdut.enmb) v(xdut.enm) v(xdut.enmd) v(xdut.rdm) v(xdut.rnm) v(xdut.dsm) v(xdut.gm) v(xdut.cbm) v(xdut.ctm) v(xdut.pgm) v(xdut.nac) v(xdut.encb) v(xdut.enc) v(xdut.encd) v(xdut.rdc) v(xdut.rnc) v(xdut.dsc) v(xdut.gc) v(xdut.cbc) v(xdut.ctc) v(xdut.pgc)
 tran 0.1n 1750n 0 0.5n
 
 * gate drive at the end of the first track after the ramp and of a late one
@@ -65,7 +65,8 @@ set devices = ( $devices MPAm xdut.enmb smp vdd vdd )
 set devices = ( $devices MPBm xdut.enmb xdut.calb vdd vdd )
 set devices = ( $devices MENm xdut.enm xdut.enmb vss vss )
 set devices = ( $devices MEPm xdut.enm xdut.enmb vdd vdd )
-set devices = ( $devices MDNm xdut.enmd xdut.enm vss vss )
+set devices = ( $devices MDNm xdut.enmd xdut.enm xdut.rnm vss )
+set devices = ( $devices MRNm xdut.rnm vdd vss vss )
 set devices = ( $devices MDPm xdut.enmd xdut.enm xdut.rdm vdd )
 set devices = ( $devices MRPm xdut.rdm vss vdd vdd )
 set devices = ( $devices MFPm xdut.dsm xdut.enmb vdd vdd )
@@ -85,7 +86,8 @@ set devices = ( $devices MPAc xdut.encb smp vdd vdd )
 set devices = ( $devices MPBc xdut.encb cal vdd vdd )
 set devices = ( $devices MENc xdut.enc xdut.encb vss vss )
 set devices = ( $devices MEPc xdut.enc xdut.encb vdd vdd )
-set devices = ( $devices MDNc xdut.encd xdut.enc vss vss )
+set devices = ( $devices MDNc xdut.encd xdut.enc xdut.rnc vss )
+set devices = ( $devices MRNc xdut.rnc vdd vss vss )
 set devices = ( $devices MDPc xdut.encd xdut.enc xdut.rdc vdd )
 set devices = ( $devices MRPc xdut.rdc vss vdd vdd )
 set devices = ( $devices MFPc xdut.dsc xdut.encb vdd vdd )
@@ -99,7 +101,7 @@ set devices = ( $devices MTc xdut.gc xdut.pgc xdut.ctc xdut.ctc )
 set devices = ( $devices MGc xdut.pgc xdut.gc xdut.ctc xdut.ctc )
 set devices = ( $devices MNc xdut.pgc xdut.enc xdut.cbc vss )
 set devices = ( $devices MKc xdut.pgc xdut.gc xdut.cbc xdut.cbc )
-let count = 42
+let count = 44
 let max_device_v = 0
 set worst = none
 let i = 0

@@ -48,6 +48,9 @@ xload3 outp_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload4 outn_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 
 .ic v(inp_n)={vcmn-vhalf} v(inn_n)={vcmn+vhalf} v(inp_p)={vcmp-vhalf} v(inn_p)={vcmp+vhalf}
+* Both latches start from the decision that the first strobe repeats. Left to the
+* operating point, a latch sits metastable at mid-supply and settles during that strobe.
+.ic v(outp_n)=0 v(outn_n)={vdd} v(outp_p)=0 v(outn_p)={vdd}
 
 .control
 set num_threads=1

@@ -62,10 +62,10 @@ C {lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
 T {drives MN and the reset delay} 590 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MDNm L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l33 lab=enmd}
-C {lab_pin.sym} 920 530 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 920 530 0 1 {name=l34 lab=rnm}
 C {lab_pin.sym} 880 500 0 0 {name=l35 lab=enm}
 C {lab_pin.sym} 920 500 0 1 {name=l36 lab=vss}
-T {short, so the falling enable kicks the reset gate little} 990 490 0 0 0.2 0.2 {}
+T {short, so the falling enable kicks the reset gate little; MRN sets the fall} 990 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MDPm L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l37 lab=rdm}
 C {lab_pin.sym} 920 330 0 1 {name=l38 lab=enmd}
@@ -169,10 +169,10 @@ C {lab_pin.sym} 3520 300 0 1 {name=l102 lab=vdd}
 T {drives MN and the reset delay} 3590 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 500 0 0 {name=MDNc L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3920 470 0 1 {name=l103 lab=encd}
-C {lab_pin.sym} 3920 530 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 3920 530 0 1 {name=l104 lab=rnc}
 C {lab_pin.sym} 3880 500 0 0 {name=l105 lab=enc}
 C {lab_pin.sym} 3920 500 0 1 {name=l106 lab=vss}
-T {short, so the falling enable kicks the reset gate little} 3990 490 0 0 0.2 0.2 {}
+T {short, so the falling enable kicks the reset gate little; MRN sets the fall} 3990 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 300 0 0 {name=MDPc L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3920 270 0 1 {name=l107 lab=rdc}
 C {lab_pin.sym} 3920 330 0 1 {name=l108 lab=encd}
@@ -274,3 +274,15 @@ C {lab_pin.sym} 3920 130 0 1 {name=l232 lab=rdc}
 C {lab_pin.sym} 3880 100 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 3920 100 0 1 {name=l234 lab=vdd}
 T {always on, slows the rise of the reset gate} 3990 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MRNm L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 670 0 1 {name=l241 lab=rnm}
+C {lab_pin.sym} 920 730 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 880 700 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 920 700 0 1 {name=l244 lab=vss}
+T {always on, holds the reset through the start of track} 990 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 700 0 0 {name=MRNc L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 670 0 1 {name=l251 lab=rnc}
+C {lab_pin.sym} 3920 730 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 3880 700 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 3920 700 0 1 {name=l254 lab=vss}
+T {always on, holds the reset through the start of track} 3990 690 0 0 0.2 0.2 {}

@@ -1,12 +1,12 @@
 # bootsw: voltages above vdd on the discharge device
 
-The 1.98 V rule of the specification holds for the gate oxide and for drain to source. boot_startup checks it as `max_device_v`, the largest |Vgs|, |Vgd|, |Vgb| and |Vds| of every transistor of the cell over the whole run, from the supply ramp on, and prints each device's four figures and the worst pair in its log. The row `boot_device_voltage` holds it to 1.98 V at every corner.
+The 1.98 V rule of the specification holds for the gate oxide and for drain to source. boot_startup checks it as `max_device_v`, the largest |Vgs|, |Vgd|, |Vgb| and |Vds| of every transistor of the cell over the whole run, from the supply ramp on. Its log lists each device's four figures and names the worst device and pair. The row `boot_device_voltage` holds the figure to 1.98 V at every corner, and `boot_device_voltage_supply` holds it at ss, -40 °C and 1.98 V.
 
-Junctions to the substrate are not part of the figure. The drain of a discharge device with its bulk at vss carries the boosted gate (up to 3.3 V at ff_hot), which is well below the breakdown of an n+ to p-substrate junction, so it is allowed.
+Junctions to the substrate are not part of the figure. The drain of a discharge device with its bulk at vss carries the boosted gate (up to 3.3 V at ff_hot), which is far below the breakdown of an n+ to p-substrate junction, so it is allowed.
 
 ## Symptom
 
-Before the change below, boot_startup gave these peaks (schematic, signoff sim at each corner):
+Before the change below, boot_startup gave these peaks (schematic, `signoff sim` at each corner):
 
 | Device | Pair | tt (V) | ss_cold (V) | ff_hot (V) | When |
 |---|---|---|---|---|---|
@@ -16,31 +16,35 @@ Before the change below, boot_startup gave these peaks (schematic, signoff sim a
 
 ## Cause
 
-MD is the cascode (gate at vdd) that discharges the switch gate. Its source was the enable, which the 3 µm inverter pulls to ground much faster than MD can empty the gate node, so the whole boosted gate briefly stood across MD. A slower source alone does not cure it. MD starts to conduct only once its source is a threshold below vdd, so its drain-source voltage is at least vin + Vth - 0.04 vdd, and with the bulk at vss the threshold carries the body effect of a source near 1 V. With a separate 0.42 µm by 1 µm pull-down, MD still reached 2.07 V at tt and 2.19 V at ss_cold, and the sample error rose to 679 µV at ss_cold.
+MD is the cascode (gate at vdd) that discharges the switch gate. Its source was the enable, which the 3 µm inverter pulls to ground much faster than MD can empty the gate node, so nearly the whole boosted gate stood across MD for a moment. A slower source alone does not cure it. MD starts to conduct only once its source is a threshold below vdd, so its drain-source voltage is at least vin + Vth - 0.04 vdd, and with the bulk at vss the threshold carries the body effect of a source near 1 V. With a separate 0.42 µm by 1 µm pull-down, MD still reached 2.07 V at tt and 2.19 V at ss_cold, and the sample error rose to 679 µV at ss_cold.
 
-The reset delay was an inverter of 0.5 µm long devices. When the enable fell, the channel charge of its on NMOS pushed enmd about 0.3 V below vss, and when it rose, that of the on PMOS pushed enmd above vdd.
+The reset delay was an inverter of 0.5 µm long devices. The channel charge of the device that was on coupled each enable edge into enmd, 0.3 V past the rail.
 
 ## Fix
 
 | Change | Reason |
 |---|---|
-| MD's source driven by an inverter of its own (MFP, MFN) on dsm, pull-down 1 µm | the gate falls with MD's source, so MD never carries the full boost |
-| MD as nfet_01v8_lvt, 12 µm, in an isolated p-well on dsm | no body effect and a low threshold cut the floor above to about 1.9 V |
+| MD's source on dsm, driven by an inverter of its own (MFP, MFN) with a 1 µm pull-down | the gate falls with MD's source, so MD never carries the full boost |
+| MD as nfet_01v8_lvt, 12 µm, in an isolated p-well on dsm | no body effect and a low threshold bring that floor to about 1.9 V |
 | MN keeps the fast enable | MT is still turned off at the sampling edge |
-| reset delay from short devices (MDN, MDP) and an always-on PMOS (MRP, 0.42 µm by 1 µm) in series with MDP | the switching devices couple little into enmd, and MRP sets the delay |
+| reset delay from short devices (MDN, MDP), each in series with an always-on 0.42 µm by 1 µm device (MRN, MRP) | the switching devices couple little into enmd, and the always-on devices set both delays |
 
-The well of MD is forward-biased from dsm into the gate for a moment at the start of track, while the gate is still low. That only precharges the gate, which MD's channel does as well, and the switch boosts normally (first_track_ratio 1.000).
+MRN also holds MR on through the start of track. Without it the cap bottom fell to -0.18 V while the gate charge was shared with the capacitor, and MN saw 1.99 V gate to source at ff with high passives (1.8 V, 27 °C).
+
+The well of MD is forward-biased from dsm into the gate for a moment at the start of track, while the gate is still low. That only precharges the gate, which MD's channel does as well, and the switch boosts normally.
 
 Results after the change (schematic, `signoff sim signoff/schedinterp.toml BENCH --corner C`):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | first_track_ratio | 1.000 | 1.000 | 1.000 |
-| MD drain to source (V) | 1.86 | 1.93 | 1.73 |
-| max_device_v (V) | 1.959 | 1.930 | 2.157 |
-| worst pair | MN gate to source | MD drain to source | MDP drain to source |
-| sample_error_uv (boot_track) | 27.7 | 48.7 | 88.3 |
+| MD drain to source (V) | 1.85 | 1.93 | 1.73 |
+| max_device_v (V) | 1.933 | 1.929 | 2.139 |
+| worst pair | MN gate to source | MD drain to source | MRP gate to drain |
+| sample_error_uv (boot_track) | 27.8 | 144.4 | 64.3 |
+
+The sample error at ss_cold was 32 µV before the change. It moves by a factor of two with the reset timing (MRN 0.5 µm long gave 127 µV at ss_cold and 252 µV at ff_hot), so the reset delay should not be changed without boot_track at all three corners.
 
 ## Open
 
-At ff_hot the supply is 1.98 V itself, so any node that rings past a rail puts a device above the limit. Every logic node of the cell does, by 20 to 180 mV, for a few tens of picoseconds after a clock edge. The largest is the reset delay (MDP, 2.157 V, rdm above vdd while enmd dips below vss). Even the idle calibration copy reaches 2.06 V, through feedthrough of the bench's sampling clock, which itself rings 0.05 to 0.1 V past the rails. The row fails at ff_hot until these edges are tamed.
+When the supply is 1.98 V, as at ff_hot and at the ss, -40 °C, 1.98 V crossing, any node that rings past a rail puts a device above the limit. Every logic node of the cell does, by 20 to 160 mV, for a few tens of picoseconds after a clock edge. The largest are rdm above vdd when MDP turns off (MRP gate to drain, 2.14 V at ff_hot) and the cap bottom below vss at the start of track (MN gate to source, 2.14 V at the crossing). Even the idle calibration copy reaches 2.07 V, through feedthrough of the bench's sampling clock, which itself rings about 75 mV past vdd. Both rows stay missed at 1.98 V until these edges are tamed.
