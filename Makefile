@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test converter-tt clean mismatch
+.PHONY: all netlists rtl layout layout-png test converter-tt crossings mismatch clean
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -57,6 +57,12 @@ converter-tt: build/.python-deps all
 	@echo "time_ns dout d1 dp dm cal_busy cal_error"
 	@grep '^code' $(RUN_TT)/ctrl_trace.txt | cut -d' ' -f2-
 
+# The four crossings of process, supply, temperature and passives, run once outside CI
+# before the corners count as closed. Two simulations at a time unless JOBS says more.
+JOBS ?= 2
+crossings: all
+	signoff run -j $(JOBS) crossings/crossings.toml
+
 # mismatch spread of the blocks at tt, seeded, outside CI
 mismatch: all
-	signoff run mismatch/mismatch.toml
+	signoff run -j $(JOBS) mismatch/mismatch.toml
