@@ -17,13 +17,13 @@ CI judges every block at the three corners of the specification, where process, 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from the second run of `make crossings` (after the fixes below).
+Every figure is from the schematic with estimated wire loads, from the second run of `make crossings` (after the fixes below), except the amplifier's. Its three rows come from `signoff sim crossings/crossings.toml amp_gain` on the extracted amplifier with the detector NMOS at 1 µm, loaded by the cdac7 schematic.
 
 | Row | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| amp_gain | 4 to 8 | 7.149 | 4.706 | 6.453 | 4.830 |
-| amp_gain_max | at most 7.3 | 7.149 | 4.706 | 6.453 | 4.830 |
-| amp_compression | 0.97 to 1.03 | 0.992 | 0.996 | 0.985 | 0.993 |
+| amp_gain | 4 to 8 | 7.274 | 4.528 | 6.507 | 4.647 |
+| amp_gain_max | at most 7.3 | 7.274 | 4.528 | 6.507 | 4.647 |
+| amp_compression | 0.97 to 1.03 | 0.990 | 1.005 | 0.996 | 1.006 |
 | boot_startup (first_track_ratio) | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 |
 | boot_device_voltage (V) | at most 1.98 | 2.139, missed | 1.743 | 1.918 | 1.942 |
 | sampler_error (µV) | at most 300 | 173.9 | 43.5 | 37.8 | 95.5 |
@@ -33,7 +33,7 @@ Every figure is from the schematic with estimated wire loads, from the second ru
 
 Every row is met except the bootsw device voltage at ss, -40 °C and 1.98 V. That case is kept as the project row `boot_device_voltage_supply` (ss_cold at vdd = 1.98 V), and the cause is in `bootsw-device-stress.md`. It is the ringing of the cell's logic past the rails when the supply itself is at the 1.98 V limit, and it misses at ff_hot in CI by the same amount.
 
-The amplifier meets every row at the crossings. Its highest gain, 7.149 at ss, -40 °C and 1.98 V, leaves 0.15 below the 7.3 ceiling, which the project row `amp_gain_max_supply` already holds.
+The amplifier meets every row at the crossings. Its highest gain, 7.274 at ss, -40 °C and 1.98 V, leaves 0.026 below the 7.3 ceiling, which the project row `amp_gain_max_supply` holds in CI. The schematic with the earlier 1.5 µm detector NMOS gave 7.149, 4.706, 6.453 and 4.830. The drawn amplifier's wiring raised the highest gain to 7.44, and the narrower detector NMOS brought it back (`dynamp-layout.md`).
 
 ## Misses of the first run and their fixes
 
