@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed once before any circuit was drawn, by reading and
-calculation, and a second time later from the plan and the specification
-alone. Each finding is listed with the case that fails, how serious it is,
+calculation. Three cases were then read from the plan and the specification
+alone, and a second review of the plan followed the first working
+converter. Each finding is listed with the case that fails, how serious it is,
 what was changed, and the test or run that now covers it. "Not yet covered"
 names the part that will cover it when it is built.
 
@@ -53,8 +54,12 @@ First review
        9.5 over the crossings, wider than any centring allows.
      - serious
      - The amplifier resets to vrefa and its detector runs from vrefa.
-     - amp_gain at tt, ss_cold and ff_hot in CI. Not yet covered: the four
-       crossings, and the model's span check at the largest gain.
+     - amp_gain at tt, ss_cold and ff_hot in CI on the extracted amplifier,
+       with the project rows amp_gain_max (at most 7.3) and
+       amp_gain_max_supply (ss at -40 C and 1.98 V). The four crossings were
+       run once with `make crossings` (doc/notes/crossings.md): 4.53 to 7.27
+       extracted. Not yet covered: the model's span check at the largest
+       gain.
    * - R5
      - Calibration assumed the pins at the common mode; a 1.2 V input during
        calibration divides by zero.
@@ -81,9 +86,11 @@ First review
      - The settling window left out the controller's 1.5 ns, and a one-cycle
        multiply does not fit.
      - minor
-     - Arrays settle in 1.6 ns, d_cosim carries 1 ns of output delay, and
-       the multiply is shift and add over 11 cycles.
-     - adc_steps at ss_cold with the 1 ns delay. Not yet covered: ctrl_slack_slow.
+     - Arrays settle in 1.6 ns, d_cosim carries the controller's output
+       delay (2 ns since S2 below), and the multiply is shift and add over
+       11 cycles.
+     - adc_steps at every corner with the 2 ns delay. Not yet covered:
+       ctrl_slack_slow.
    * - R9
      - The CPU budget had no margin.
      - minor
@@ -137,3 +144,73 @@ Cases read from the plan
        plate_cm_shift holds the difference within 10 mV (about 1.5 % of
        gain, from amp_gain's 5.96 at 0.85 V and 5.20 at 0.92 V). Not yet
        covered: the model's separate calibration and conversion gains.
+
+Second review
+-------------
+
+The plan was reviewed again after the converter first worked on
+transistors, looking at what was still to be built: mismatch and crossings,
+the drawn amplifier, the model, the controller's benches and flow, and the CI
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The reciprocal is taken at one calibration point, so a bent
+       amplifier is not cancelled. With a mismatch offset on the coarse
+       comparator every coarse boundary steps by about 3c LSB for a cubic
+       term c, and a linear model hides it.
+     - serious
+     - amp_gain prints the gain at +-45 mV over the gain at +-5 mV, held
+       within 3 %. The model takes the measured transfer curve.
+     - The project row amp_compression at every corner (0.990 to 1.012 on the
+       extracted amplifier) and at the crossings; 10 mismatch samples at tt
+       gave 0.982 to 1.017 (doc/notes/mismatch.md). Not yet covered: the
+       model's nine-point curve, dnl and model_agree.
+   * - S2
+     - The controller was given 1 ns from clk_bit's falling edge to its
+       outputs, but tree, clock-to-output and port buffer take 1.5 to 2.1 ns
+       at the slow corner.
+     - serious
+     - The controller's budget is 2 ns, and adc_steps' bridges carry 2 ns at
+       every corner.
+     - adc_steps at tt, ss_cold and ff_hot with the 2 ns d_cosim delay.
+       Not yet covered: ctrl_slack_slow with the 2 ns output constraint.
+   * - S3
+     - The fine span holds 7.3 x 64.25 mV + 15 mV with 3 sigma offsets, but
+       the gain row allows up to 8.
+     - minor
+     - The project holds the gain at most 7.3 at every corner and crossing.
+     - The project rows amp_gain_max and amp_gain_max_supply, and the
+       crossings run. The measured 3 sigma offsets are 10.9 mV coarse,
+       12.4 mV fine and 10.5 mV in the amplifier (doc/notes/mismatch.md).
+   * - S4
+     - Transients are noiseless, so a slow comparator ramp gives an offset
+       but no noise, and the model's noise draws would come from no block
+       simulation.
+     - minor
+     - The model bench runs its own .noise decks and labels the noise an
+       estimate.
+     - Not yet covered: the model bench.
+   * - S5
+     - A sine histogram of 4096 samples gives about five hits a code, so the
+       dnl row would fail on counting alone.
+     - minor
+     - DNL comes from the 511 transition levels found by bisection with the
+       noise draws frozen.
+     - Not yet covered: the dnl row and the Python tests of transition-level
+       DNL.
+   * - S6
+     - At 0.7 x 4.5 the rounding of a noiseless calibration can cost more
+       than the 0.7 dB of the gain-spread stretch row.
+     - minor
+     - Left to the model's results; a residue that moves between the four
+       calibration conversions is the first thing to try.
+     - Not yet covered: gain_spread (stretch, printed).
