@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from schedinterp.steps import (Code, Measures, RunError, figures, read_measures, read_trace,
-                               sample_of, stepped_codes)
+                               sample_of, stepped_codes, supply_power)
 
 CASES = Path(__file__).resolve().parent / "cases" / "adc_steps"
 
@@ -42,12 +42,23 @@ def test_figures_of_an_ideal_run():
     result = figures(codes, measures)
     assert result["line_error_lsb"] <= 0.5
     assert result["full_scale_vpp"] == pytest.approx(2.0, rel=0.01)
-    # power drawn is positive from vdd and vrefp, and vrefn takes some back
-    assert result["power_mw"] == pytest.approx(1.8 * 0.1 + 1.45 * 0.02 - 0.35 * 0.01)
+    # vrefn sinks its current and still adds
+    assert result["power_mw"] == pytest.approx(1.8 * 0.1 + 1.45 * 0.02 + 0.35 * 0.01)
     assert result["mean_dp_minus_dm"] == pytest.approx(20)
     assert result["strobe_after_sample_ns"] == pytest.approx(3.1)
     # conversions sit 3 mV above calibration, not below
     assert result["plate_cm_shift_mv"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("sinking", ["vrefp", "vrefn"])
+@pytest.mark.parametrize("first", ["vdd", "vrefp", "vrefn"])
+def test_sinking_reference_adds(sinking, first):
+    currents = {"vdd": -100e-6, "vrefp": -20e-6, "vrefn": -10e-6}
+    currents[sinking] = -currents[sinking]
+    levels = {"vdd": 1.8, "vrefp": 1.45, "vrefn": 0.35}
+    names = [first] + [name for name in levels if name != first]
+    supplies = {name: (levels[name], currents[name]) for name in names}
+    assert supply_power(supplies) == pytest.approx(1.8 * 100e-6 + 1.45 * 20e-6 + 0.35 * 10e-6)
 
 
 def test_missing_plate_cm_fails():

@@ -152,12 +152,19 @@ def plate_cm_shift(measures, samples):
     return sum(stepped) / len(stepped) - sum(calibration) / len(calibration)
 
 
+def supply_power(supplies):
+    """Power of vdd and the references, each counted as a load on its source."""
+    # A reference that sinks charge still burns power in its buffer and gives
+    # nothing back, so every source adds |V I| whatever the current's sign.
+    return sum(abs(level * current) for level, current in supplies.values())
+
+
 def figures(codes, measures):
     samples = sorted(measures.inputs)
     chosen = stepped_codes(codes, samples)
     inputs = [measures.inputs[s] for s in samples]
     outputs = [c.dout for c in chosen]
-    power_w = sum(level * -current for level, current in measures.supplies.values())
+    power_w = supply_power(measures.supplies)
     return {
         "line_error_lsb": line_error(inputs, outputs),
         "full_scale_vpp": full_scale(inputs, outputs),
