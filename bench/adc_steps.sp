@@ -87,14 +87,17 @@ aout [d_c_hi_p5 d_c_hi_p4 d_c_hi_p3 d_c_hi_p2 d_c_hi_p1 d_c_lo_p5 d_c_lo_p4 d_c_
 +  b_hi_n6 b_hi_n5 b_hi_n4 b_hi_n3 b_hi_n2 b_hi_n1 b_lo_n6 b_lo_n5 b_lo_n4 b_lo_n3 b_lo_n2 b_lo_n1
 +  amp_rst amp_en sel_a sel_b stb_c stb_a stb_b smp_cal] to_analog
 
-* XSPICE lowers the truncation tolerance to 1 by default, which triples the run time
-.options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear klu xtrtol=7
+* XSPICE lowers the truncation tolerance to 1 by default, which triples the run time.
+* Trapezoidal steps and device bypass need about half the CPU time of gear without
+* bypass for the same codes (doc/notes/adc-steps-run-time.md).
+.options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=trap klu xtrtol=7 bypass=1
 
 .control
 set num_threads=1
 save srcp srcn vdd_src vrefp_src vrefn_src vrefa_src vcm_src
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvrefa) i(vvcm) xcore.smp xcore.strobe_c xcore.top_p xcore.top_n
-tran 20p 2430n 0 100p
+* A step ceiling above 200 ps lets the amplifier's integration lose about 2 % of its gain.
+tran 20p 2430n 0 200p
 
 * input at each sampling instant (falling edge of clk_smp)
 let vdiff = v(srcp) - v(srcn)
@@ -153,5 +156,7 @@ meas tran topen when v(xcore.smp)=$&half fall=1 td=1100n
 meas tran tstrobe when v(xcore.strobe_c)=$&half rise=1 td=1100n
 echo "switch_open $&topen" >> adc_steps.meas
 echo "first_strobe $&tstrobe" >> adc_steps.meas
+
+rusage all
 .endc
 .end

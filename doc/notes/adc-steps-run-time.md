@@ -1,0 +1,70 @@
+# adc_steps: one run took 16 minutes of CPU time
+
+## Symptom
+
+One adc_steps run at tt took 970 s of CPU time (16.2 minutes, user time of `signoff sim` read
+with `/usr/bin/time`, with five to eight other simulations on the 8-core machine; about
+9 minutes alone). CI runs it seven times.
+
+## Cause
+
+The simulated span cannot shrink. Calibration ends when cal_busy falls at cycle 14 of sample 10
+(1090.7 ns), sample 11 is the first one converted after it, and the code of sample 22 leaves the
+controller at 2428.2 ns, just inside the 2430 ns transient. Both ends are set by the controller's
+own sequence, not by the deck.
+
+Nearly all the CPU time is the analog solver. `rusage all` at the end of the baseline run gave:
+
+| | Baseline |
+|---|---|
+| Accepted / rejected time points | 44,584 / 8,225 |
+| Newton iterations | 197,606 |
+| Device load | 750 s of 973 s analysis |
+| Factor and solve | 103 s |
+
+Loading the 600 or so BSIM4 devices costs 3.8 ms an iteration. The controller is cheap: a counting
+copy of the d_cosim wrapper saw about 1,160 input and 450 output changes in the whole run.
+
+The time points gather at the three edges of each 6.25 ns bit cycle: the rising edge of clk_bit
+with the comparators regenerating, its falling edge, and the controller's outputs ramping through
+the bridges. Between edges the 100 ps step ceiling sets the step. Gear rejected one step in six,
+about twice as many as the trapezoidal rule on the same window, and ngspice leaves device bypass
+off.
+
+## Fix
+
+The deck now uses `method=trap` with `bypass=1` and a 200 ps step ceiling. The circuit, the
+stimulus and the measurements are unchanged.
+
+| | Before | After |
+|---|---|---|
+| Options | gear, 100 ps ceiling | trap, bypass, 200 ps ceiling |
+| Accepted / rejected time points | 44,584 / 8,225 | 28,786 / 4,729 |
+| Newton iterations | 197,606 | 140,159 |
+| Device load per iteration | 3.8 ms | 2.65 ms |
+| CPU time, ngspice user time | 970 s | 511 s |
+
+Both runs are at tt with the controller delay at 1 ns, and both had five to eight other
+simulations beside them, so the ratio (0.53) is the figure to carry over. Alone, the baseline's
+9 minutes become about 4.7 minutes.
+
+The step ceiling is the one option that moved a figure. We checked it on the first 400 ns against
+a reference run (gear, reltol 1e-4, 50 ps ceiling), taking the amplifier gain as the held residue
+on the ping fine array over the coarse residue of a calibration sample. The reference gave 5.345
+and the old options 5.329. A 400 ps ceiling gave 5.24, and over the whole run it moved the
+calibrated R from 174 to 178 and mean Dp - Dm from 23.4 to 22.8, so the ceiling stays at 200 ps.
+
+With the new options the whole run gave R = 174 again and the same line error (0.561 LSB). The
+unrounded codes moved by -0.01 to -0.35 LSB, mostly by the 0.18 LSB shift of the calibrated
+offset, and two of the twelve codes (340 and 383) came out one lower. A run with gear, bypass and a
+400 ps ceiling moved the same codes by as much, so this is the spread of the simulation, not a
+change of the converter.
+
+| Figure | Before | After |
+|---|---|---|
+| line_error_lsb | 0.561 | 0.561 |
+| full_scale_vpp | 2.029 | 2.030 |
+| power_mw (every reference counted as a load) | 0.291 | 0.293 |
+| mean_dp_minus_dm | 23.42 | 23.50 |
+| strobe_after_sample_ns | 3.24 | 3.24 |
+| plate_cm_shift_mv | -1.48 | -1.53 |
