@@ -53,9 +53,9 @@ xcore inp inn vcm vrefp vrefn vrefa clk_bit clk_smp
 + cmp_c_p cmp_c_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n
 + vdd 0 adc_core
 
-* controller under d_cosim: its 1 ns output delay stands for flop, decode and
-* wiring at the slow corner
-.model ctrl d_cosim(simulation="ivlng" delay=1n sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"])
+* controller under d_cosim: its 2 ns output delay from the falling edge of
+* clk_bit stands for flop, decode and wiring at the slow corner
+.model ctrl d_cosim(simulation="ivlng" delay=2n sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"])
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
