@@ -58,7 +58,9 @@ With the new options the whole run gave R = 174 again and the same line error (0
 unrounded codes moved by -0.01 to -0.35 LSB, mostly by the 0.18 LSB shift of the calibrated
 offset, and two of the twelve codes (340 and 383) came out one lower. A run with gear, bypass and a
 400 ps ceiling moved the same codes by as much, so this is the spread of the simulation, not a
-change of the converter.
+change of the converter. Worked back from the raw D1, Dp and Dm and the calibration in the
+trace, the codes of any two option sets we tried differ by one or two fine codes (0.17 LSB each)
+at single steps, and the largest distance of an unrounded code from its line was 0.25 to 0.52 LSB.
 
 | Figure | Before | After |
 |---|---|---|
