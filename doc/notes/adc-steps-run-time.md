@@ -1,10 +1,9 @@
-# adc_steps: one run took 16 minutes of CPU time
+# adc_steps: one run took 13 to 16 minutes of CPU time
 
 ## Symptom
 
-One adc_steps run at tt took 970 s of CPU time (16.2 minutes, user time of `signoff sim` read
-with `/usr/bin/time`, with five to eight other simulations on the 8-core machine; about
-9 minutes alone). CI runs it seven times.
+One adc_steps run at tt took 970 s of CPU time with five to eight other simulations on the
+8-core machine and 776 s alone (user time read with `/usr/bin/time`). CI runs it seven times.
 
 ## Cause
 
@@ -41,12 +40,15 @@ stimulus and the measurements are unchanged.
 | Options | gear, 100 ps ceiling | trap, bypass, 200 ps ceiling |
 | Accepted / rejected time points | 44,584 / 8,225 | 28,786 / 4,729 |
 | Newton iterations | 197,606 | 140,159 |
-| Device load per iteration | 3.8 ms | 2.65 ms |
-| CPU time, ngspice user time | 970 s | 511 s |
+| CPU time alone | 776 s | 523 s |
+| CPU time, both runs side by side with four to seven others | 834 s | 428 s |
 
-Both runs are at tt with the controller delay at 1 ns, and both had five to eight other
-simulations beside them, so the ratio (0.53) is the figure to carry over. Alone, the baseline's
-9 minutes become about 4.7 minutes.
+CPU time is the ngspice process's user time from `/usr/bin/time`. The runs alone had nothing
+else on the machine (load average 1.0), and the 523 s run is the deck as committed, with the
+controller delay at 2 ns (138,029 iterations). Every other column is at tt with the delay at 1 ns.
+The saving depends on the load: bypass cut the device load per iteration by 30 % on a busy machine
+(3.8 ms to 2.65 ms) but by only 8 % alone (2.98 ms to 2.75 ms), so a run alone gains a third and
+a run among others half.
 
 The step ceiling is the one option that moved a figure. We checked it on the first 400 ns against
 a reference run (gear, reltol 1e-4, 50 ps ceiling), taking the amplifier gain as the held residue
