@@ -88,8 +88,8 @@ aout [d_c_hi_p5 d_c_hi_p4 d_c_hi_p3 d_c_hi_p2 d_c_hi_p1 d_c_lo_p5 d_c_lo_p4 d_c_
 +  amp_rst amp_en sel_a sel_b stb_c stb_a stb_b smp_cal] to_analog
 
 * XSPICE lowers the truncation tolerance to 1 by default, which triples the run time.
-* Trapezoidal steps and device bypass need about half the CPU time of gear without
-* bypass for the same codes (doc/notes/adc-steps-run-time.md).
+* Trapezoidal steps with device bypass take a half to two thirds of the CPU time of
+* gear, and the codes stay within the simulation's own spread (doc/notes/adc-steps-run-time.md).
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=trap klu xtrtol=7 bypass=1
 
 .control
