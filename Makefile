@@ -53,7 +53,7 @@ test: build/.python-deps rtl
 # the whole converter at tt: prints the figures, then every output code
 RUN_TT := build/signoff/schedinterp.sim.adc_steps/spec/adc_steps/tt
 converter-tt: build/.python-deps all
-	signoff sim signoff/schedinterp.toml adc_steps --corner tt
+	signoff sim signoff/schedinterp.toml adc_steps --corner tt --samples 0
 	@echo "time_ns dout d1 dp dm cal_busy cal_error"
 	@grep '^code' $(RUN_TT)/ctrl_trace.txt | cut -d' ' -f2-
 

@@ -27,68 +27,115 @@ SARs, calibrates the denominator at start-up and forms the output code.
 
 ## Results
 
-Every figure comes from `signoff sim signoff/schedinterp.toml BENCH --corner CORNER` on the
-schematic with estimated wire loads (nothing is drawn or modelled yet). The limits are the
-specification's; the last four rows are the project's own.
+Every figure comes from `signoff sim signoff/schedinterp.toml BENCH --corner CORNER` (or
+`signoff/dynamp.toml` where it says so). The amplifier dynamp is drawn and extracted, and every
+bench that holds it simulates its extracted netlist (capacitance only). Every other block is
+simulated from its schematic, with estimated wire loads in `design/adc_core.spice` where the core
+joins them. The limits are the specification's. The rows after the first seven are the project's
+own.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| line_typ, line_corners: worst distance from the best-fit line | 1.5 LSB at tt, 3 LSB at every corner | 0.56 | 0.61 | 0.72 | adc_steps |
-| full_scale | 1.9 to 2.1 Vpp | 2.029 | 2.053 | 1.994 | adc_steps |
-| power | 0.6 mW at tt | 0.277 | 0.237 | 0.340 | adc_steps |
-| amp_gain | 4 to 8 | 5.61 | 7.01 | 4.84 | amp_gain |
-| noise, estimate at 85 °C | 450 µV rms | 233 | 214 | 256 | noise |
-| boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup |
-| dp_minus_dm: mean Dp - Dm | 16 to 32 | 23.4 | 28.1 | 21.6 | adc_steps |
-| strobe_after_sample | at least 1 ns | 3.24 | 3.33 | 3.22 | adc_steps |
-| plate_cm_shift: coarse plate common mode, conversions less calibration | ±10 mV | -1.5 | -1.1 | -2.3 | adc_steps |
-| sampler_error: 4.9 MHz sine, rms after a sine fit | 300 µV | 25 | 32 | 149 | boot_track |
-| cmp_decision_coarse, _fine: 0.5 mV input | 1.5 ns | 0.46, 0.57 | 0.67, 0.93 | 0.35, 0.46 | sacmp_decision |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| line_typ, line_corners: worst distance from the best-fit line (LSB) | 1.5 at tt, 3 at every corner | 0.59 | 0.48 | 0.86 | adc_steps | extracted amplifier, rest schematic |
+| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.84, 0.59, 0.59 | | | adc_steps | extracted amplifier, rest schematic |
+| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.049 | 1.987 | adc_steps | extracted amplifier, rest schematic |
+| power (mW) | 0.6 at tt | 0.298 | 0.265 | 0.357 | adc_steps | extracted amplifier, rest schematic |
+| amp_gain | 4 to 8 | 5.39 | 6.99 | 4.56 | amp_gain | extracted amplifier, cdac7 schematic |
+| noise, estimate at 85 °C (µV rms) | 450 | 236 | 216 | 258 | noise | extracted amplifier, rest schematic |
+| boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup | schematic |
+| amp_gain_max; at ss, -40 °C, 1.98 V (amp_gain_max_supply) | 7.3 | 5.39 | 6.99; 7.27 | 4.56 | amp_gain | extracted amplifier |
+| amp_compression: gain at ±45 mV over gain at ±5 mV | 0.97 to 1.03 | 1.012 | 0.993 | 1.009 | amp_gain | extracted amplifier |
+| dp_minus_dm: mean Dp - Dm | 16 to 32 | 22.6 | 27.8 | 20.5 | adc_steps | extracted amplifier, rest schematic |
+| strobe_after_sample (ns) | at least 1 | 3.24 | 3.32 | 3.22 | adc_steps | extracted amplifier, rest schematic |
+| plate_cm_shift: coarse plate common mode, conversions less calibration (mV) | ±10 | -1.3 | -0.8 | -2.1 | adc_steps | extracted amplifier, rest schematic |
+| sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 28 | 144 | 64 | boot_track | schematic |
+| boot_device_voltage: largest \|Vgs\|, \|Vgd\|, \|Vgb\|, \|Vds\| in bootsw (V) | 1.98 | 1.933 | 1.929; 2.139 at 1.98 V | 2.139, missed | boot_startup | schematic |
+| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.35, 0.46 | 0.67, 0.93 | | sacmp_decision | schematic |
 
 In adc_steps the converter calibrates with -0.92 V at its pins, then converts 12 DC steps from
--0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). At tt the
-codes are 24, 72, 125, 177, 221, 256, 300, 340, 383, 410, 453 and 493. The noise figure is an
-estimate from `.noise` at representative bias points plus kT/C, doubled for what `.noise`
-cannot see (see `bench/noise.sp`).
+-0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). The
+controller's outputs reach the core 2 ns after the falling edge of clk_bit, the delay that its
+clock tree, flops and port buffers take at the slow corner. At tt the codes are 23, 71, 124, 177,
+220, 256, 300, 340, 383, 411, 454 and 494. Power counts every reference as a load, whether its
+source supplies or sinks current. The noise figure is an estimate from `.noise` at representative
+bias points plus kT/C, doubled for what `.noise` cannot see (see `bench/noise.sp`).
 
-The model rows (sndr, dnl, the stretch rows, model_agreement) and the controller's rows
-(ctrl_*) are not built yet and are listed in `signoff/pending` with everything else that is open.
+The drawn amplifier, in its own configuration `signoff/dynamp.toml`, passes DRC (the kit's
+KLayout deck and Magic's full rules) and LVS, and covers 3020 µm² (`dynamp.area_um2`, 42.8 by
+70.6 µm). Its picture and floorplan are in `doc/notes/dynamp-layout.md`. Its amp_gain row is met
+on the extracted amplifier but stays open in that configuration, because the bench's load, cdac7,
+is not drawn yet.
+
+The crossings of the specification's ranges (ss at -40 °C and 1.98 V, ff at 85 °C and 1.62 V,
+and each process with the passives at the opposite extreme) were run once with `make crossings`
+and are in `doc/notes/crossings.md`. The mismatch spread of the blocks (comparator and amplifier
+offsets, array weights) comes from `make mismatch` and is in `doc/notes/mismatch.md`.
+
+The model rows (sndr, dnl, the stretch rows, model_agreement) and the controller's rows (ctrl_*)
+are not built yet and are listed in `signoff/pending` with everything else that is open.
+
+### Run time of adc_steps
+
+One adc_steps run is the longest simulation in CI, which runs it six times. CPU time is the
+ngspice process's user time from `/usr/bin/time`, at tt.
+
+| Deck | Alone on this 8-core machine | Beside four to seven other runs | Accepted / rejected time points |
+|---|---|---|---|
+| gear, 100 ps step ceiling, 1 ns controller delay | 776 s | 834 s | 44,584 / 8,225 |
+| trapezoidal, device bypass, 200 ps step ceiling, 2 ns delay | 523 s | 428 s (1 ns delay) | 28,786 / 4,729 |
+
+The six runs of the final deck side by side (three corners and three seeds, as in CI) each took
+600 to 625 s by ngspice's own `rusage`. The aim of 6 minutes a run alone is not reached and is
+listed in `signoff/pending`. Where the time goes is in `doc/notes/adc-steps-run-time.md`.
 
 ## Sign-off
 
-The project needs the `signoff` command (see `signoff help`). It runs every bench of
-`signoff/schedinterp.toml` at the three corners of the locked limits and judges each figure.
-Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stay open the verdict
-is `SIGNOFF OPEN`, and `signoff/pending` lists each open row with its figure and reason.
+The project needs the `signoff` command (see `signoff help`). It has two configurations.
+`signoff/schedinterp.toml` (kind models) runs every bench of the converter at the three corners
+of the locked limits, with the drawn amplifier extracted, and judges each figure.
+`signoff/dynamp.toml` (kind analog) checks the drawn amplifier's DRC and LVS and runs amp_gain on
+its extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stay open
+the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists each open row with its figure and
+reason.
+
+Each configuration has one planted fault. In schedinterp, the gates of the fine comparator's
+input pair are exchanged in `sacmp_p` and sacmp_decision must report wrong decisions. This
+replaces the earlier fault on dynamp's schematic (fine array b wired with its outputs
+exchanged), which no longer moves amp_gain once the extracted amplifier stands in: run at tt
+with that patch applied, amp_gain stayed at 5.39. In dynamp, one drain column of the input pair
+lands on the other side's drain in the layout script, and LVS must catch it.
 
 ## Getting started
 
 The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim and Icarus
-Verilog's libvvp, xschem, Icarus Verilog and `signoff`. Two commands do the rest:
+Verilog's libvvp, xschem, Magic, KLayout's Python module, Icarus Verilog and `signoff`. These
+commands do the rest:
 
 ```
-make converter-tt   # netlists, controller, then the whole converter at tt: figures and codes
+make converter-tt   # netlists, layout, controller, then the whole converter at tt: figures and codes
 make test           # the tests of the measurement code
+make layout         # build/gds/dynamp.gds from layout/dynamp.tcl
+make layout-png     # doc/dynamp_layout.png from the built GDS
+make crossings      # each block's shortest bench at the four crossings, outside CI
+make mismatch       # seeded offset and weight spread of the blocks at tt, outside CI
 ```
 
-`make converter-tt` builds the xschem netlists and the controller, runs `adc_steps` at tt and
-prints its line error, full scale and power, then every output code with the raw coarse and
-fine codes behind it. One adc_steps run at tt took 19 to 23 minutes of CPU time on one thread
-(the ngspice process's CPU time read at the end of two runs on this 8-core machine, with three
-to five other simulations running), above the 15 minutes the plan allows.
+`make converter-tt` builds the xschem netlists, the layout and the controller, runs `adc_steps`
+at tt without mismatch and prints its figures, then every output code with the raw coarse and
+fine codes behind it.
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a fresh
-clone on this 8-core machine the whole of it took 23 minutes and ended in `SIGNOFF OPEN`,
-with the three adc_steps corners running side by side.
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| design/ | xschem leaf cells, their generators where the cell is regular, `adc_core.spice` |
+| design/ | xschem leaf cells, `adc_core.spice` |
+| layout/ | Magic Tcl script of the drawn amplifier, and the script that draws its picture |
 | rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
 | bench/ | ngspice testbenches and their post scripts |
 | python/ | measurement code (line fit, sine fit, run readers), tested in tests/ |
-| signoff/ | configuration, the copied limits, `pending` |
-| doc/ | datasheet, design review, notes on design failures |
+| signoff/ | configurations, the copied limits, `pending` |
+| crossings/, mismatch/ | configurations run once outside CI |
+| doc/ | design review, notes on the design and its failures, the layout picture |
