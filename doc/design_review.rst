@@ -96,9 +96,10 @@ First review
      - minor
      - Faults are aimed at short benches; the deck fixes its step and
        tolerances.
-     - CI's log of the whole run; the README states the time of one adc_steps run
-       (about 19 minutes of CPU time at tt, above the 15 minute budget, listed
-       in signoff/pending).
+     - CI's log of the whole run; the README states the time of one adc_steps
+       run (523 s of CPU time alone at tt, above the 6 minute aim, listed in
+       signoff/pending), and the circuit faults are aimed at sacmp_decision
+       and the drawn amplifier's LVS.
    * - R10
      - The amplifier's noise term was loose and the comparator had no target.
      - minor
