@@ -19,13 +19,16 @@ Everything that sets ΔVcm runs from vrefa: the reset level, the detector, its l
 
 ## Detector
 
-The detector has one half on each fine array. Each half is two inverters (`pfet_01v8_lvt` 6/0.35 over `nfet_01v8_lvt` 2/0.35, static trip 0.79 V at tt) on the array's two top plates with their outputs tied to det, so det moves with the sum of the two plates and the trip follows the common mode. A header PMOS gated by the select signal and a footer NMOS gated by it enable only the half on the connected array. A shared footer gated by the tail gate cuts the detector's current once the tail is off, and a small PMOS pair then latches det high until en falls, so the tail cannot creep back on while the common mode sits near the trip point. det is cleared while en is low.
+The detector has one half on each fine array. Each half is two inverters (`pfet_01v8_lvt` 6/0.35 over `nfet_01v8_lvt` 1/0.35; the NMOS was 2 µm wide in the first cut) on the array's two top plates with their outputs tied to det, so det moves with the sum of the two plates and the trip follows the common mode. A header PMOS gated by the select signal and a footer NMOS gated by it enable only the half on the connected array. A shared footer gated by the tail gate cuts the detector's current once the tail is off, and a small PMOS pair then latches det high until en falls, so the tail cannot creep back on while the common mode sits near the trip point. det is cleared while en is low.
 
 Two buffers and a NOR (det2, enb) drive the tail gate. The select gates (`nfet_01v8_lvt` 20/0.35 with `pfet_01v8_lvt` 40/0.35) and the reset switches (`pfet_01v8_lvt` 20/0.35) are lvt because regular devices stop conducting near 0.9 V at ss_cold and 1.62 V. The reset path is three inverters long, so at the cycle where sela falls and rst rises together the array switch is open before reset starts.
 
 Note that the detector PMOS bodies are tied to vrefa, so they need an n-well of their own in the layout.
 
 ## Results
+
+The figures below are the first cut's, from the schematic with a 2 µm detector NMOS. That NMOS was narrowed twice to hold the gain at most 7.3 at ss, -40 °C and 1.98 V, the crossing where it is highest: to 1.5 µm, which gave 7.15 on the schematic, and to 1 µm once the drawn amplifier's extraction gave 7.44. The drawn amplifier's figures are in `dynamp-layout.md`.
+
 
 Schematic, each output loaded by a `cdac7` held idle, ±20 mV held on 1.1 pF MIM capacitors, bench `amp_gain`. The two crossings were run once with `--at vdd`.
 
