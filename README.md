@@ -85,7 +85,10 @@ ngspice process's user time from `/usr/bin/time`, at tt.
 | trapezoidal, device bypass, 200 ps step ceiling, 2 ns delay | 523 s | 428 s (1 ns delay) | 28,786 / 4,729 |
 
 The six runs of the final deck side by side (three corners and three seeds, as in CI) each took
-600 to 625 s by ngspice's own `rusage`. The aim of 6 minutes a run alone is not reached and is
+600 to 625 s by ngspice's own `rusage`. The whole `.ci/run` on a fresh clone on this 8-core
+machine, with an empty HOME, took 927 s (15.5 minutes, wall time), of which signoff's spec group
+of schedinterp took 831 s. It had taken 1321 s (22 minutes) with the earlier deck, one
+configuration and three adc_steps runs. The aim of 6 minutes a run alone is not reached and is
 listed in `signoff/pending`. Where the time goes is in `doc/notes/adc-steps-run-time.md`.
 
 ## Sign-off
