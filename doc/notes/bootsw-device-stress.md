@@ -48,3 +48,5 @@ The sample error at ss_cold was 32 µV before the change. It moves by a factor o
 ## Open
 
 When the supply is 1.98 V, as at ff_hot and at the ss, -40 °C, 1.98 V crossing, any node that rings past a rail puts a device above the limit. Every logic node of the cell does, by 20 to 160 mV, for a few tens of picoseconds after a clock edge. The largest are rdm above vdd when MDP turns off (MRP gate to drain, 2.14 V at ff_hot) and the cap bottom below vss at the start of track (MN gate to source, 2.14 V at the crossing). Even the idle calibration copy reaches 2.07 V, through feedthrough of the bench's sampling clock, which itself rings about 75 mV past vdd. Both rows stay missed at 1.98 V until these edges are tamed.
+
+A look at every device's figures in that ff_hot run shows how far this reaches. After MRP (2.139 V) and MRN (2.111 V), which see the kick on the nodes between the reset delay's devices, come ordinary inverters: MEP, MFP, MPA and MPB of the enable path reach 2.06 to 2.065 V, each on an output that overshoots a rail by Miller feedthrough from a fast input edge. A rearranged reset delay could take the first two down to that level, but no gate of this cell, nor any other gate of the core, stays within 1.98 V at a 1.98 V supply while its input edges are this fast. We have not found a change that meets the row without slowing the sampling edge, so it stays listed with its figure.
