@@ -172,8 +172,8 @@ budget.
      - amp_gain prints the gain at +-45 mV over the gain at +-5 mV, held
        within 3 %. The model takes the measured transfer curve.
      - The project row amp_compression at every corner (0.990 to 1.012 on the
-       extracted amplifier) and at the crossings; 10 mismatch samples at tt
-       gave 0.982 to 1.017 (doc/notes/mismatch.md). Not yet covered: the
+       extracted amplifier) and at the crossings; 10 mismatch samples of the
+       extracted amplifier at tt gave 0.976 to 1.026 (doc/notes/mismatch.md). Not yet covered: the
        model's nine-point curve, dnl and model_agree.
    * - S2
      - The controller was given 1 ns from clk_bit's falling edge to its
@@ -191,7 +191,7 @@ budget.
      - The project holds the gain at most 7.3 at every corner and crossing.
      - The project rows amp_gain_max and amp_gain_max_supply, and the
        crossings run. The measured 3 sigma offsets are 10.9 mV coarse,
-       12.4 mV fine and 10.5 mV in the amplifier (doc/notes/mismatch.md).
+       12.4 mV fine and 7.9 mV in the amplifier (doc/notes/mismatch.md).
    * - S4
      - Transients are noiseless, so a slow comparator ramp gives an offset
        but no noise, and the model's noise draws would come from no block
