@@ -72,3 +72,18 @@ at single steps, and the largest distance of an unrounded code from its line was
 | mean_dp_minus_dm | 23.42 | 23.50 |
 | strobe_after_sample_ns | 3.24 | 3.24 |
 | plate_cm_shift_mv | -1.48 | -1.53 |
+
+## Looser tolerances, tried and not taken
+
+Five runs of the committed deck at tt with the 2 ns delay, side by side on the 8-core machine,
+compared looser solver tolerances against the deck as it stands. Time is ngspice's own total
+analysis time. None was taken: the Newton tolerances save too little, and the looser truncation
+and relative tolerances move the codes.
+
+| Options changed | Analysis time | Accepted points | Line error (LSB) | Codes against the deck |
+|---|---|---|---|---|
+| none | 728 s | 28,085 | 0.59 | |
+| vntol 1e-5, abstol 1e-11 | 696 s | 28,111 | 0.59 | the same |
+| xtrtol 10 | 705 s | 26,328 | 0.86 | 7 of 12 one or two higher |
+| reltol 2e-3 | 615 s | 24,155 | 3.23 | 9 of 12 moved, up to 4 |
+| vntol 1e-5, abstol 1e-11, xtrtol 10 | 682 s | 26,294 | 1.16 | 6 of 12 moved by one |
