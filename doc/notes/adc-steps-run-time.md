@@ -84,6 +84,6 @@ and relative tolerances move the codes.
 |---|---|---|---|---|
 | none | 728 s | 28,085 | 0.59 | |
 | vntol 1e-5, abstol 1e-11 | 696 s | 28,111 | 0.59 | the same |
-| xtrtol 10 | 705 s | 26,328 | 0.86 | 7 of 12 one or two higher |
-| reltol 2e-3 | 615 s | 24,155 | 3.23 | 9 of 12 moved, up to 4 |
+| xtrtol 10 | 705 s | 26,328 | 0.86 | 6 of 12 one or two higher |
+| reltol 2e-3 | 615 s | 24,155 | 3.23 | 8 of 12 moved, up to 4 |
 | vntol 1e-5, abstol 1e-11, xtrtol 10 | 682 s | 26,294 | 1.16 | 6 of 12 moved by one |
