@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test converter-tt crossings mismatch clean
+.PHONY: all netlists rtl layout layout-png test converter-tt crossings mismatch clean flow
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
@@ -66,3 +66,7 @@ crossings: all
 # mismatch spread of the blocks at tt, seeded, outside CI
 mismatch: all
 	signoff run -j $(JOBS) mismatch/mismatch.toml
+
+# controller through the stock OpenROAD flow on sky130hd, as the bench ctrl_flow runs it
+flow:
+	SIGNOFF_DIR=build/flow flow/run.sh

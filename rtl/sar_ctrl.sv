@@ -72,8 +72,10 @@ module sar_ctrl (
 
     // ------------------------------------------------------------------
     // cycle count
-    logic       smp_seen, smp_prev, synced;
-    logic [3:0] cycle;
+    logic        smp_seen, smp_prev, synced;
+    logic [3:0]  cycle;
+    logic [15:0] cycle_is;     // one-hot copy of cycle
+
 
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) smp_seen <= 1'b0;
@@ -86,21 +88,28 @@ module sar_ctrl (
             smp_prev <= 1'b0;
             synced   <= 1'b0;
             cycle    <= 4'd0;
+            cycle_is <= 16'd1;
         end else begin
             smp_prev <= smp_seen;
             if (smp_seen && !smp_prev) begin
-                cycle  <= 4'd1;
-                synced <= 1'b1;
+                cycle    <= 4'd1;
+                cycle_is <= 16'd2;
+                synced   <= 1'b1;
             end else begin
-                cycle  <= cycle + 4'd1;
+                cycle    <= cycle + 4'd1;
+                cycle_is <= {cycle_is[14:0], cycle_is[15]};
             end
         end
+
+    // The falling-edge logic below decodes the one-hot copy. Its paths from
+    // the rising edge have half a period, too short at the slow corner for a
+    // decoder of the binary count in front of the register enables.
 
     // A sample counts once its track phase began after synchronisation.
     logic running;
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n)                                running <= 1'b0;
-        else if (synced && cycle == 4'd1 && !running) running <= 1'b1;
+        else if (synced && cycle_is[1] && !running) running <= 1'b1;
 
     wire at = running;
 
@@ -127,46 +136,46 @@ module sar_ctrl (
             cal_now    <= 1'b0;
             cal_hold   <= 1'b0;
         end else if (at) begin
-            case (cycle)
-                4'd1: begin
-                    valid_now <= 1'b1;
-                    cal_now   <= smp_cal;
-                end
-                4'd2: stb_c <= 1'b1;
-                4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin
-                    // weight 2^(k) units, k = 5 .. 1, moved on both sides
-                    d1[8 - cycle] <= dec_c;
+            if (cycle_is[1]) begin
+                valid_now <= 1'b1;
+                cal_now   <= smp_cal;
+            end
+            if (cycle_is[2]) stb_c <= 1'b1;
+
+            // cycles 3 to 7: weight 2^k units, k = 5 .. 1, moved on both sides
+            for (int k = 1; k <= 5; k++)
+                if (cycle_is[8 - k]) begin
+                    d1[k] <= dec_c;
                     if (dec_c) begin
-                        c_hi_p[8 - cycle] <= 1'b0;
-                        c_lo_n[8 - cycle] <= 1'b1;
+                        c_hi_p[k] <= 1'b0;
+                        c_lo_n[k] <= 1'b1;
                     end else begin
-                        c_lo_p[8 - cycle] <= 1'b1;
-                        c_hi_n[8 - cycle] <= 1'b0;
+                        c_lo_p[k] <= 1'b1;
+                        c_hi_n[k] <= 1'b0;
                     end
                 end
-                4'd8: begin
-                    // last decision moves the LSB unit, and the shift goes to +1/2
-                    d1[0] <= dec_c;
-                    if (dec_c) c_lsb_p <= 1'b0;
-                    else       c_lsb_n <= 1'b0;
-                    c_sft_n <= 1'b0;
-                    stb_c   <= 1'b0;
-                end
-                4'd11: begin
-                    // shift to -1/2: both shift units move at once
-                    c_sft_p <= 1'b0;
-                    c_sft_n <= 1'b1;
-                end
-                4'd14: begin
-                    // residue no longer needed: back to the track state
-                    d1_hold    <= d1;
-                    valid_hold <= valid_now;
-                    cal_hold   <= cal_now;
-                    c_hi_p  <= '1;  c_lo_p  <= '0;  c_lsb_p <= 1'b1;  c_sft_p <= 1'b1;
-                    c_hi_n  <= '1;  c_lo_n  <= '0;  c_lsb_n <= 1'b1;  c_sft_n <= 1'b1;
-                end
-                default: ;
-            endcase
+
+            if (cycle_is[8]) begin
+                // last decision moves the LSB unit, and the shift goes to +1/2
+                d1[0] <= dec_c;
+                if (dec_c) c_lsb_p <= 1'b0;
+                else       c_lsb_n <= 1'b0;
+                c_sft_n <= 1'b0;
+                stb_c   <= 1'b0;
+            end
+            if (cycle_is[11]) begin
+                // shift to -1/2: both shift units move at once
+                c_sft_p <= 1'b0;
+                c_sft_n <= 1'b1;
+            end
+            if (cycle_is[14]) begin
+                // residue no longer needed: back to the track state
+                d1_hold    <= d1;
+                valid_hold <= valid_now;
+                cal_hold   <= cal_now;
+                c_hi_p  <= '1;  c_lo_p  <= '0;  c_lsb_p <= 1'b1;  c_sft_p <= 1'b1;
+                c_hi_n  <= '1;  c_lo_n  <= '0;  c_lsb_n <= 1'b1;  c_sft_n <= 1'b1;
+            end
         end
 
     // ------------------------------------------------------------------
@@ -185,30 +194,27 @@ module sar_ctrl (
             sel_b     <= 1'b0;
             ping_is_a <= 1'b1;
         end else if (at) begin
-            case (cycle)
-                4'd8: begin
-                    sel_a <= ping_is_a;
-                    sel_b <= !ping_is_a;
-                end
-                4'd9, 4'd12: begin
-                    amp_rst <= 1'b0;
-                    amp_en  <= 1'b1;
-                end
-                4'd11: begin
-                    amp_en  <= 1'b0;
-                    amp_rst <= 1'b1;
-                    sel_a   <= !ping_is_a;
-                    sel_b   <= ping_is_a;
-                end
-                4'd14: begin
-                    amp_en  <= 1'b0;
-                    amp_rst <= 1'b1;
-                    sel_a   <= 1'b0;
-                    sel_b   <= 1'b0;
-                end
-                4'd15: ping_is_a <= !ping_is_a;
-                default: ;
-            endcase
+            if (cycle_is[8]) begin
+                sel_a <= ping_is_a;
+                sel_b <= !ping_is_a;
+            end
+            if (cycle_is[9] || cycle_is[12]) begin
+                amp_rst <= 1'b0;
+                amp_en  <= 1'b1;
+            end
+            if (cycle_is[11]) begin
+                amp_en  <= 1'b0;
+                amp_rst <= 1'b1;
+                sel_a   <= !ping_is_a;
+                sel_b   <= ping_is_a;
+            end
+            if (cycle_is[14]) begin
+                amp_en  <= 1'b0;
+                amp_rst <= 1'b1;
+                sel_a   <= 1'b0;
+                sel_b   <= 1'b0;
+            end
+            if (cycle_is[15]) ping_is_a <= !ping_is_a;
         end
 
     // ------------------------------------------------------------------
@@ -221,21 +227,21 @@ module sar_ctrl (
     logic       done_a, done_b;
     logic [6:0] dp, dm;
 
-    wire load_a  = at && ((cycle == 4'd8 && ping_is_a) || (cycle == 4'd11 && !ping_is_a));
-    wire load_b  = at && ((cycle == 4'd8 && !ping_is_a) || (cycle == 4'd11 && ping_is_a));
-    wire start_a = at && ((cycle == 4'd11 && ping_is_a) || (cycle == 4'd14 && !ping_is_a));
-    wire start_b = at && ((cycle == 4'd11 && !ping_is_a) || (cycle == 4'd14 && ping_is_a));
+    wire load_a  = at && ((cycle_is[8] && ping_is_a) || (cycle_is[11] && !ping_is_a));
+    wire load_b  = at && ((cycle_is[8] && !ping_is_a) || (cycle_is[11] && ping_is_a));
+    wire start_a = at && ((cycle_is[11] && ping_is_a) || (cycle_is[14] && !ping_is_a));
+    wire start_b = at && ((cycle_is[11] && !ping_is_a) || (cycle_is[14] && ping_is_a));
 
     fine_sar sar_a (
         .clk_bit, .rst_n,
-        .load (load_a), .load_plus (cycle == 4'd8), .start (start_a), .decision (dec_a),
+        .load (load_a), .load_plus (cycle_is[8]), .start (start_a), .decision (dec_a),
         .hi_p (a_hi_p), .lo_p (a_lo_p), .hi_n (a_hi_n), .lo_n (a_lo_n),
         .strobe (stb_a), .code (code_a), .plus (role_p_a), .done (done_a)
     );
 
     fine_sar sar_b (
         .clk_bit, .rst_n,
-        .load (load_b), .load_plus (cycle == 4'd8), .start (start_b), .decision (dec_b),
+        .load (load_b), .load_plus (cycle_is[8]), .start (start_b), .decision (dec_b),
         .hi_p (b_hi_p), .lo_p (b_lo_p), .hi_n (b_hi_n), .lo_n (b_lo_n),
         .strobe (stb_b), .code (code_b), .plus (role_p_b), .done (done_b)
     );
@@ -298,22 +304,32 @@ module sar_ctrl (
     logic        [10:0] mul_b;      // R
     logic        [3:0]  mul_bit;
     logic signed [23:0] mul_acc;
+    logic signed [23:0] mul_step;   // mul_a at the weight of the current bit
+    logic        [10:0] mul_rest;   // bits of mul_b still to add, next at 0
 
+    // The multiplicand moves one place a cycle so that no barrel shifter
+    // sits in front of the accumulator's adder (slow-corner timing).
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) begin
             mul_busy <= 1'b0;
             mul_done <= 1'b0;
             mul_bit  <= '0;
             mul_acc  <= '0;
+            mul_step <= '0;
+            mul_rest <= '0;
         end else begin
             mul_done <= 1'b0;
             if (mul_go) begin
                 mul_busy <= 1'b1;
                 mul_bit  <= '0;
                 mul_acc  <= '0;
+                mul_step <= 24'(mul_a);
+                mul_rest <= mul_b;
             end else if (mul_busy) begin
-                if (mul_b[mul_bit])
-                    mul_acc <= mul_acc + (24'(mul_a) <<< mul_bit);
+                if (mul_rest[0])
+                    mul_acc <= mul_acc + mul_step;
+                mul_step <= mul_step <<< 1;
+                mul_rest <= mul_rest >> 1;
                 if (mul_bit == 4'd10) begin
                     mul_busy <= 1'b0;
                     mul_done <= 1'b1;
@@ -340,6 +356,7 @@ module sar_ctrl (
     logic [15:0]        div_quot;
     logic [4:0]         div_bit;
     logic               result_pending, convert_pending;
+    logic signed [23:0] code_base;     // output code less the product, 2^-10 LSB
 
     // one conversion result a sample: capture, then multiply
     wire take_result = sample_done;
@@ -347,8 +364,15 @@ module sar_ctrl (
     // dividend bits of 2^15 enter from the top, one a cycle
     wire        [16:0] div_trial  = {div_rem, (div_bit == 5'd16)};
     // output code in 2^-10 LSB, then rounded
-    wire signed [23:0] code_fine  = $signed(24'(d1_out) <<< 13) + 24'sd4096 + mul_acc - cal_mean + 24'sd262144;
-    wire signed [14:0] code_round = 15'((code_fine + 24'sd512) >>> 10);
+    wire signed [23:0] code_fine  = code_base + mul_acc;
+    wire signed [14:0] code_round = 15'(code_fine >>> 10);
+
+    // Every term of the output code but the product, with the rounding half,
+    // summed a cycle ahead to shorten the path into dout. d1_out and cal_mean
+    // are settled at least a dozen cycles before a multiply ends.
+    always_ff @(negedge clk_bit or negedge rst_n)
+        if (!rst_n) code_base <= 24'sd4608;
+        else        code_base <= $signed(24'(d1_out) <<< 13) + 24'sd4096 - cal_mean + 24'sd262144 + 24'sd512;
 
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) begin
@@ -377,7 +401,7 @@ module sar_ctrl (
             mul_go <= 1'b0;
             result_pending <= take_result;
 
-            if (at && cycle == 4'd7) dvalid <= 1'b0;
+            if (at && cycle_is[7]) dvalid <= 1'b0;
 
             case (cal_state)
                 CAL_COLLECT: if (result_pending && out_valid && out_cal) begin
@@ -437,7 +461,7 @@ module sar_ctrl (
                     cal_state <= CAL_WAIT_EDGE;
                 end
 
-                CAL_WAIT_EDGE: if (at && cycle == 4'd14) begin
+                CAL_WAIT_EDGE: if (at && cycle_is[14]) begin
                     // leave calibration between samples, before the next track phase
                     cal_busy  <= 1'b0;
                     smp_cal   <= 1'b0;

@@ -1,0 +1,73 @@
+# Controller timing through the stock flow
+
+The controller `sar_ctrl` runs through OpenROAD-flow-scripts on sky130hd with `flow/run.sh`
+(the bench ctrl_flow, or `make flow`). The script runs the flow in the run folder, then times
+the routed design in OpenSTA with one Liberty corner loaded at a time, the parasitics that
+OpenRCX extracts from the route, the propagated clock tree and a 5 % derate (late 1.05, early
+0.95, on cells and nets). The slow corner is `ss_100C_1v60` and the fast one `ff_n40C_1v95`.
+The flow itself repairs at both corners with a hold margin of 0.1 ns.
+
+## Constraints
+
+clk_bit is 160 MHz (6.25 ns, 50 % duty). The cycle count changes on its rising edge and every
+other register on its falling edge, so the paths from the count into the falling-edge logic have
+half a period.
+
+| Ports | Constraint |
+|---|---|
+| c_\*, a_\*, b_\*, stb_\*, amp_rst, amp_en, sel_a, sel_b, smp_cal | arrive within 2 ns of the falling edge at the slow corner, clock tree included |
+| dout, dvalid, cal_busy, cal_error, raw_\* | one full period after the falling edge |
+| cmp_\* | 1.5 ns (at most) and 0.1 ns (at least) after the rising edge |
+| clk_smp | 0.1 ns (at most) and 0 ns (at least) after the rising edge |
+| rst_n | at most 6.25 ns to every reset pin (recovery included), no hold check |
+
+The 2 ns is an output delay of 4.25 ns against the falling edge. A port has no clock tree, so its
+capture edge is ideal: the required time is the next falling edge less 4.25 ns, which is exactly
+2 ns after the ideal falling edge that launched the data. The launch side carries the propagated
+tree, so tree, flop and port buffer all count against the 2 ns. No uncertainty is set, because it
+would shorten this budget too. The derate is the margin.
+
+rst_n is asynchronous. Its release is bounded by `set_max_delay -ignore_clock_latency` of one
+period, so the reset tree is timed against recovery at every register, and its hold check is
+dropped because a release near an edge only moves the start of calibration by a cycle (the
+bench ctrl_reset covers every reset phase).
+
+Inputs are driven by `buf_2`, clk_bit by `clkbuf_8`, and every output drives 5 fF (a switch
+driver's input).
+
+## What was changed to close timing
+
+The first run with the flow's defaults missed setup at the slow corner by 4.8 ns. Each step
+below was measured after clock tree synthesis and its repair, with placement parasitics, at the
+slow corner.
+
+| Step | Worst setup slack (ns) | Worst switch output after the falling edge (ns) |
+|---|---|---|
+| flow defaults (adders mapped to the kit's full adders, no delay target for ABC) | -4.79 | 2.79 |
+| ABC given 2.5 ns as its delay target, adders left to Yosys's carry chains | -1.79 | 2.86 |
+| sink clusters of 50 within 200 µm (was 3 buffer levels of 0.36 to 0.42 ns, now 0.30 to 0.44 ns) | -1.75 | 2.87 |
+| set-type flops (`dfstp`, `dfbbn`) not used, so registers that reset to 1 are `dfrtn` with inverters | -0.97 | 2.47 |
+
+The first two rows were held by the datapath. `dout` was formed from `d1_out`, the product,
+`cal_mean` and the rounding half in one period, and the multiplier added a barrel-shifted
+multiplicand. ABC had no delay target at all, because the flow takes the period from the SDC's
+`-period` text, which here is a variable. With the kit's full adders, a 24-bit sum is a ripple
+chain of about 10 ns at the slow corner.
+
+The set-type flops cost 1.16 ns from clock to output at the slow corner against 0.86 ns for
+`dfrtn_1`, plus the clock inverter in front of them.
+
+In the RTL, three paths were shortened without changing any output in any cycle:
+
+- The multiplicand is shifted one place a cycle, so no barrel shifter sits in front of the
+  accumulator.
+- Every term of the output code but the product is summed a cycle ahead into `code_base`.
+- The falling-edge logic decodes a one-hot copy of the cycle count (`cycle_is`) instead of the
+  binary count. These paths from the rising edge have half a period, and the decoder in front of
+  the register enables used 2.3 ns of the 1.6 ns left after the tree's skew, clock to output and
+  setup.
+
+The changed controller was compared with the previous one in Icarus, output by output in every
+cycle, over 6000 cycles for each of twelve seeds, with calibrations that pass and that fail and a
+reset in the middle of a sample. No output differed. ctrl_tb (23 checks) and ctrl_reset (112
+outputs) pass on it.
