@@ -38,17 +38,18 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
-# The tree is repaired after the SDC is read again with the tree built
-# (post_cts.tcl), so the port delays see propagated latency.
 # larger sink clusters for a shorter tree
 export CTS_CLUSTER_SIZE = 50
 export CTS_CLUSTER_DIAMETER = 200
 
+# The tree is repaired after the SDC is read again with the tree built
+# (post_cts.tcl), so the port delays see propagated latency.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export CTRL_SDC = $(FLOW_DIR)/constraint.sdc
 
-# no repair after global routing, to avoid DRT-9419 on a far-missed clock
+# No repair after global routing: it avoids DRT-9419 on a far-missed clock,
+# and here it gained nothing for six minutes of run time.
 export SKIP_INCREMENTAL_REPAIR = 1
 
 export OR_SEED = 7

@@ -39,14 +39,16 @@ driver's input).
 
 The first run with the flow's defaults missed setup at the slow corner by 4.8 ns. Each step
 below was measured after clock tree synthesis and its repair, with placement parasitics, at the
-slow corner.
+slow corner. The last column is the latest arrival at a switch output after the falling edge
+(2 ns is the limit).
 
-| Step | Worst setup slack (ns) | Worst switch output after the falling edge (ns) |
+| Step | Worst setup slack (ns) | Latest switch output (ns) |
 |---|---|---|
 | flow defaults (adders mapped to the kit's full adders, no delay target for ABC) | -4.79 | 2.79 |
 | ABC given 2.5 ns as its delay target, adders left to Yosys's carry chains | -1.79 | 2.86 |
-| sink clusters of 50 within 200 µm (was 3 buffer levels of 0.36 to 0.42 ns, now 0.30 to 0.44 ns) | -1.75 | 2.87 |
+| sink clusters of up to 50 registers within 200 µm | -1.75 | 2.87 |
 | set-type flops (`dfstp`, `dfbbn`) not used, so registers that reset to 1 are `dfrtn` with inverters | -0.97 | 2.47 |
+| RTL: multiplicand shifted, output sum a cycle ahead, one-hot cycle decode | -0.91 | 2.48 |
 
 The first two rows were held by the datapath. `dout` was formed from `d1_out`, the product,
 `cal_mean` and the rounding half in one period, and the multiplier added a barrel-shifted
@@ -54,8 +56,8 @@ multiplicand. ABC had no delay target at all, because the flow takes the period 
 `-period` text, which here is a variable. With the kit's full adders, a 24-bit sum is a ripple
 chain of about 10 ns at the slow corner.
 
-The set-type flops cost 1.16 ns from clock to output at the slow corner against 0.86 ns for
-`dfrtn_1`, plus the clock inverter in front of them.
+The set-type flops take 1.16 ns from clock to output at the slow corner against 0.86 ns for
+`dfrtn_1`, and they need an inverter in their clock.
 
 In the RTL, three paths were shortened without changing any output in any cycle:
 
@@ -71,3 +73,58 @@ The changed controller was compared with the previous one in Icarus, output by o
 cycle, over 6000 cycles for each of twelve seeds, with calibrations that pass and that fail and a
 reset in the middle of a sample. No output differed. ctrl_tb (23 checks) and ctrl_reset (112
 outputs) pass on it.
+
+These were tried on top of the last row and not kept:
+
+| Attempt | Worst setup slack (ns) | Latest switch output (ns) |
+|---|---|---|
+| no port buffers, ABC target 1.5 ns | -0.81 | 2.45 |
+| synthesis against the slow Liberty, ABC target 4 ns | -0.85 | 2.47 |
+| clock tree of `clkbuf_8` in place of `clkbuf_16` | -0.95 | 2.64 |
+
+Without port buffers most switch outputs came to 2.29 ns, but the strobe enables got slower
+(2.45 ns), because their flops then drive the pin and the SAR logic at once. A lower ABC target
+left the same carry chains of `maj3` cells (0.7 ns each at the slow corner) in the calibration
+sums.
+
+## The switch outputs
+
+The latest switch output is smp_cal. Its path at the slow corner after the tree is built:
+
+| Stage | ns |
+|---|---|
+| clock input (`clkbuf_8` driver) | 0.10 |
+| root, branch and leaf `clkbuf_16` | 0.30, 0.34, 0.43 |
+| `dfrtn_1` clock to Q | 0.93 |
+| inverter (the register resets to 1) | 0.16 |
+| port buffer `buf_6` | 0.23 |
+| total | 2.48 |
+
+The tree alone takes 1.2 ns against the 0.7 to 1.0 ns that was estimated for it, and the flop
+with its inverter takes 1.1 ns. The 2 ns is not met. A tree of two levels (root and leaves)
+would save about 0.35 ns, which the flow's tree builder did not give with any cluster setting
+tried.
+
+## Routed result
+
+`signoff sim signoff/schedinterp.toml ctrl_flow` on the committed configuration printed:
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| slack_slow_ns (setup -0.900, hold 0.743) | -0.900 |
+| slack_fast_ns (setup 1.113, hold 0.212) | 0.212 |
+| switch_arrival_slow_ns | 2.412 |
+| cells (without tap cells) | 2609 |
+| cell_area_um2, die_area_um2 | 26181, 61514 |
+
+At the slow corner 150 endpoints miss setup. About 80 are switch outputs, which arrive 2.16 to
+2.41 ns after the falling edge. The rest are inside: the calibration sums `sum_sigma` (-0.90 ns)
+and `sum_delta` (-0.36 ns), `code_base` (-0.40 ns), `dout` (-0.25 ns), the product (-0.31 ns)
+and the fine SARs' registers behind `cycle_is` (down to -0.37 ns). The 12-bit `sum_sigma`
+accumulator was mapped by ABC to a chain of five `maj3` cells and an `or4`, 6.7 ns at the slow
+corner, which repair_timing did not break up.
+
+The flow took 1597 s of CPU time and 924 s of wall time (`/usr/bin/time` around the flow's
+make) with NUM_CORES=2, while other simulations kept the load average of the 8-core machine
+between 3.5 and 4.8.
