@@ -27,6 +27,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
     sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2 \
     sky130_fd_sc_hd__dfbbp_1
 
+# ABC builds carry chains of maj3 (0.7 ns a stage at the slow corner, which
+# its typical Liberty hides), so the calibration sums missed by 0.9 ns.
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+
 # timed and repaired at both Liberty corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

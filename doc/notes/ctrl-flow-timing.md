@@ -49,6 +49,7 @@ slow corner. The last column is the latest arrival at a switch output after the 
 | sink clusters of up to 50 registers within 200 µm | -1.75 | 2.87 |
 | set-type flops (`dfstp`, `dfbbn`) not used, so registers that reset to 1 are `dfrtn` with inverters | -0.97 | 2.47 |
 | RTL: multiplicand shifted, output sum a cycle ahead, one-hot cycle decode | -0.91 | 2.48 |
+| `maj3` not used | -0.47 | 2.47 |
 
 The first two rows were held by the datapath. `dout` was formed from `d1_out`, the product,
 `cal_mean` and the rounding half in one period, and the multiplier added a barrel-shifted
@@ -66,26 +67,31 @@ In the RTL, three paths were shortened without changing any output in any cycle:
 - Every term of the output code but the product is summed a cycle ahead into `code_base`.
 - The falling-edge logic decodes a one-hot copy of the cycle count (`cycle_is`) instead of the
   binary count. These paths from the rising edge have half a period, and the decoder in front of
-  the register enables used 2.3 ns of the 1.6 ns left after the tree's skew, clock to output and
-  setup.
+  the register enables needed 2.3 ns where 1.6 ns was left after the tree's skew, clock to output
+  and setup.
 
 The changed controller was compared with the previous one in Icarus, output by output in every
 cycle, over 6000 cycles for each of twelve seeds, with calibrations that pass and that fail and a
 reset in the middle of a sample. No output differed. ctrl_tb (23 checks) and ctrl_reset (112
 outputs) pass on it.
 
-These were tried on top of the last row and not kept:
+ABC built the carry chains of the calibration sums from `maj3` cells, which take 0.7 ns a stage
+at the slow corner. The 12-bit `sum_sigma` accumulator came out as five of them and an `or4`,
+6.7 ns in all, and repair_timing did not break the chain up. Without `maj3` the same sum meets
+timing and the worst path is a switch output.
+
+These were tried on the RTL row (before `maj3` was dropped) and not kept:
 
 | Attempt | Worst setup slack (ns) | Latest switch output (ns) |
 |---|---|---|
 | no port buffers, ABC target 1.5 ns | -0.81 | 2.45 |
 | synthesis against the slow Liberty, ABC target 4 ns | -0.85 | 2.47 |
 | clock tree of `clkbuf_8` in place of `clkbuf_16` | -0.95 | 2.64 |
+| repair after global routing, timed on the routed design (-0.90 and 2.41 without it) | -0.89 | 2.42 |
 
 Without port buffers most switch outputs came to 2.29 ns, but the strobe enables got slower
 (2.45 ns), because their flops then drive the pin and the SAR logic at once. A lower ABC target
-left the same carry chains of `maj3` cells (0.7 ns each at the slow corner) in the calibration
-sums.
+left the same `maj3` chains in the calibration sums.
 
 ## The switch outputs
 
@@ -112,19 +118,16 @@ tried.
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns (setup -0.900, hold 0.743) | -0.900 |
-| slack_fast_ns (setup 1.113, hold 0.212) | 0.212 |
-| switch_arrival_slow_ns | 2.412 |
-| cells (without tap cells) | 2609 |
-| cell_area_um2, die_area_um2 | 26181, 61514 |
+| slack_slow_ns (setup -0.415, hold 0.745) | -0.415 |
+| slack_fast_ns (setup 1.118, hold 0.227) | 0.227 |
+| switch_arrival_slow_ns | 2.415 |
+| cells (without tap cells) | 2618 |
+| cell_area_um2, die_area_um2 | 25840, 62076 |
 
-At the slow corner 150 endpoints miss setup. About 80 are switch outputs, which arrive 2.16 to
-2.41 ns after the falling edge. The rest are inside: the calibration sums `sum_sigma` (-0.90 ns)
-and `sum_delta` (-0.36 ns), `code_base` (-0.40 ns), `dout` (-0.25 ns), the product (-0.31 ns)
-and the fine SARs' registers behind `cycle_is` (down to -0.37 ns). The 12-bit `sum_sigma`
-accumulator was mapped by ABC to a chain of five `maj3` cells and an `or4`, 6.7 ns at the slow
-corner, which repair_timing did not break up.
+At the slow corner 115 endpoints miss setup. All 80 switch outputs are among them, arriving up
+to 2.41 ns after the falling edge. The other 35 are inside: the fine SARs' code and array
+registers behind `cycle_is` (down to -0.40 ns) and `code_base` (-0.30 ns).
 
-The flow took 1597 s of CPU time and 924 s of wall time (`/usr/bin/time` around the flow's
-make) with NUM_CORES=2, while other simulations kept the load average of the 8-core machine
-between 3.5 and 4.8.
+The flow took 1416 s of CPU time and 832 s of wall time (`/usr/bin/time` around the flow's
+make, NUM_CORES=2). Other simulations were running beside it, and the one-minute load average of
+the 8-core machine rose from 1.1 to 4.7 during the run.
