@@ -109,7 +109,8 @@ The latest switch output is smp_cal. Its path at the slow corner after the tree 
 The tree alone takes 1.2 ns against the 0.7 to 1.0 ns that was estimated for it, and the flop
 with its inverter takes 1.1 ns. The 2 ns is not met. A tree of two levels (root and leaves)
 would save about 0.35 ns, which the flow's tree builder did not give with any cluster setting
-tried.
+tried. With 500 µm between clock buffers (`CTS_BUF_DISTANCE`) it built the same three levels,
+and the worst slack stayed at -0.47 ns after the tree.
 
 ## Routed result
 
