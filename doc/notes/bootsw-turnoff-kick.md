@@ -18,3 +18,19 @@ Not fixed in this cut. Until it is, the calibration path only leaves the main pa
 |---|---|
 | MH, an NMOS from the gate to the capacitor bottom with its gate on MT's gate node, so the gate falls to the input and not to ground | MK and MG could no longer flip MT's gate at turn-off, and MT kept discharging the capacitor |
 | MC split into two PMOS in series, the upper one held off by a delayed copy of the enable until the bottom plate is reset | correct in hold, but with MH it lost the start-up race at 1.4 V input and the switch never boosted |
+
+## Measured again with the discharge driver
+
+After the discharge device got its own source driver, the dip on the cell's input at the sampling
+edge was measured again on boot_startup's deck (schematic, the input's level just before the edge
+less its lowest point in the next 2.7 ns, 50 Ω source):
+
+| Corner | 1.4 V input | 0.9 V input |
+|---|---|---|
+| tt | 17.3 mV | 13.7 mV |
+| ss_cold | 10.0 mV | 9.2 mV |
+| ff_hot | 29.6 mV | 24.3 mV |
+
+The kick is smaller at tt than the 30 mV first seen but still there, and largest at ff_hot. The
+calibration copy sees the same kick through vcm's own 50 Ω, so the plate common mode moves by
+only -0.8 to -2.1 mV between calibration and conversion (plate_cm_shift in adc_steps).
