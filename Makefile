@@ -66,3 +66,13 @@ crossings: all
 # mismatch spread of the blocks at tt, seeded, outside CI
 mismatch: all
 	signoff run -j $(JOBS) mismatch/mismatch.toml
+
+# controller benches in Icarus, around the model and alone
+CTRL_RTL := rtl/fine_sar.sv rtl/sar_ctrl.sv
+.PHONY: ctrl-reset
+ctrl-reset: build/ctrl/ctrl_reset.vvp
+	vvp -n $<
+
+build/ctrl/ctrl_reset.vvp: bench/ctrl_reset.sv $(CTRL_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
