@@ -1,0 +1,320 @@
+// sar_ctrl around the real-number model: calibration over gain and offset
+// spreads, every reset phase, signals at the pins and undecided comparators
+
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+    logic       clk_bit = 1'b0;
+    logic       clk_smp = 1'b0;
+    logic       rst_n;
+    logic [3:0] cycle = 4'd0;
+    logic [8:0] dout;
+    logic       dvalid, cal_busy, cal_error;
+
+    adc_model dut (.clk_bit, .clk_smp, .rst_n, .dout, .dvalid, .cal_busy, .cal_error);
+
+    ctrl_check check (
+        .clk_bit, .clk_smp, .rst_n, .cycle,
+        .cmp_c_p (dut.ctrl.cmp_c_p), .cmp_c_n (dut.ctrl.cmp_c_n),
+        .cmp_a_p (dut.ctrl.cmp_a_p), .cmp_a_n (dut.ctrl.cmp_a_n),
+        .cmp_b_p (dut.ctrl.cmp_b_p), .cmp_b_n (dut.ctrl.cmp_b_n),
+        .c_hi_p (dut.ctrl.c_hi_p), .c_lo_p (dut.ctrl.c_lo_p),
+        .c_hi_n (dut.ctrl.c_hi_n), .c_lo_n (dut.ctrl.c_lo_n),
+        .c_lsb_p (dut.ctrl.c_lsb_p), .c_sft_p (dut.ctrl.c_sft_p),
+        .c_lsb_n (dut.ctrl.c_lsb_n), .c_sft_n (dut.ctrl.c_sft_n),
+        .a_hi_p (dut.ctrl.a_hi_p), .a_lo_p (dut.ctrl.a_lo_p),
+        .a_hi_n (dut.ctrl.a_hi_n), .a_lo_n (dut.ctrl.a_lo_n),
+        .b_hi_p (dut.ctrl.b_hi_p), .b_lo_p (dut.ctrl.b_lo_p),
+        .b_hi_n (dut.ctrl.b_hi_n), .b_lo_n (dut.ctrl.b_lo_n),
+        .amp_rst (dut.ctrl.amp_rst), .amp_en (dut.ctrl.amp_en),
+        .sel_a (dut.ctrl.sel_a), .sel_b (dut.ctrl.sel_b),
+        .stb_c (dut.ctrl.stb_c), .stb_a (dut.ctrl.stb_a), .stb_b (dut.ctrl.stb_b),
+        .smp_cal (dut.ctrl.smp_cal),
+        .dout (dut.ctrl.dout), .dvalid (dut.ctrl.dvalid),
+        .cal_busy (dut.ctrl.cal_busy), .cal_error (dut.ctrl.cal_error),
+        .raw_d1 (dut.ctrl.raw_d1), .raw_dp (dut.ctrl.raw_dp), .raw_dm (dut.ctrl.raw_dm),
+        .r_gain (dut.ctrl.r_gain), .cal_mean (dut.ctrl.cal_mean)
+    );
+
+    // clocks as in adc_steps: clk_smp high from the rise of cycle 0 to the fall of cycle 2
+    initial begin
+        #10;
+        forever begin
+            if (cycle == 0) clk_smp = 1'b1;
+            clk_bit = 1'b1;
+            #3.125;
+            if (cycle == 2) clk_smp = 1'b0;
+            clk_bit = 1'b0;
+            #3.125;
+            cycle = cycle + 4'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // model settings
+    task automatic set_model(input real gain, input real amp_offset,
+                             input real coarse_offset, input real fine_a_offset, input real fine_b_offset);
+        dut.gain         = gain;
+        dut.amp_offset   = amp_offset;
+        dut.cmp_c_offset = coarse_offset;
+        dut.cmp_a_offset = fine_a_offset;
+        dut.cmp_b_offset = fine_b_offset;
+    endtask
+
+    // ------------------------------------------------------------------
+    // input at the pins: a DC level, or a full-scale 4.9 MHz sine while calibrating
+    logic sine_on = 1'b0;
+    real  sine_start;
+
+    always #0.5 if (sine_on)
+        dut.vin = 1.0 * $sin(2.0 * 3.14159265358979 * 4.9e-3 * ($realtime - sine_start));
+
+    // DC inputs after calibration, one a sample; the coarse boundary at 0.5 V
+    // and a bin centre among them
+    localparam int INPUTS = 14;
+    real inputs [0:INPUTS-1];
+    initial begin
+        inputs[0]  = -0.92;  inputs[1]  = -0.73;  inputs[2]  = -0.52;  inputs[3]  = -0.3125;
+        inputs[4]  = -0.14;  inputs[5]  =  0.0;   inputs[6]  =  0.171875; inputs[7] = 0.33;
+        inputs[8]  =  0.5;   inputs[9]  =  0.61;  inputs[10] =  0.78;  inputs[11] =  0.94;
+        inputs[12] = -0.011; inputs[13] =  0.027;
+    end
+
+    int          codes [0:INPUTS-1];
+    int unsigned code_count;
+    logic        collecting = 1'b0;
+    int unsigned input_index;
+
+    always @(negedge cal_busy) if (collecting) begin
+        sine_on     = 1'b0;
+        input_index = 0;
+        dut.vin     = inputs[0];
+    end
+
+    always @(negedge clk_bit) if (collecting && !cal_busy && cycle == 5 && input_index < INPUTS - 1) begin
+        input_index++;
+        dut.vin = inputs[input_index];
+    end
+
+    always @(posedge dvalid) if (collecting) begin
+        #0.001;
+        if (code_count < INPUTS) codes[code_count] = dout;
+        code_count++;
+    end
+
+    // ------------------------------------------------------------------
+    // one case: reset, release at a phase of the sample, calibrate, convert
+    localparam int CAL_AT_ZERO = 0, CAL_AT_DC = 1, CAL_AT_SINE = 2;
+    logic        finished;
+    logic [10:0] case_r;
+    logic signed [23:0] case_mean;
+
+    task automatic run_case(input string label, input int phase, input real release_ns,
+                            input int cal_input, input real cal_level);
+        int unsigned waited;
+
+        rst_n      = 1'b0;
+        collecting = 1'b0;
+        sine_on    = 1'b0;
+        dut.vin    = 0.0;
+        repeat (40) @(posedge clk_bit);
+
+        case (cal_input)
+            CAL_AT_DC:   dut.vin = cal_level;
+            CAL_AT_SINE: begin sine_start = $realtime; sine_on = 1'b1; end
+            default:     dut.vin = 0.0;
+        endcase
+        code_count = 0;
+        collecting = 1'b1;
+
+        // release phase counted from the rise of clk_smp
+        do @(posedge clk_bit); while (cycle != 0);
+        #(phase * 6.25 + release_ns);
+        rst_n = 1'b1;
+
+        waited = 0;
+        while (cal_busy !== 1'b0 && waited < 40 * 16) begin
+            @(posedge clk_bit);
+            waited++;
+        end
+        waited = 0;
+        while (code_count < INPUTS && waited < (INPUTS + 4) * 16) begin
+            @(posedge clk_bit);
+            waited++;
+        end
+        finished  = cal_busy === 1'b0 && code_count == INPUTS;
+        case_r    = dut.ctrl.r_gain;
+        case_mean = dut.ctrl.cal_mean;
+        collecting = 1'b0;
+        sine_on    = 1'b0;
+        $display("case %-22s R %0d offset %0.3f cal_error %b attempts failed %0d codes %0d",
+                 label, case_r, case_mean / 1024.0, cal_error, check.attempts_failed, code_count);
+    endtask
+
+    // ------------------------------------------------------------------
+    // comparisons with the nominal case
+    int          reference [0:INPUTS-1];
+    logic [10:0] reference_r;
+    logic signed [23:0] reference_mean;
+
+    task automatic compare_exact(input string name);
+        if (check.record(name, finished && cal_error === 1'b0 && case_r === reference_r
+                               && case_mean === reference_mean))
+            $display("R %0d offset %0d, nominal %0d %0d", case_r, case_mean, reference_r, reference_mean);
+        for (int i = 0; i < INPUTS; i++)
+            if (check.record(name, finished && codes[i] == reference[i]))
+                $display("input %0.4f V: code %0d, nominal %0d", inputs[i], codes[i], reference[i]);
+    endtask
+
+    task automatic compare_near(input string name);
+        if (check.record(name, finished && cal_error === 1'b0))
+            $display("calibration did not finish cleanly");
+        for (int i = 0; i < INPUTS; i++)
+            if (check.record(name, finished && codes[i] - reference[i] <= 1 && reference[i] - codes[i] <= 1))
+                $display("input %0.4f V: code %0d, nominal %0d", inputs[i], codes[i], reference[i]);
+    endtask
+
+    // undecided comparators: equal latch outputs at the coarse MSB and at
+    // the last fine decision, where a 0 read is as good as a 1
+    logic equal_on = 1'b0;
+
+    always @(posedge clk_bit) if (equal_on) begin
+        #0.5;
+        if (cycle == 3) begin
+            force dut.ctrl.cmp_c_p = 1'b1;
+            force dut.ctrl.cmp_c_n = 1'b1;
+        end
+        if (cycle == 5) begin
+            force dut.ctrl.cmp_a_p = 1'b1;
+            force dut.ctrl.cmp_a_n = 1'b1;
+            force dut.ctrl.cmp_b_p = 1'b0;
+            force dut.ctrl.cmp_b_n = 1'b0;
+        end
+        @(negedge clk_bit);
+        #0.5;
+        release dut.ctrl.cmp_c_p;
+        release dut.ctrl.cmp_c_n;
+        release dut.ctrl.cmp_a_p;
+        release dut.ctrl.cmp_a_n;
+        release dut.ctrl.cmp_b_p;
+        release dut.ctrl.cmp_b_n;
+    end
+
+    // ------------------------------------------------------------------
+    initial begin
+        real gains [0:6];
+        int unsigned equal_before;
+
+        rst_n = 1'b0;
+        gains[0] = 4.0; gains[1] = 4.5; gains[2] = 5.0; gains[3] = 6.0;
+        gains[4] = 6.5; gains[5] = 7.3; gains[6] = 8.0;
+
+        // nominal
+        set_model(5.7, 0.0, 0.0, 0.0, 0.0);
+        run_case("nominal", 0, 1.0, CAL_AT_ZERO, 0.0);
+        // the cases below are compared with this one, so it must itself calibrate
+        if (check.record("gain_spread", finished && cal_error === 1'b0))
+            $display("the nominal case did not calibrate and convert");
+        for (int i = 0; i < INPUTS; i++) reference[i] = codes[i];
+        reference_r    = case_r;
+        reference_mean = case_mean;
+        for (int i = 0; i < INPUTS; i++) $display("  %8.4f V  code %0d", inputs[i], reference[i]);
+
+        // every release phase against clk_smp, R3
+        for (int phase = 0; phase < 16; phase++) begin
+            run_case($sformatf("release at cycle %0d", phase), phase, 1.0, CAL_AT_ZERO, 0.0);
+            compare_exact("reset_phase");
+        end
+
+        // signals at the pins while calibrating, R5
+        run_case("0.5 V at the pins", 5, 1.0, CAL_AT_DC, 0.5);
+        compare_exact("pins_in_cal");
+        run_case("1.2 V at the pins", 9, 1.0, CAL_AT_DC, 1.2);
+        compare_exact("pins_in_cal");
+        run_case("sine at the pins", 13, 1.0, CAL_AT_SINE, 0.0);
+        compare_exact("pins_in_cal");
+
+        // amplifier gain from 4 to 8
+        foreach (gains[i]) begin
+            set_model(gains[i], 0.0, 0.0, 0.0, 0.0);
+            run_case($sformatf("gain %0.1f", gains[i]), 0, 1.0, CAL_AT_ZERO, 0.0);
+            compare_near("gain_spread");
+        end
+
+        // offsets of 15 mV (3 sigma) at both ends of the gain range
+        set_model(4.5, 0.015, 0.0, 0.0, 0.0);
+        run_case("amplifier +15 mV", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        set_model(7.3, -0.015, 0.0, 0.0, 0.0);
+        run_case("amplifier -15 mV", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        set_model(5.7, 0.0, 0.015, 0.0, 0.0);
+        run_case("coarse +15 mV", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        set_model(5.7, 0.0, -0.015, 0.0, 0.0);
+        run_case("coarse -15 mV", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        set_model(7.3, 0.0, 0.0, 0.015, -0.015);
+        run_case("fine a +15, b -15 mV", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        set_model(7.3, 0.015, 0.015, -0.015, 0.015);
+        run_case("all offsets at 7.3", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        set_model(4.0, -0.015, -0.015, 0.015, -0.015);
+        run_case("all offsets at 4.0", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+
+        // equal latch outputs while calibrating, R2
+        set_model(5.7, 0.0, 0.0, 0.0, 0.0);
+        equal_before = check.equal_reads;
+        equal_on = 1'b1;
+        fork
+            run_case("equal latch outputs", 3, 1.0, CAL_AT_ZERO, 0.0);
+            begin
+                wait (rst_n === 1'b0);
+                wait (cal_busy === 1'b0 && rst_n === 1'b1);
+                equal_on = 1'b0;
+            end
+        join
+        equal_on = 1'b0;
+        if (check.record("equal_outputs", check.equal_reads - equal_before >= 3 * 8))
+            $display("only %0d equal reads", check.equal_reads - equal_before);
+        compare_near("equal_outputs");
+
+        // clipped denominator: both fine codes at full scale, R5
+        set_model(5.7, 0.2, 0.0, 0.0, 0.0);
+        run_case("clipped denominator", 0, 1.0, CAL_AT_ZERO, 0.0);
+        if (check.record("cal_retry", finished && cal_error === 1'b1 && check.attempts_failed == 3
+                                      && check.cal_conversions == 18))
+            $display("cal_error %b after %0d failed attempts, %0d conversions",
+                     cal_error, check.attempts_failed, check.cal_conversions);
+
+        // denominator above the window
+        set_model(12.0, 0.0, 0.0, 0.0, 0.0);
+        run_case("gain 12", 0, 1.0, CAL_AT_ZERO, 0.0);
+        if (check.record("cal_retry", finished && cal_error === 1'b1 && check.attempts_failed == 3
+                                      && check.cal_conversions == 18))
+            $display("cal_error %b after %0d failed attempts, %0d conversions",
+                     cal_error, check.attempts_failed, check.cal_conversions);
+
+        // first attempt clipped, the second one good
+        set_model(5.7, 0.2, 0.0, 0.0, 0.0);
+        fork
+            run_case("clipped once", 0, 1.0, CAL_AT_ZERO, 0.0);
+            begin
+                wait (check.attempts_failed == 1);
+                dut.amp_offset = 0.0;
+            end
+        join
+        if (check.record("cal_retry", finished && cal_error === 1'b0 && check.attempts_failed == 1))
+            $display("cal_error %b after %0d failed attempts", cal_error, check.attempts_failed);
+        compare_near("cal_retry");
+
+        check.summary();
+        $display("failures = %0d", check.failures);
+        $display("checks = %0d", check.checks_made());
+        $finish;
+    end
+
+endmodule
