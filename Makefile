@@ -5,7 +5,7 @@ CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout layout-png test converter-tt crossings mismatch clean
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -66,3 +66,11 @@ crossings: all
 # mismatch spread of the blocks at tt, seeded, outside CI
 mismatch: all
 	signoff run -j $(JOBS) mismatch/mismatch.toml
+
+# real-number model around the controller, in Icarus
+.PHONY: model
+model: build/model/adc_model_tb.vvp
+
+build/model/adc_model_tb.vvp: rtl/fine_sar.sv rtl/sar_ctrl.sv model/adc_model.sv model/adc_model_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
