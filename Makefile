@@ -5,7 +5,7 @@ CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout layout-png test converter-tt crossings mismatch clean
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -67,9 +67,24 @@ crossings: all
 mismatch: all
 	signoff run -j $(JOBS) mismatch/mismatch.toml
 
-# controller benches in Icarus, around the model and alone
+# real-number model around the controller, in Icarus
+.PHONY: model
+model: build/model/adc_model_tb.vvp
+
+build/model/adc_model_tb.vvp: rtl/fine_sar.sv rtl/sar_ctrl.sv model/adc_model.sv model/adc_model_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# controller benches in Icarus: around the model, and alone for reset
 CTRL_RTL := rtl/fine_sar.sv rtl/sar_ctrl.sv
-.PHONY: ctrl-reset
+.PHONY: ctrl-tb ctrl-reset
+ctrl-tb: build/ctrl/ctrl_tb.vvp
+	vvp -n $< +params=model/default.params
+
+build/ctrl/ctrl_tb.vvp: bench/ctrl_tb.sv bench/ctrl_check.sv model/adc_model.sv $(CTRL_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
 ctrl-reset: build/ctrl/ctrl_reset.vvp
 	vvp -n $<
 

@@ -11,8 +11,10 @@ module ctrl_tb;
     logic [3:0] cycle = 4'd0;
     logic [8:0] dout;
     logic       dvalid, cal_busy, cal_error;
+    logic [5:0] raw_d1;
+    logic [6:0] raw_dp, raw_dm;
 
-    adc_model dut (.clk_bit, .clk_smp, .rst_n, .dout, .dvalid, .cal_busy, .cal_error);
+    adc_model dut (.clk_bit, .clk_smp, .rst_n, .dout, .dvalid, .cal_busy, .cal_error, .raw_d1, .raw_dp, .raw_dm);
 
     ctrl_check check (
         .clk_bit, .clk_smp, .rst_n, .cycle,
@@ -52,14 +54,21 @@ module ctrl_tb;
     end
 
     // ------------------------------------------------------------------
-    // model settings
+    // model settings: a linear amplifier with the same gain in calibration and
+    // conversion, and the noise draws off, so that cases can be compared code for code
     task automatic set_model(input real gain, input real amp_offset,
                              input real coarse_offset, input real fine_a_offset, input real fine_b_offset);
-        dut.gain         = gain;
-        dut.amp_offset   = amp_offset;
-        dut.cmp_c_offset = coarse_offset;
-        dut.cmp_a_offset = fine_a_offset;
-        dut.cmp_b_offset = fine_b_offset;
+        wait (dut.params_loaded);
+        dut.set_amp_linear(gain, 0.0);
+        dut.amp_gain_scale = 1.0;
+        dut.amp_offset     = amp_offset;
+        dut.cmp_c_offset   = coarse_offset;
+        dut.cmp_a_offset   = fine_a_offset;
+        dut.cmp_b_offset   = fine_b_offset;
+        dut.samp_noise     = 0.0;
+        dut.amp_noise      = 0.0;
+        dut.cmp_c_noise    = 0.0;
+        dut.cmp_f_noise    = 0.0;
     endtask
 
     // ------------------------------------------------------------------
@@ -291,8 +300,8 @@ module ctrl_tb;
                      cal_error, check.attempts_failed, check.cal_conversions);
 
         // denominator above the window
-        set_model(12.0, 0.0, 0.0, 0.0, 0.0);
-        run_case("gain 12", 0, 1.0, CAL_AT_ZERO, 0.0);
+        set_model(14.0, 0.0, 0.0, 0.0, 0.0);
+        run_case("gain 14", 0, 1.0, CAL_AT_ZERO, 0.0);
         if (check.record("cal_retry", finished && cal_error === 1'b1 && check.attempts_failed == 3
                                       && check.cal_conversions == 18))
             $display("cal_error %b after %0d failed attempts, %0d conversions",
