@@ -1,5 +1,4 @@
-// sar_ctrl around the real-number model: calibration over gain and offset
-// spreads, every reset phase, signals at the pins and undecided comparators
+// Controller bench around the real-number model
 
 `timescale 1ns / 1ps
 
@@ -116,6 +115,7 @@ module ctrl_tb;
     // one case: reset, release at a phase of the sample, calibrate, convert
     localparam int CAL_AT_ZERO = 0, CAL_AT_DC = 1, CAL_AT_SINE = 2;
     logic        finished;
+    logic        case_done = 1'b0;
     logic [10:0] case_r;
     logic signed [23:0] case_mean;
 
@@ -123,6 +123,7 @@ module ctrl_tb;
                             input int cal_input, input real cal_level);
         int unsigned waited;
 
+        case_done  = 1'b0;
         rst_n      = 1'b0;
         collecting = 1'b0;
         sine_on    = 1'b0;
@@ -157,6 +158,7 @@ module ctrl_tb;
         case_mean = dut.ctrl.cal_mean;
         collecting = 1'b0;
         sine_on    = 1'b0;
+        case_done  = 1'b1;
         $display("case %-22s R %0d offset %0.3f cal_error %b attempts failed %0d codes %0d",
                  label, case_r, case_mean / 1024.0, cal_error, check.attempts_failed, code_count);
     endtask
@@ -210,6 +212,14 @@ module ctrl_tb;
         release dut.ctrl.cmp_b_n;
     end
 
+    // The cases end by themselves within about 200 us; a run that does not
+    // could not be judged, so it stops with an error.
+    initial begin
+        #1000000;
+        $display("ctrl_tb: no result after 1 ms of simulated time");
+        $fatal(1);
+    end
+
     // ------------------------------------------------------------------
     initial begin
         real gains [0:6];
@@ -230,9 +240,11 @@ module ctrl_tb;
         reference_mean = case_mean;
         for (int i = 0; i < INPUTS; i++) $display("  %8.4f V  code %0d", inputs[i], reference[i]);
 
-        // every release phase against clk_smp, R3
+        // every release phase against clk_smp, R3, in both halves of the bit cycle
         for (int phase = 0; phase < 16; phase++) begin
             run_case($sformatf("release at cycle %0d", phase), phase, 1.0, CAL_AT_ZERO, 0.0);
+            compare_exact("reset_phase");
+            run_case($sformatf("release at cycle %0d.6", phase), phase, 4.0, CAL_AT_ZERO, 0.0);
             compare_exact("reset_phase");
         end
 
@@ -282,7 +294,7 @@ module ctrl_tb;
             run_case("equal latch outputs", 3, 1.0, CAL_AT_ZERO, 0.0);
             begin
                 wait (rst_n === 1'b0);
-                wait (cal_busy === 1'b0 && rst_n === 1'b1);
+                wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
                 equal_on = 1'b0;
             end
         join
@@ -312,13 +324,25 @@ module ctrl_tb;
         fork
             run_case("clipped once", 0, 1.0, CAL_AT_ZERO, 0.0);
             begin
-                wait (check.attempts_failed == 1);
+                wait (rst_n === 1'b0);
+                wait (check.attempts_failed == 1 || case_done);
                 dut.amp_offset = 0.0;
             end
         join
         if (check.record("cal_retry", finished && cal_error === 1'b0 && check.attempts_failed == 1))
             $display("cal_error %b after %0d failed attempts", cal_error, check.attempts_failed);
         compare_near("cal_retry");
+
+        // the model's own noise draws, so that no two calibration conversions
+        // are alike and R must follow the codes that were really converted
+        set_model(5.7, 0.0, 0.0, 0.0, 0.0);
+        dut.samp_noise  = 100e-6;
+        dut.amp_noise   = 100e-6;
+        dut.cmp_c_noise = 2e-3;
+        dut.cmp_f_noise = 2e-3;
+        run_case("noise draws on", 7, 1.0, CAL_AT_ZERO, 0.0);
+        if (check.record("cal_reciprocal", finished && cal_error === 1'b0))
+            $display("calibration with noise did not finish cleanly");
 
         check.summary();
         $display("failures = %0d", check.failures);
