@@ -4,14 +4,16 @@
 
 With the planted shift fault, ctrl_tb reported one array_select failure in the first aligned
 sample, although sel_a was 1, sel_b 0 and the previous sample was not aligned, which makes the
-condition true. Printing each term of the condition on its own gave 1 for every term, and the
-print itself moved the false failure to other samples.
+condition true. Printing each term of the condition showed `!$isunknown({sel_a, sel_b})` as 0
+with both selects known. With the print added, the false failure also came up in later samples,
+where every printed term was 1.
 
 ## Cause
 
 Not found in full. The condition combined `$isunknown` of a concatenation with several calls
 of an automatic function (the sample slot, `n % 8`) inside the argument of another function
-call. Icarus 13 returned a wrong value for `!$isunknown({sel_a, sel_b})` in that expression.
+call. Icarus 13 evaluated it wrongly, and the clean run, which took the same path, did not show
+it, so the error depends on what else the block has run before.
 
 ## Fix
 
