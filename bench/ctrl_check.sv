@@ -155,6 +155,9 @@ module ctrl_check (
         // two discarded, four averaged
         for (int i = 2; i < 6; i++) sum_delta += cal_delta[i];
         expected_mean_delta = sum_delta / 4.0;
+        $display("calibration attempt: Dp - Dm %0d %0d, then %0d %0d %0d %0d averaged, mean %0.2f",
+                 cal_delta[0], cal_delta[1], cal_delta[2], cal_delta[3], cal_delta[4], cal_delta[5],
+                 expected_mean_delta);
         if (expected_mean_delta < 8.0 || expected_mean_delta > 48.0) begin
             attempts_failed++;
             if (attempts_failed == 3) begin

@@ -80,13 +80,14 @@ module ctrl_tb;
 
     // DC inputs after calibration, one a sample; the coarse boundary at 0.5 V
     // and a bin centre among them
-    localparam int INPUTS = 14;
+    // and 1.2 V over range at both ends, where the code must clamp
+    localparam int INPUTS = 16;
     real inputs [0:INPUTS-1];
     initial begin
         inputs[0]  = -0.92;  inputs[1]  = -0.73;  inputs[2]  = -0.52;  inputs[3]  = -0.3125;
         inputs[4]  = -0.14;  inputs[5]  =  0.0;   inputs[6]  =  0.171875; inputs[7] = 0.33;
         inputs[8]  =  0.5;   inputs[9]  =  0.61;  inputs[10] =  0.78;  inputs[11] =  0.94;
-        inputs[12] = -0.011; inputs[13] =  0.027;
+        inputs[12] = -0.011; inputs[13] =  0.027; inputs[14] = -1.2;  inputs[15] =  1.2;
     end
 
     int          codes [0:INPUTS-1];
@@ -302,6 +303,31 @@ module ctrl_tb;
         if (check.record("equal_outputs", check.equal_reads - equal_before >= 3 * 8))
             $display("only %0d equal reads", check.equal_reads - equal_before);
         compare_near("equal_outputs");
+
+        // latch outputs equal through a whole calibration: every decision reads
+        // as 0, Dp - Dm is 0, and the calibration must give up with known outputs
+        set_model(5.7, 0.0, 0.0, 0.0, 0.0);
+        fork
+            run_case("latch outputs stuck equal", 6, 1.0, CAL_AT_ZERO, 0.0);
+            begin
+                wait (rst_n === 1'b0);
+                force dut.ctrl.cmp_c_p = 1'b1;
+                force dut.ctrl.cmp_c_n = 1'b1;
+                force dut.ctrl.cmp_a_p = 1'b1;
+                force dut.ctrl.cmp_a_n = 1'b1;
+                force dut.ctrl.cmp_b_p = 1'b0;
+                force dut.ctrl.cmp_b_n = 1'b0;
+                wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
+                release dut.ctrl.cmp_c_p;
+                release dut.ctrl.cmp_c_n;
+                release dut.ctrl.cmp_a_p;
+                release dut.ctrl.cmp_a_n;
+                release dut.ctrl.cmp_b_p;
+                release dut.ctrl.cmp_b_n;
+            end
+        join
+        if (check.record("equal_outputs", finished && cal_error === 1'b1 && check.attempts_failed == 3))
+            $display("cal_error %b after %0d failed attempts", cal_error, check.attempts_failed);
 
         // clipped denominator: both fine codes at full scale, R5
         set_model(5.7, 0.2, 0.0, 0.0, 0.0);
