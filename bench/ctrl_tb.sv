@@ -39,15 +39,24 @@ module ctrl_tb;
     );
 
     // clocks as in adc_steps: clk_smp high from the rise of cycle 0 to the fall of cycle 2
+    // Both clocks fall together at the end of cycle 2, and the controller then reads
+    // clk_smp low. smp_lag makes clk_smp fall that much later, so that it reads high.
+    real smp_lag = 0.0;
+
     initial begin
         #10;
         forever begin
             if (cycle == 0) clk_smp = 1'b1;
             clk_bit = 1'b1;
             #3.125;
-            if (cycle == 2) clk_smp = 1'b0;
+            if (cycle == 2 && smp_lag == 0.0) clk_smp = 1'b0;
             clk_bit = 1'b0;
-            #3.125;
+            if (cycle == 2 && smp_lag > 0.0) begin
+                #(smp_lag);
+                clk_smp = 1'b0;
+                #(3.125 - smp_lag);
+            end else
+                #3.125;
             cycle = cycle + 4'd1;
         end
     end
@@ -248,6 +257,15 @@ module ctrl_tb;
             run_case($sformatf("release at cycle %0d.6", phase), phase, 4.0, CAL_AT_ZERO, 0.0);
             compare_exact("reset_phase");
         end
+
+        // released just before clk_smp falls, with clk_smp falling late: the
+        // first sample then runs two cycles behind and must be discarded
+        smp_lag = 0.05;
+        run_case("release at 2, smp late", 2, 1.0, CAL_AT_ZERO, 0.0);
+        compare_exact("reset_phase");
+        run_case("release at 1.6, smp late", 1, 4.0, CAL_AT_ZERO, 0.0);
+        compare_exact("reset_phase");
+        smp_lag = 0.0;
 
         // signals at the pins while calibrating, R5
         run_case("0.5 V at the pins", 5, 1.0, CAL_AT_DC, 0.5);
