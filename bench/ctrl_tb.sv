@@ -200,26 +200,34 @@ module ctrl_tb;
     // the last fine decision, where a 0 read is as good as a 1
     logic equal_on = 1'b0;
 
-    always @(posedge clk_bit) if (equal_on) begin
-        #0.5;
-        if (cycle == 3) begin
-            force dut.ctrl.cmp_c_p = 1'b1;
-            force dut.ctrl.cmp_c_n = 1'b1;
-        end
-        if (cycle == 5) begin
-            force dut.ctrl.cmp_a_p = 1'b1;
-            force dut.ctrl.cmp_a_n = 1'b1;
-            force dut.ctrl.cmp_b_p = 1'b0;
-            force dut.ctrl.cmp_b_n = 1'b0;
-        end
-        @(negedge clk_bit);
-        #0.5;
+    task automatic force_coarse_equal();
+        force dut.ctrl.cmp_c_p = 1'b1;
+        force dut.ctrl.cmp_c_n = 1'b1;
+    endtask
+
+    task automatic force_fine_equal();
+        force dut.ctrl.cmp_a_p = 1'b1;
+        force dut.ctrl.cmp_a_n = 1'b1;
+        force dut.ctrl.cmp_b_p = 1'b0;
+        force dut.ctrl.cmp_b_n = 1'b0;
+    endtask
+
+    task automatic release_latches();
         release dut.ctrl.cmp_c_p;
         release dut.ctrl.cmp_c_n;
         release dut.ctrl.cmp_a_p;
         release dut.ctrl.cmp_a_n;
         release dut.ctrl.cmp_b_p;
         release dut.ctrl.cmp_b_n;
+    endtask
+
+    always @(posedge clk_bit) if (equal_on) begin
+        #0.5;
+        if (cycle == 3) force_coarse_equal();
+        if (cycle == 5) force_fine_equal();
+        @(negedge clk_bit);
+        #0.5;
+        release_latches();
     end
 
     // The cases end by themselves within about 200 us; a run that does not
@@ -329,19 +337,10 @@ module ctrl_tb;
             run_case("latch outputs stuck equal", 6, 1.0, CAL_AT_ZERO, 0.0);
             begin
                 wait (rst_n === 1'b0);
-                force dut.ctrl.cmp_c_p = 1'b1;
-                force dut.ctrl.cmp_c_n = 1'b1;
-                force dut.ctrl.cmp_a_p = 1'b1;
-                force dut.ctrl.cmp_a_n = 1'b1;
-                force dut.ctrl.cmp_b_p = 1'b0;
-                force dut.ctrl.cmp_b_n = 1'b0;
+                force_coarse_equal();
+                force_fine_equal();
                 wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
-                release dut.ctrl.cmp_c_p;
-                release dut.ctrl.cmp_c_n;
-                release dut.ctrl.cmp_a_p;
-                release dut.ctrl.cmp_a_n;
-                release dut.ctrl.cmp_b_p;
-                release dut.ctrl.cmp_b_n;
+                release_latches();
             end
         join
         if (check.record("equal_outputs", finished && cal_error === 1'b1 && check.attempts_failed == 3))
