@@ -30,8 +30,9 @@ First review
        coarse LSB apart at one common mode.
      - adc_steps (a bin centre, 0.171875 V, and coarse boundaries, 0 V and
        0.5 V, among the 12 steps; the project row dp_minus_dm holds
-       mean(Dp - Dm) between 16 and 32). Not yet covered: ctrl_tb checking
-       sft_p and sft_n in every cycle.
+       mean(Dp - Dm) between 16 and 32). ctrl_tb checks sft_p and sft_n in
+       every cycle of every sample (shift_states), and its planted fault
+       exchanges the two shift units.
    * - R2
      - In the noiseless schematic the calibration input is exactly on a
        coarse threshold and one evaluation is exactly on a fine one, so a
@@ -40,15 +41,19 @@ First review
      - The input bridges have one threshold at vdd/2, and sar_ctrl reads both
        latch outputs and takes equal outputs as a 0.
      - adc_steps at tt calibrates on exactly 0 V, and its post script fails on
-       an unknown or out-of-range code. Not yet covered: ctrl_tb with equal
-       comparator outputs during calibration.
+       an unknown or out-of-range code. ctrl_tb forces equal latch outputs
+       during calibration, once at single decisions and once through a whole
+       calibration, and checks every output on every clock edge
+       (equal_outputs, known_outputs); ctrl_reset does the same from reset.
    * - R3
      - Without clk_smp the controller's cycle 0 falls wherever rst_n is
        released, and only 2 of 16 release phases work.
      - serious
      - clk_smp is sampled on falling edges of clk_bit and restarts the count.
-     - adc_steps releases rst_n 37 ns into a sample. Not yet covered: ctrl_tb
-       at all 16 release phases.
+     - adc_steps releases rst_n 37 ns into a sample. ctrl_tb releases it in
+       both halves of all 16 bit cycles, and twice with clk_smp falling after
+       clk_bit, and needs the nominal R, offset and codes each time
+       (reset_phase).
    * - R4
      - With the amplifier's reset and detector on vdd the gain spans 3.6 to
        9.5 over the crossings, wider than any centring allows.
@@ -68,8 +73,10 @@ First review
        plates track vcm; a denominator outside 8 to 48 repeats calibration,
        and three failures raise cal_error.
      - adc_steps holds its first step (-0.92 V) at the pins from power-up.
-       Not yet covered: ctrl_tb with 0.5 V, a full-scale sine, 1.2 V and a
-       clipped denominator.
+       ctrl_tb calibrates with 0.5 V, 1.2 V and a full-scale sine at the pins
+       and needs the result of 0 V (pins_in_cal); a clipped denominator and
+       one above the window must end in three attempts and cal_error
+       (cal_retry).
    * - R6
      - clk_smp fell on the edge that strobes the first coarse decision.
      - minor
