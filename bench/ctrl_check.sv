@@ -22,7 +22,7 @@ module ctrl_check (
 );
 
     // check names
-    localparam int CHECKS = 23;
+    localparam int CHECKS = 24;
     string       names [0:CHECKS-1];
     int unsigned made [0:CHECKS-1];
     int unsigned missed [0:CHECKS-1];
@@ -52,6 +52,7 @@ module ctrl_check (
         names[20] = "reset_phase";
         names[21] = "pins_in_cal";
         names[22] = "equal_outputs";
+        names[23] = "fine_span";
         for (int i = 0; i < CHECKS; i++) begin
             made[i] = 0;
             missed[i] = 0;

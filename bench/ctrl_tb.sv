@@ -100,6 +100,8 @@ module ctrl_tb;
     end
 
     int          codes [0:INPUTS-1];
+    int          fine_p [0:INPUTS-1];
+    int          fine_m [0:INPUTS-1];
     int unsigned code_count;
     logic        collecting = 1'b0;
     int unsigned input_index;
@@ -117,7 +119,11 @@ module ctrl_tb;
 
     always @(posedge dvalid) if (collecting) begin
         #0.001;
-        if (code_count < INPUTS) codes[code_count] = dout;
+        if (code_count < INPUTS) begin
+            codes[code_count]  = dout;
+            fine_p[code_count] = raw_dp;
+            fine_m[code_count] = raw_dm;
+        end
         code_count++;
     end
 
@@ -194,6 +200,17 @@ module ctrl_tb;
         for (int i = 0; i < INPUTS; i++)
             if (check.record(name, finished && codes[i] - reference[i] <= 1 && reference[i] - codes[i] <= 1))
                 $display("input %0.4f V: code %0d, nominal %0d", inputs[i], codes[i], reference[i]);
+    endtask
+
+    // At the largest gain with 3 sigma offsets, both fine codes of every input
+    // inside the full scale must stay off the end codes (1 to 126), or the
+    // fine span clips the residue.
+    task automatic check_span(input string name);
+        for (int i = 0; i < INPUTS; i++)
+            if (inputs[i] <= 1.0 && inputs[i] >= -1.0)
+                if (check.record(name, finished && fine_p[i] >= 1 && fine_p[i] <= 126
+                                       && fine_m[i] >= 1 && fine_m[i] <= 126))
+                    $display("input %0.4f V: Dp %0d, Dm %0d", inputs[i], fine_p[i], fine_m[i]);
     endtask
 
     // undecided comparators: equal latch outputs at the coarse MSB and at
@@ -309,6 +326,11 @@ module ctrl_tb;
         set_model(7.3, 0.015, 0.015, -0.015, 0.015);
         run_case("all offsets at 7.3", 0, 1.0, CAL_AT_ZERO, 0.0);
         compare_near("offset_spread");
+        check_span("fine_span");
+        set_model(7.3, -0.015, -0.015, 0.015, -0.015);
+        run_case("offsets reversed at 7.3", 0, 1.0, CAL_AT_ZERO, 0.0);
+        compare_near("offset_spread");
+        check_span("fine_span");
         set_model(4.0, -0.015, -0.015, 0.015, -0.015);
         run_case("all offsets at 4.0", 0, 1.0, CAL_AT_ZERO, 0.0);
         compare_near("offset_spread");
