@@ -63,8 +63,10 @@ First review
        with the project rows amp_gain_max (at most 7.3) and
        amp_gain_max_supply (ss at -40 C and 1.98 V). The four crossings were
        run once with `make crossings` (doc/notes/crossings.md): 4.53 to 7.27
-       extracted. Not yet covered: the model's span check at the largest
-       gain.
+       extracted. ctrl_tb runs the model at a gain of 7.3 with 15 mV
+       (3 sigma) amplifier, coarse and fine offsets of both signs and needs
+       both fine codes of every input inside the full scale within 1 to 126
+       (fine_span); at a gain of 9.5 the same case clips Dp at 127.
    * - R5
      - Calibration assumed the pins at the common mode; a 1.2 V input during
        calibration divides by zero.
