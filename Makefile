@@ -91,3 +91,8 @@ ctrl-reset: build/ctrl/ctrl_reset.vvp
 build/ctrl/ctrl_reset.vvp: bench/ctrl_reset.sv $(CTRL_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# longer model records outside CI: 30 mismatch seeds at each corner, SNDR over frequency
+.PHONY: model-sweep
+model-sweep: all
+	signoff run -j $(JOBS) sweep/model_sweep.toml

@@ -9,9 +9,9 @@ module adc_model_tb;
     localparam real EDGE          = 0.05;     // mid-point of the benches' 100 ps edges
     localparam real RESET_RELEASE = 37.0;
 
-    // sine: coherent 4.9 MHz at -0.5 dBFS of a 2 Vpp full scale
+    // sine: coherent, -0.5 dBFS of a 2 Vpp full scale, 2007 cycles (4.9 MHz) unless +cycles=N
     localparam int  SINE_SAMPLES = 4096;
-    localparam int  SINE_CYCLES  = 2007;
+    int             sine_cycles  = 2007;
 
     // transitions: both sample parities, because fine arrays a and b swap roles
     localparam int  TRANSITIONS = 511;
@@ -91,7 +91,7 @@ module adc_model_tb;
     function automatic real sine_input(int n);
         real amplitude;
         amplitude = 10.0 ** (-0.5 / 20.0);
-        return amplitude * $sin(2.0 * 3.14159265358979 * SINE_CYCLES * n / SINE_SAMPLES);
+        return amplitude * $sin(2.0 * 3.14159265358979 * sine_cycles * n / SINE_SAMPLES);
     endfunction
 
     // ------------------------------------------------------------------
@@ -171,7 +171,8 @@ module adc_model_tb;
 
     // ------------------------------------------------------------------
     // run
-    int file;
+    int  file;
+    real gain_scale;
 
     task automatic wait_for_outputs(int count);
         fork
@@ -193,6 +194,8 @@ module adc_model_tb;
         else if (mode_name == "transitions") mode = MODE_TRANSITIONS;
         else if (mode_name == "steps")       mode = MODE_STEPS;
         else $fatal(1, "adc_model_tb: give +mode=sine, transitions or steps");
+        if ($value$plusargs("cycles=%d", sine_cycles) && (sine_cycles % 2 == 0 || sine_cycles >= SINE_SAMPLES / 2))
+            $fatal(1, "adc_model_tb: +cycles must be odd and below %0d", SINE_SAMPLES / 2);
         if (!$value$plusargs("rounds=%d", rounds))
             rounds = 12;
         for (int slot = 0; slot < SLOTS; slot++) begin
@@ -201,6 +204,8 @@ module adc_model_tb;
         end
 
         wait (dut.params_loaded);
+        if ($value$plusargs("gain_scale=%f", gain_scale))
+            dut.amp_gain_scale = gain_scale;
         fork
             wait (calibrated);
             #(SAMPLE_PERIOD * 40) $fatal(1, "adc_model_tb: calibration did not finish");

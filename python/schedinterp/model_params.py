@@ -1,0 +1,157 @@
+"""Parameters of the real-number model from the block decks' figures."""
+
+import math
+import re
+
+COARSE_CONTROLS = "hi5 hi4 hi3 hi2 hi1 lo5 lo4 lo3 lo2 lo1 lsb sft".split()
+FINE_CONTROLS = "hi6 hi5 hi4 hi3 hi2 hi1 lo6 lo5 lo4 lo3 lo2 lo1".split()
+CURVE_POINTS = 9
+
+# boot_track drives one side with 0.472 V, so the differential amplitude is twice that
+BOOT_TRACK_AMPLITUDE = 0.472
+
+# .noise sees neither the switching of the clocked blocks nor their transients, so
+# the noise draws carry the same factor of 2 that the noise row's estimate does
+NOISE_FACTOR = 2.0
+
+VREFP = 1.45
+VREFN = 0.35
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def _take(figures, name, source):
+    if name not in figures:
+        raise ParameterError(f"{source} did not print {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise ParameterError(f"{source} printed {name} = {value}")
+    return value
+
+
+def array_params(figures):
+    params = {}
+    for prefix in ("c6p", "c6n"):
+        for control in COARSE_CONTROLS + ["total"]:
+            params[f"{prefix}_{control}"] = _take(figures, f"{prefix}_{control}", "the weights deck")
+    for prefix in ("c7ap", "c7an", "c7bp", "c7bn"):
+        for control in FINE_CONTROLS + ["total"]:
+            params[f"{prefix}_{control}"] = _take(figures, f"{prefix}_{control}", "the weights deck")
+    for name, value in params.items():
+        if value <= 0:
+            raise ParameterError(f"the weights deck gives {name} = {value}, not a capacitance")
+    return params
+
+
+def curve_params(figures):
+    params = {}
+    for mode in ("cal", "conv"):
+        inputs = [_take(figures, f"amp_{mode}_in{k}", "the amplifier deck") for k in range(CURVE_POINTS)]
+        outputs = [_take(figures, f"amp_{mode}_out{k}", "the amplifier deck") for k in range(CURVE_POINTS)]
+        if any(b <= a for a, b in zip(inputs, inputs[1:])):
+            raise ParameterError(f"the {mode} curve's held inputs do not rise: {inputs}")
+        if any(b <= a for a, b in zip(outputs, outputs[1:])):
+            raise ParameterError(f"the {mode} curve's outputs do not rise: {outputs}")
+        for k in range(CURVE_POINTS):
+            params[f"amp_{mode}_in{k}"] = inputs[k]
+            params[f"amp_{mode}_out{k}"] = outputs[k]
+    return params
+
+
+def curve_gain(params, mode, half_span=2):
+    """Slope of a curve between points 4 - half_span and 4 + half_span."""
+    low, high = 4 - half_span, 4 + half_span
+    return ((params[f"amp_{mode}_out{high}"] - params[f"amp_{mode}_out{low}"])
+            / (params[f"amp_{mode}_in{high}"] - params[f"amp_{mode}_in{low}"]))
+
+
+def curve_offset(params, mode):
+    """Input-referred offset: the input where the curve crosses zero, with its sign flipped."""
+    for k in range(CURVE_POINTS - 1):
+        x0, x1 = params[f"amp_{mode}_in{k}"], params[f"amp_{mode}_in{k + 1}"]
+        y0, y1 = params[f"amp_{mode}_out{k}"], params[f"amp_{mode}_out{k + 1}"]
+        if y0 <= 0 <= y1:
+            return -(x0 - y0 * (x1 - x0) / (y1 - y0))
+    raise ParameterError(f"the {mode} curve does not cross zero")
+
+
+def comparator_params(figures):
+    return {f"cmp_{name}_offset": _take(figures, f"cmp_{name}_offset", "the comparator deck")
+            for name in ("c", "a", "b")}
+
+
+def sampler_params(figures):
+    """Gain and third-order term of the held differential input from boot_track's sine fit.
+
+    The fit's residual on one side is taken as odd-order error, which doubles
+    differentially, and held = g vin + k3 vin^3 leaves k3 A^3 / (4 sqrt 2) rms after a
+    sine fit at amplitude A.
+    """
+    held = _take(figures, "held_amplitude_v", "boot_track")
+    residual = _take(figures, "sample_error_uv", "boot_track") * 1e-6
+    if held <= 0 or residual < 0:
+        raise ParameterError(f"boot_track gives a held amplitude of {held} V and an error of {residual} V")
+    amplitude = 2 * BOOT_TRACK_AMPLITUDE
+    return {
+        "samp_gain": held / BOOT_TRACK_AMPLITUDE,
+        "samp_k3": 4 * math.sqrt(2) * 2 * residual / amplitude ** 3,
+    }
+
+
+def noise_params(figures):
+    """Noise draws from the noise deck's terms (an estimate, as that deck says).
+
+    sampler_uv is the sampled kT/C of both sides. amp_uv is the mean of two
+    evaluations, so one evaluation has sqrt 2 times it. The fine comparator's
+    noise and the fine array's kT/C add at the fine plates; the coarse
+    comparator is given the fine comparator's figure, since the deck simulates
+    only sacmp_p.
+    """
+    sampler = _take(figures, "sampler_uv", "the noise deck")
+    amplifier = _take(figures, "amp_uv", "the noise deck")
+    comparator = _take(figures, "cmp_uv", "the noise deck")
+    fine_ktc = _take(figures, "fine_ktc_uv", "the noise deck")
+    for name, value in (("sampler_uv", sampler), ("amp_uv", amplifier), ("cmp_uv", comparator),
+                        ("fine_ktc_uv", fine_ktc)):
+        if value <= 0:
+            raise ParameterError(f"the noise deck gives {name} = {value}")
+    return {
+        "samp_noise": NOISE_FACTOR * sampler * 1e-6,
+        "amp_noise": NOISE_FACTOR * math.sqrt(2) * amplifier * 1e-6,
+        "cmp_c_noise": NOISE_FACTOR * comparator * 1e-6,
+        "cmp_f_noise": NOISE_FACTOR * math.hypot(comparator, fine_ktc) * 1e-6,
+    }
+
+
+def model_params(weights, curve, comparators, sampler, noise, seed):
+    params = {"vrefp": VREFP, "vrefn": VREFN}
+    params.update(sampler_params(sampler))
+    params.update(noise_params(noise))
+    params.update(array_params(weights))
+    params.update(curve_params(curve))
+    params.update(comparator_params(comparators))
+    params.update({"amp_gain_scale": 1.0, "amp_offset": 0.0, "amp_swing": 1.0,
+                   "noise_seed": int(seed)})
+    return params
+
+
+def write_params(path, params, heading):
+    lines = [f"# {heading}"]
+    lines += [f"{name} {value:.9g}" if isinstance(value, float) else f"{name} {value}"
+              for name, value in params.items()]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
