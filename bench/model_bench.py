@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -35,7 +36,7 @@ BLOCK_DECKS = {
     "amp_curve": "bench/model/amp_curve.sp",
     "cmp_trip": "bench/model/cmp_trip.sp",
     "boot_track": "bench/boot_track.sp",
-    "noise": "bench/noise.sp",
+    "noise": "bench/model/noise.sp",
 }
 POST = {"boot_track": "bench/boot_track_post.py"}
 
@@ -86,13 +87,26 @@ def run_post(name, folder):
     return result.stdout
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def log_cpu(folder, step, start):
+    """CPU time of each step's simulations, user plus system, for the run time notes."""
+    with open(folder / "cpu.txt", "a") as stream:
+        stream.write(f"{step} {child_cpu_seconds() - start:.1f}\n")
+
+
 def block_figures(header, netlist, folder):
     figures = {}
     for name, deck in BLOCK_DECKS.items():
+        start = child_cpu_seconds()
         text = run_ngspice(name, deck, folder / name, header, netlist)
         if name in POST:
             text = run_post(name, folder / name)
         figures[name] = model_params.parse_figures(text)
+        log_cpu(folder.parent, name, start)
     return figures
 
 
@@ -109,6 +123,7 @@ def parameters(figures, folder):
 
 def run_model(folder, params_path, mode, *extra):
     folder.mkdir(parents=True, exist_ok=True)
+    start = child_cpu_seconds()
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing; run make model")
     result = subprocess.run(["vvp", "-n", str(MODEL), f"+params={params_path}", f"+mode={mode}", *extra],
@@ -117,11 +132,14 @@ def run_model(folder, params_path, mode, *extra):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
         raise BenchError(f"model run {folder.name} failed: {lines[-2:] if lines else result.returncode}")
+    log_cpu(folder.parent, f"model_{folder.name}", start)
     return model_params.parse_figures(result.stdout)
 
 
-def sine_figures(folder, params_path, scale, cycles=SINE_CYCLES):
-    run_model(folder, params_path, "sine", f"+gain_scale={scale}", f"+cycles={cycles}")
+def sine_figures(folder, params_path, scale, cycles=SINE_CYCLES, runs=None):
+    figures = run_model(folder, params_path, "sine", f"+gain_scale={scale}", f"+cycles={cycles}")
+    if runs is not None:
+        runs.append(figures)
     codes = records.read_codes(folder / "codes.txt", SINE_SAMPLES)
     return spectrum.analyse(codes, cycles)
 
@@ -134,8 +152,10 @@ def bench_model(header, netlist, folder):
     figures = block_figures(header, netlist, folder / "blocks")
     params, params_path = parameters(figures, folder)
 
-    nominal = sine_figures(folder / "sine", params_path, 1.0)
-    spread = {scale: sine_figures(folder / f"sine_{scale}", params_path, scale) for scale in GAIN_SCALES}
+    sine_runs = []
+    nominal = sine_figures(folder / "sine", params_path, 1.0, runs=sine_runs)
+    spread = {scale: sine_figures(folder / f"sine_{scale}", params_path, scale, runs=sine_runs)
+              for scale in GAIN_SCALES}
     calibration = run_model(folder / "transitions", params_path, "transitions")
     levels = records.read_levels(folder / "transitions" / "levels.txt", TRANSITIONS)
     dnl, inl = linearity.from_transitions(levels)
@@ -157,6 +177,7 @@ def bench_model(header, netlist, folder):
         print_figure(f"cmp_{name}_offset_mv", 1e3 * params[f"cmp_{name}_offset"])
     print_figure("r_gain", calibration["r_gain"])
     print_figure("cal_delta_mean", calibration["cal_delta_mean"])
+    print_figure("cal_errors", sum(result["cal_error"] for result in [calibration] + sine_runs))
 
 
 def transistor_codes(header, netlist, folder):

@@ -1,0 +1,92 @@
+# Real-number model
+
+The model is `model/adc_model.sv`, SystemVerilog run in Icarus around the real controller
+(`rtl/sar_ctrl.sv` with its two `fine_sar` engines). Every analog block is replaced by the
+equation it obeys, and every number in those equations is measured by a short block deck at
+the same corner and mismatch seed as the run. It gives the figures that need records too
+long for transistors: SNDR from a 4096-sample sine, DNL and INL from all 511 transition
+levels, and the SNDR change when the amplifier gain moves by ±30 %.
+
+## Equations
+
+All voltages are differential unless a side is named. The controller's outputs switch the
+arrays directly, and its comparator inputs are driven by the model.
+
+| Block | Model | Parameters |
+|---|---|---|
+| sampler (bootsw) | at the falling edge of clk_smp, held = samp_gain·vin + samp_k3·vin³ + samp_noise·n; while smp_cal is high, held = samp_noise·n (vcm on both plates) | samp_gain, samp_k3, samp_noise |
+| coarse arrays (cdac6) | each side: plate = ±held/2 + (vrefp − vrefn)·Σ C_k (s_k − s_k,track) / C_total, with s_k the controller's hi/lo/lsb/sft outputs and the track state hi = 1, lo = 0, lsb = 1, sft = 1 | c6p_*, c6n_* (12 controls and total) |
+| amplifier (dynamp) | on every rising edge of clk_bit while amp_en is high, out = y0 + amp_gain_scale·(curve(x + amp_offset) − y0), clipped at ±amp_swing, x the coarse residue plus amp_noise·n, y0 = curve(0); the curve is the calibration one for a sample tracked while smp_cal was high, else the conversion one; out is held on the selected fine array (sel_a, sel_b) | amp_cal_in0..8, amp_cal_out0..8, amp_conv_in0..8, amp_conv_out0..8, amp_gain_scale, amp_offset, amp_noise, amp_swing |
+| fine arrays (cdac7 a, b) | plate difference = held output + the same sum over hi6..hi1, lo6..lo1 about the reset state (hi = 1, lo = 0), each side with its own weights | c7ap_*, c7an_*, c7bp_*, c7bn_* |
+| comparators (sacmp, sacmp_p) | on a rising edge with the strobe enabled, p = (input > trip + noise·n), n = not p, held until the next strobe | cmp_c_offset, cmp_a_offset, cmp_b_offset, cmp_c_noise, cmp_f_noise |
+
+n is a unit normal draw from `$dist_normal` with the seed `noise_seed`. The curve is
+piecewise linear between its nine points and is extended by its end segments. The fine
+span clips by itself, since a fine SAR can only reach codes 0 and 127.
+
+`amp_gain_scale` multiplies the curve about its zero-input output, so the gain moves and the
+offset and the shape of the compression stay. It is 1 in every parameter file and is set
+by the testbench's `+gain_scale=` for the gain-spread runs.
+
+## Parameter file
+
+Parameters come from a plain text file given by `+params=FILE`, one `name value` a line in
+SI units, with `#` comments. An unknown name, a line that is not `name value`, or a parameter
+left unset stops the model. Once the model sets `params_loaded`, a testbench may override any
+parameter by hierarchical assignment, call `set_amp_linear(gain, offset)` to replace both
+curves by a straight line, and call `reseed()` after changing `noise_seed`.
+`model/default.params` holds nominal values from the architecture's sizing, for benches that
+need no corner.
+
+## Block decks
+
+The model bench runs these decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they
+see the corner, the seed and the extracted amplifier of the run.
+
+| Deck | Measures | Model parameters |
+|---|---|---|
+| `bench/model/weights.sp` | each control's capacitance by charge, each plate's total by a 10 mV step, both cdac6 sides and the four cdac7 instances, with bootsw, the comparators, dynamp and 40 fF wiring on the plates | c6*, c7* |
+| `bench/model/amp_curve.sp` | the amp_gain sequence at 0, ±16.25, ±32.5, ±48.75, ±65 mV held (the held inputs come out about 5 % larger), at 0.88 V and at 0.87 V common mode | amp_cal_*, amp_conv_* |
+| `bench/model/cmp_trip.sp` | trip points of sacmp at 0.88 V and two sacmp_p at 0.64 V by a 0.5 mV-a-strobe ramp | cmp_*_offset |
+| `bench/boot_track.sp` with its post | held amplitude and rms error after a sine fit, 4.9 MHz at −0.5 dBFS | samp_gain, samp_k3 |
+| `bench/model/noise.sp` | the noise bench's estimate at the run's temperature, with a 100 ps step in its bias transient | samp_noise, amp_noise, cmp_c_noise, cmp_f_noise |
+
+The conversion common mode is taken 10 mV below the calibration one. That is the bound of
+the project row plate_cm_shift, and adc_steps measures the shift in that direction (−0.8 to
+−2.1 mV). The sampler's error is measured on one side and taken as odd-order, so it doubles
+differentially, and it is fitted as a third-order term at 4.9 MHz. At lower input
+frequencies the model therefore overstates the sampler's error. The noise draws are the
+noise deck's terms times 2, the factor that the noise row's estimate carries for what
+`.noise` cannot see, and they are an estimate. The coarse comparator is given the fine
+comparator's noise, because the noise deck simulates only sacmp_p.
+
+## Testbench
+
+`model/adc_model_tb.sv` drives clk_bit, clk_smp and rst_n as adc_steps does (160 MHz,
+10 MHz high for 15.6 ns, reset released at 37 ns) and waits for the calibration. It stops on
+an unknown output code and on an output with no converted sample behind it.
+
+| Mode | Input | Record |
+|---|---|---|
+| `+mode=sine` | 4096 samples of a coherent sine at −0.5 dBFS of 2 Vpp, 2007 cycles (4.9 MHz) or `+cycles=N` | `codes.txt`, one code a line |
+| `+mode=transitions` | 1022 bisections advanced together, one conversion a sample, 12 rounds (`+rounds=N`), each in a bracket of ±16 ideal LSB | `levels.txt`, 511 transition levels in V |
+| `+mode=steps` | the 12 inputs of adc_steps, sampled by samples 11 to 22 as there | `steps.txt`, input and code |
+
+The transition search freezes the noise draws after calibration, so that every conversion
+repeats the same draws and the bisection sees a fixed transfer curve. Fine arrays a and b
+swap roles every sample, and the fine comparators' offsets give even and odd samples
+slightly different curves. Each transition is therefore searched at both sample parities,
+and its level is the mean of the two, the level a histogram of the mixed samples would
+find. That doubles the count to about 12,300 conversions.
+
+## Benches
+
+| Bench | Runs | Figures |
+|---|---|---|
+| model | block decks, then the sine at gain scales 1, 0.7 and 1.3 and the transition levels | sndr_db, dnl_lsb, sndr_change_db, inl_lsb, sfdr_db, thd_db, signal_dbfs, sndr_7_db, sndr_13_db, gain_cal, gain_conv, amp_offset_mv, cmp_*_offset_mv, r_gain, cal_delta_mean, cal_errors |
+| model_agree | block decks at tt, adc_steps itself, then the model on the same 12 inputs | code_diff_lsb, code_diff_signed_lsb, worst_step |
+| model_frequency (sweep/model_sweep.toml) | block decks, then sines of 103 to 2047 cycles (0.25 to 4.997 MHz) | sndr_*mhz_db, sfdr_*mhz_db |
+
+SNDR, DNL and INL are computed by `schedinterp.spectrum` and `schedinterp.linearity`. The
+parameters of each run are kept in its folder as `model.params`, and the CPU time of each
+step in `cpu.txt`.
