@@ -95,4 +95,4 @@ build/ctrl/ctrl_reset.vvp: bench/ctrl_reset.sv $(CTRL_RTL)
 # longer model records outside CI: 30 mismatch seeds at each corner, SNDR over frequency
 .PHONY: model-sweep
 model-sweep: all
-	signoff run -j $(JOBS) sweep/model_sweep.toml
+	signoff run -j $(JOBS) --record sweep/model_sweep.toml

@@ -160,11 +160,15 @@ def bench_model(header, netlist, folder):
     levels = records.read_levels(folder / "transitions" / "levels.txt", TRANSITIONS)
     dnl, inl = linearity.from_transitions(levels)
 
+    # The rows hold magnitudes to a lone max, so the signed worst values are extra figures.
     changes = [spread[scale]["sndr_db"] - nominal["sndr_db"] for scale in GAIN_SCALES]
     print_figure("sndr_db", nominal["sndr_db"])
-    print_figure("dnl_lsb", linearity.worst(dnl))
-    print_figure("sndr_change_db", max(changes, key=abs))
-    print_figure("inl_lsb", linearity.worst(inl))
+    print_figure("dnl_lsb", abs(linearity.worst(dnl)))
+    print_figure("sndr_change_db", abs(max(changes, key=abs)))
+    print_figure("inl_lsb", abs(linearity.worst(inl)))
+    print_figure("dnl_signed_lsb", linearity.worst(dnl))
+    print_figure("inl_signed_lsb", linearity.worst(inl))
+    print_figure("sndr_change_signed_db", max(changes, key=abs))
     print_figure("sfdr_db", nominal["sfdr_db"])
     print_figure("thd_db", nominal["thd_db"])
     print_figure("signal_dbfs", nominal["signal_dbfs"])

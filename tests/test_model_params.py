@@ -69,3 +69,19 @@ def test_negative_capacitance_fails():
     figures["c7bn_lo3"] = -1e-15
     with pytest.raises(mp.ParameterError, match="c7bn_lo3"):
         mp.array_params(figures)
+
+
+def test_plate_third_order_term():
+    # mean capacitance 0.34 % above the small-signal one over +-0.46 V
+    figures = {}
+    for prefix in ("c6p", "c6n"):
+        figures[f"{prefix}_total"] = 1.0e-12
+        figures[f"{prefix}_swing_up"] = 1.0034e-12
+        figures[f"{prefix}_swing_down"] = 1.0034e-12
+    k = mp.plate_params(figures)["plate_k3"]
+    assert k == pytest.approx(0.0034 / (4 * 0.46 ** 2))
+    # a sample at 0.92 V then reads 0.34 % large, as the mean capacitance says
+    assert k * 0.92 ** 2 == pytest.approx(0.0034)
+    figures["c6n_swing_down"] = -1e-12
+    with pytest.raises(mp.ParameterError, match="c6n"):
+        mp.plate_params(figures)

@@ -17,6 +17,9 @@ NOISE_FACTOR = 2.0
 VREFP = 1.45
 VREFN = 0.35
 
+# the weights deck swings each coarse plate this far either side of its common mode
+PLATE_SWING = 0.46
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -55,6 +58,25 @@ def array_params(figures):
         if value <= 0:
             raise ParameterError(f"the weights deck gives {name} = {value}, not a capacitance")
     return params
+
+
+def plate_params(figures):
+    """Third-order term of the coarse plates' charge, referred to the held input.
+
+    With Q(d) = C0 d + c1 d^2 / 2 + c2 d^3 / 3 on each plate, the mean capacitance
+    over a swing d up and down is C0 + c2 d^2 / 3, and the differential charge of a
+    sample v is C0 v + c2 v^3 / 12. The held input then acts as v + k v^3, with
+    k = (mean - C0) / (4 C0 d^2), the mean of both sides.
+    """
+    terms = []
+    for prefix in ("c6p", "c6n"):
+        small = _take(figures, f"{prefix}_total", "the weights deck")
+        up = _take(figures, f"{prefix}_swing_up", "the weights deck")
+        down = _take(figures, f"{prefix}_swing_down", "the weights deck")
+        if min(small, up, down) <= 0:
+            raise ParameterError(f"the weights deck gives {prefix} capacitances {small}, {up}, {down}")
+        terms.append(((up + down) / 2 - small) / (4 * small * PLATE_SWING ** 2))
+    return {"plate_k3": sum(terms) / len(terms)}
 
 
 def curve_params(figures):
@@ -142,6 +164,7 @@ def model_params(weights, curve, comparators, sampler, noise, seed):
     params.update(sampler_params(sampler))
     params.update(noise_params(noise))
     params.update(array_params(weights))
+    params.update(plate_params(weights))
     params.update(curve_params(curve))
     params.update(comparator_params(comparators))
     params.update({"amp_gain_scale": 1.0, "amp_offset": 0.0, "amp_swing": 1.0,
