@@ -210,7 +210,7 @@ def bench_agree(header, netlist, folder):
     for row in rows:
         if row.strip():
             words = row.split()
-            if len(words) != 2:
+            if len(words) != 5:
                 raise BenchError(f"model steps record has a garbled line: {row!r}")
             model_codes.append(int(words[1]))
     if len(model_codes) != STEPS:

@@ -114,7 +114,8 @@ module adc_model_tb;
 
     // ------------------------------------------------------------------
     // inputs, set at the start of each track phase for its sampling edge
-    int step_codes [0:STEPS-1];
+    int          step_codes [0:STEPS-1];
+    logic [19:0] step_raw [0:STEPS-1];
 
     always @(posedge clk_smp) begin
         #0.01;
@@ -162,7 +163,10 @@ module adc_model_tb;
                 if (code >= tag / 2 + 1) high[tag] = midpoint(tag);
                 else                     low[tag]  = midpoint(tag);
             end
-            MODE_STEPS: if (tag >= 0) step_codes[tag] = code;
+            MODE_STEPS: if (tag >= 0) begin
+                step_codes[tag] = code;
+                step_raw[tag]   = {raw_d1, raw_dp, raw_dm};
+            end
             default: ;
         endcase
         if (tag >= 0)
@@ -242,7 +246,8 @@ module adc_model_tb;
                 wait_for_outputs(STEPS);
                 file = $fopen("steps.txt", "w");
                 for (int k = 0; k < STEPS; k++)
-                    $fdisplay(file, "%.6f %0d", step_vin[k], step_codes[k]);
+                    $fdisplay(file, "%.6f %0d %0d %0d %0d", step_vin[k], step_codes[k],
+                              step_raw[k][19:14], step_raw[k][13:7], step_raw[k][6:0]);
                 $fclose(file);
             end
             default: ;

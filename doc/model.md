@@ -99,3 +99,32 @@ find. That doubles the count to about 12,300 conversions.
 SNDR, DNL and INL are computed by `schedinterp.spectrum` and `schedinterp.linearity`. The
 parameters of each run are kept in its folder as `model.params`, and the CPU time of each
 step in `cpu.txt`.
+
+## Results
+
+Figures from the model with parameters from the block decks at each corner (schematic
+blocks with the extracted amplifier), `signoff sim -j 2 signoff/schedinterp.toml model
+--corner CORNER --samples 3`, three mismatch seeds each. The spread is the lowest and
+highest of the three.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sndr_db | at least 50 (stretch 53) | 54.71 to 54.84 | 54.91 to 55.03 | 54.30 to 54.92 |
+| dnl_lsb | at most 0.8 | 0.21 to 0.29 | 0.13 to 0.20 | 0.16 to 0.27 |
+| sndr_change_db at 0.7 and 1.3 times the gain | at most 0.7 (stretch) | 0.14 to 0.24 | 0.08 to 0.31 | 0.41 to 0.50 |
+| inl_lsb | | 0.25 to 0.30 | 0.22 to 0.27 | 0.22 to 0.51 |
+| sfdr_db | | 70.6 to 71.9 | 71.3 to 75.4 | 62.5 to 77.6 |
+| gain_cal, gain_conv | | 5.36 to 5.41, 5.48 to 5.52 | 6.92 to 6.98, 7.08 to 7.13 | 4.54, 4.59 to 4.62 |
+| r_gain | | 176 to 178 | 146 | 197 to 207 |
+
+The largest SNDR change with the gain spread is at ff_hot, where 0.7 times the gain is
+3.2, as the design review expected for the rounding of a noiseless calibration. The row
+holds there with 0.2 dB to spare.
+
+model_agree at tt gives 2 LSB against the limit of 1, and the cause is open
+(`doc/notes/model-agreement-gain.md`).
+
+The planted fault `tests/faults/shift_cap_two_units.patch` draws the shift capacitor of
+cdac6 as two units. Run at tt without mismatch, the model bench then gives dnl_lsb = 1.11
+(0.29 without it), SNDR 43.1 dB, and one calibration of the three runs fails (the 1.3
+times gain run, where mean Dp - Dm reaches 56, above the window of 48).
