@@ -125,6 +125,14 @@ model_agree at tt gives 2 LSB against the limit of 1, and the cause is open
 (`doc/notes/model-agreement-gain.md`).
 
 The planted fault `tests/faults/shift_cap_two_units.patch` draws the shift capacitor of
-cdac6 as two units. Run at tt without mismatch, the model bench then gives dnl_lsb = 1.11
-(0.29 without it), SNDR 43.1 dB, and one calibration of the three runs fails (the 1.3
-times gain run, where mean Dp - Dm reaches 56, above the window of 48).
+cdac6 as two units. Run at tt without mismatch (`signoff sim signoff/schedinterp.toml model
+--corner tt --samples 0` on a patched copy), the model bench then gives dnl_lsb = 1.11 against
+the limit of 0.8, SNDR 43.1 dB and INL 4.8 LSB, and the calibration of the 1.3 times gain run
+fails (mean Dp - Dm reaches 56, above the window of 48). Without the patch the same run gives
+dnl_lsb = 0.29 and SNDR 54.7 dB.
+
+SNDR over the input frequency at tt without mismatch (`signoff sim sweep/model_sweep.toml
+model_frequency --corner tt --samples 0`) stays between 54.65 and 54.69 dB from 0.25 to
+5.0 MHz, with SFDR 68.5 to 69.4 dB. It is flat by construction, because the sampler's error
+is fitted at 4.9 MHz and applied at every frequency, which overstates it below 4.9 MHz.
+
