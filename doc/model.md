@@ -129,7 +129,7 @@ cdac6 as two units. Run at tt without mismatch (`signoff sim signoff/schedinterp
 --corner tt --samples 0` on a patched copy), the model bench then gives dnl_lsb = 1.11 against
 the limit of 0.8, SNDR 43.1 dB and INL 4.8 LSB, and the calibration of the 1.3 times gain run
 fails (mean Dp - Dm reaches 56, above the window of 48). Without the patch the same run gives
-dnl_lsb = 0.29 and SNDR 54.7 dB.
+dnl_lsb = 0.29 and SNDR 54.65 dB.
 
 SNDR over the input frequency at tt without mismatch (`signoff sim sweep/model_sweep.toml
 model_frequency --corner tt --samples 0`) stays between 54.65 and 54.69 dB from 0.25 to

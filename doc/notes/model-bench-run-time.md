@@ -30,6 +30,10 @@ run's folder. `/usr/bin/time` of the whole `signoff sim` command gives the total
 |---|---|---|
 | `signoff sim signoff/schedinterp.toml model --corner tt --samples 0` | two other simulations of this project and other work, load average 3.7 to 3.9 | 148 s (the comparator deck still at 20 ps) |
 | `signoff sim -j 2 signoff/schedinterp.toml model --corner tt --samples 3` | model_agree beside it, load average about 4 | 431 s for three samples; the steps of one sample add up to 150 to 164 s |
+| the same at ss_cold | model_agree beside it, load average about 4 | 407 s for three samples |
+| the same at ff_hot | one more simulation beside it | 387 s for three samples |
+| `signoff sim signoff/schedinterp.toml model --corner tt --samples 0`, final decks | two other simulations of this project, load average 2.6 to 3.1 | 133 s |
+| `signoff sim signoff/schedinterp.toml model_agree --corner tt --samples 0` | two or three other simulations | 809 s, of which adc_steps about 700 s |
 
 The amplifier curve is the largest part. Its ten transients cost about 4 s each, most of
 it the transient itself.
