@@ -30,9 +30,19 @@ both switches on a differential 4.9 MHz sine with clk_smp through the core's own
 (plate_k3) is 9e-4 /V² at tt and moves the codes at ±0.9 V by a quarter of an LSB. Neither
 explains 0.8 %.
 
+Inside the core the held sample is the same. The adc_steps deck of the model_agree run,
+run once more with the plate difference read 3 ns after each sampling edge, gave held
+values of 0.9907, 0.9909 and 0.9907 times the input at -0.92, 0.61 and 0.94 V, where the
+model holds 0.9906 times the input plus its third-order terms. The same run's supply
+figures put 21 uA on vrefp and vrefn, 0.2 mV across their 10 ohm, so the references do not
+explain it either.
+
 ## Open
 
-The cause is not found. The next things to measure are the held plate difference inside
-adc_steps itself just before the first strobe, against the model's held value for the same
-input, and the arrays' scale in the core with the comparator strobing. The row
+The cause is not found. It lies between the held sample and the fine codes: the arrays'
+scale against the held charge, or the residue that reaches the amplifier. One difference
+is known: adc_steps puts the coarse plates' common mode at 0.860 V before the evaluations,
+while the weights deck holds them at 0.88 V and the amplifier deck evaluates at 0.88 and
+0.87 V. The next runs are the weights and the curve at 0.86 V, and the residue on the
+plates inside adc_steps before the first evaluation against the model's. The row
 model_agreement stays missed (2 LSB at tt).
