@@ -1,8 +1,8 @@
 model_cmp_trip: trip points of the coarse and both fine comparators from a slow input ramp
 
 * The cmp_offset sequence with one more fine comparator, so that fine SARs a
-* and b each get their own mismatch draw. A 100 ps step ceiling finds the trip
-* points within 1 mV of a 20 ps ceiling, at a third of the CPU time.
+* and b each get their own mismatch draw. The 20 ps step ceiling stays: at 50
+* and 100 ps the fine comparators' decisions flicker next to the trip point.
 .param vcmn=0.88 vcmp=0.64 span=25m
 .param period=6.25n first=2n nstrobe=100
 
@@ -47,13 +47,12 @@ xload_bn out_bn vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 .control
 set num_threads=1
 save clk diff vddn out_cp out_ap out_bp
-tran 100p 630n
+tran 20p 630n
 
 * Each strobe is read 2.5 ns after its rising edge. The trip point is taken
 * from the count of low decisions, midway between low and high for a clean
-* step. Decisions may flicker over a few strobes next to the trip point (with
-* mismatch, at a 100 ps step), which this count averages; flicker over more
-* than 2 mV means no single trip point.
+* step, and a few flickering decisions next to it are averaged. Flicker over
+* more than 2 mV means no single trip point.
 let vmid = v(vddn)[0] / 2
 let step_v = 2 * 25m / 100
 let failed = 0

@@ -11,7 +11,7 @@ took 24 s a point pair (ten pairs), and the comparator ramp at 20 ps took 35 s.
 |---|---|---|
 | weights | charge meters in place of the integral of the holder's current, 2 ns ceiling | 260 s to 13 to 18 s |
 | amp_curve | 100 ps ceiling and reltol 1e-3, gain 0.8 % high against 10 ps and 1e-4 | 240 s to 37 to 42 s |
-| cmp_trip | 100 ps ceiling, trip points within 1 mV of 20 ps | 35 s to 12 to 14 s |
+| cmp_trip | none in the end: at 100 ps and 50 ps the fine comparators' decisions flicker next to the trip point (doc/notes/model-cmp-trip-flicker.md) | 35 s |
 | noise | the noise bench's deck with a 100 ps ceiling in its bias transient, terms within 0.2 % | 31 s to 19 to 22 s |
 | boot_track | unchanged | 13 to 17 s |
 | model runs | three sines of 4096 samples, 12,264 conversions for the transition levels | 5 s each, 15 to 17 s |
@@ -32,7 +32,7 @@ run's folder. `/usr/bin/time` of the whole `signoff sim` command gives the total
 | `signoff sim -j 2 signoff/schedinterp.toml model --corner tt --samples 3` | model_agree beside it, load average about 4 | 431 s for three samples; the steps of one sample add up to 150 to 164 s |
 | the same at ss_cold | model_agree beside it, load average about 4 | 407 s for three samples |
 | the same at ff_hot | one more simulation beside it | 387 s for three samples |
-| `signoff sim signoff/schedinterp.toml model --corner tt --samples 0`, final decks | two other simulations of this project, load average 2.6 to 3.1 | 133 s |
+| `signoff sim signoff/schedinterp.toml model --corner tt --samples 0`, comparator deck at 100 ps | two other simulations of this project, load average 2.6 to 3.1 | 133 s |
 | `signoff sim signoff/schedinterp.toml model_agree --corner tt --samples 0` | two or three other simulations | 809 s, of which adc_steps about 700 s |
 
 The amplifier curve is the largest part. Its ten transients cost about 4 s each, most of

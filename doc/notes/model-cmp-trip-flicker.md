@@ -15,7 +15,11 @@ same seed with a 20 ps ceiling found trip points 0.5 to 1 mV away (sample 1: -4.
 
 ## Fix
 
-The deck takes the trip point from the count of low decisions, which averages a flicker,
-and accepts flicker over at most four strobes (2 mV). Its comment states the 1 mV
-agreement with a 20 ps ceiling, well inside the 5 mV offset sigma that the model needs to
-represent.
+The first fix took the trip point from the count of low decisions and accepted flicker
+over at most four strobes. The nominal ss_cold run then failed the same way with flicker
+over twelve strobes (6 mV) on fine comparator a, so the step ceiling went back to the
+20 ps of `bench/cmp_offset.sp`. At 20 ps the seed above steps cleanly (first high one
+strobe after the last low on all three comparators), and at 50 ps it still flickered over
+two to three strobes. The count and the four-strobe guard stay, so that a few flickering
+decisions are averaged and a comparator without a single trip point still stops the bench.
+The deck costs about 35 s of CPU time instead of 13 s.
