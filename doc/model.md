@@ -103,23 +103,24 @@ step in `cpu.txt`.
 ## Results
 
 Figures from the model with parameters from the block decks at each corner (schematic
-blocks with the extracted amplifier), `signoff sim -j 2 signoff/schedinterp.toml model
---corner CORNER --samples 3`, three mismatch seeds each. The spread is the lowest and
-highest of the three.
+blocks with the extracted amplifier), `signoff sim -j 1 --out build/signoff/model_CORNER
+signoff/schedinterp.toml model --corner CORNER --samples 3`, three mismatch seeds each. The
+spread is the lowest and highest of the three.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sndr_db | at least 50 (stretch 53) | 54.71 to 54.84 | 54.91 to 55.03 | 54.30 to 54.92 |
-| dnl_lsb | at most 0.8 | 0.21 to 0.29 | 0.13 to 0.20 | 0.16 to 0.27 |
-| sndr_change_db at 0.7 and 1.3 times the gain | at most 0.7 (stretch) | 0.14 to 0.24 | 0.08 to 0.31 | 0.41 to 0.50 |
-| inl_lsb | | 0.25 to 0.30 | 0.22 to 0.27 | 0.22 to 0.51 |
-| sfdr_db | | 70.6 to 71.9 | 71.3 to 75.4 | 62.5 to 77.6 |
+| sndr_db | at least 50 (stretch 53) | 54.67 to 54.74 | 54.88 to 55.04 | 53.71 to 54.78 |
+| dnl_lsb | at most 0.8 | 0.20 to 0.28 | 0.13 to 0.20 | 0.25 to 0.61 |
+| sndr_change_db at 0.7 and 1.3 times the gain | at most 0.7 (stretch) | 0.20 to 0.51 | 0.07 to 0.36 | 0.26 to 0.60 |
+| inl_lsb | | 0.24 to 0.38 | 0.21 to 0.27 | 0.31 to 0.75 |
+| sfdr_db | | 69.7 to 73.8 | 71.0 to 74.9 | 63.1 to 77.0 |
 | gain_cal, gain_conv | | 5.36 to 5.41, 5.48 to 5.52 | 6.92 to 6.98, 7.08 to 7.13 | 4.54, 4.59 to 4.62 |
-| r_gain | | 176 to 178 | 146 | 197 to 207 |
+| r_gain | | 178 to 180 | 146 | 195 to 207 |
 
-The largest SNDR change with the gain spread is at ff_hot, where 0.7 times the gain is
-3.2, as the design review expected for the rounding of a noiseless calibration. The row
-holds there with 0.2 dB to spare.
+The lowest gain gives the least margin, as the design review expected: at ff_hot one seed
+has a DNL of 0.61 LSB and an SNDR change of 0.60 dB, against budgets of 3/A = 0.66 LSB and
+0.7 dB. The rounding of Dp - Dm in the calibration sets both (R = 205 for a mean Dp - Dm
+of 20.1 in that seed).
 
 model_agree at tt gives 2 LSB against the limit of 1, and the cause is open
 (`doc/notes/model-agreement-gain.md`).
