@@ -72,8 +72,9 @@ In the RTL, three paths were shortened without changing any output in any cycle:
 
 The changed controller was compared with the previous one in Icarus, output by output in every
 cycle, over 6000 cycles for each of twelve seeds, with calibrations that pass and that fail and a
-reset in the middle of a sample. No output differed. ctrl_tb (23 checks) and ctrl_reset (112
-outputs) pass on it.
+reset in the middle of a sample. No output differed. ctrl_tb (24 checks) and ctrl_reset (112
+outputs) pass on it, and the planted fault `tests/faults/shift_units_exchanged.patch`, rewritten
+for the new code, still makes ctrl_tb fail.
 
 ABC built the carry chains of the calibration sums from `maj3` cells, which take 0.7 ns a stage
 at the slow corner. The 12-bit `sum_sigma` accumulator came out as five of them and an `or4`,
