@@ -33,6 +33,7 @@ set ngbehavior=hsa
 
 BLOCK_DECKS = {
     "weights": "bench/model/weights.sp",
+    "coarse_stage": "bench/model/coarse_stage.sp",
     "amp_curve": "bench/model/amp_curve.sp",
     "cmp_trip": "bench/model/cmp_trip.sp",
     "boot_track": "bench/boot_track.sp",
@@ -112,7 +113,7 @@ def block_figures(header, netlist, folder):
 
 def parameters(figures, folder):
     seed = os.environ.get("SIGNOFF_SEED") or "1"
-    params = model_params.model_params(figures["weights"], figures["amp_curve"], figures["cmp_trip"],
+    params = model_params.model_params(figures["weights"], figures["coarse_stage"], figures["amp_curve"], figures["cmp_trip"],
                                        figures["boot_track"], figures["noise"], seed)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     path = folder / "model.params"

@@ -33,7 +33,8 @@ module adc_model (
     real samp_k3;
     real samp_noise;
 
-    // coarse plates' charge beyond linear, referred to the held input (1/V^2)
+    // held input as the coarse arrays see it: gain and third-order terms (1, 1/V^2)
+    real plate_k1;
     real plate_k3;
 
     // coarse arrays: capacitance of each control (F) and whole plate (F)
@@ -105,6 +106,7 @@ module adc_model (
         else if (name == "samp_gain")      samp_gain = value;
         else if (name == "samp_k3")        samp_k3 = value;
         else if (name == "samp_noise")     samp_noise = value;
+        else if (name == "plate_k1")       plate_k1 = value;
         else if (name == "plate_k3")       plate_k3 = value;
         else if (name == "c6p_total")      c6p_total = value;
         else if (name == "c6n_total")      c6n_total = value;
@@ -174,7 +176,7 @@ module adc_model (
 
     task automatic clear_params;
         vrefp = UNSET;  vrefn = UNSET;
-        samp_gain = UNSET;  samp_k3 = UNSET;  samp_noise = UNSET;  plate_k3 = UNSET;
+        samp_gain = UNSET;  samp_k3 = UNSET;  samp_noise = UNSET;  plate_k1 = UNSET;  plate_k3 = UNSET;
         c6p_total = UNSET;  c6n_total = UNSET;
         c7ap_total = UNSET; c7an_total = UNSET; c7bp_total = UNSET; c7bn_total = UNSET;
         amp_gain_scale = UNSET; amp_offset = UNSET; amp_noise = UNSET; amp_swing = UNSET;
@@ -202,7 +204,7 @@ module adc_model (
             missing += (amp_cal_in[k] == UNSET) + (amp_cal_out[k] == UNSET)
                      + (amp_conv_in[k] == UNSET) + (amp_conv_out[k] == UNSET);
         missing += (vrefp == UNSET) + (vrefn == UNSET) + (samp_gain == UNSET) + (samp_k3 == UNSET)
-                 + (samp_noise == UNSET) + (plate_k3 == UNSET) + (c6p_total == UNSET) + (c6n_total == UNSET)
+                 + (samp_noise == UNSET) + (plate_k1 == UNSET) + (plate_k3 == UNSET) + (c6p_total == UNSET) + (c6n_total == UNSET)
                  + (c7ap_total == UNSET) + (c7an_total == UNSET) + (c7bp_total == UNSET)
                  + (c7bn_total == UNSET) + (amp_gain_scale == UNSET) + (amp_offset == UNSET)
                  + (amp_noise == UNSET) + (amp_swing == UNSET) + (cmp_c_offset == UNSET)
@@ -276,7 +278,7 @@ module adc_model (
             held = samp_noise * unit_normal();
         else
             held = samp_gain * vin + samp_k3 * vin * vin * vin + samp_noise * unit_normal();
-        held = held + plate_k3 * held * held * held;
+        held = held + plate_k1 * held + plate_k3 * held * held * held;
         held_p   = held / 2.0;
         held_n   = -held / 2.0;
         held_cal = smp_cal;

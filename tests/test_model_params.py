@@ -71,17 +71,47 @@ def test_negative_capacitance_fails():
         mp.array_params(figures)
 
 
-def test_plate_third_order_term():
-    # mean capacitance 0.34 % above the small-signal one over +-0.46 V
+def ideal_arrays(total=1.1e-12, unit=16e-15):
+    arrays = {"c6p_total": total, "c6n_total": total}
+    for side in ("c6p", "c6n"):
+        for bit in range(1, 6):
+            arrays[f"{side}_hi{bit}"] = arrays[f"{side}_lo{bit}"] = unit * 2 ** (bit - 1)
+        arrays[f"{side}_lsb"] = arrays[f"{side}_sft"] = unit
+    return arrays
+
+
+def test_coarse_step_of_the_end_codes():
+    arrays = ideal_arrays()
+    lsb = 2 * 16e-15 / 1.1e-12 * 1.1        # one code of both sides, differential
+    # code 0 adds every lo half on P and takes every hi half off N; code 63 the reverse
+    assert mp.coarse_step(arrays, 0) == pytest.approx(31 * lsb + lsb / 2)
+    assert mp.coarse_step(arrays, 63) == pytest.approx(-(31 * lsb + lsb / 2))
+    assert mp.coarse_step(arrays, 32) - mp.coarse_step(arrays, 31) == pytest.approx(-lsb)
+
+
+def test_plate_terms_come_back_from_residues():
+    arrays = ideal_arrays()
+    k1, k3 = 0.003, 0.0018
     figures = {}
-    for prefix in ("c6p", "c6n"):
-        figures[f"{prefix}_total"] = 1.0e-12
-        figures[f"{prefix}_swing_up"] = 1.0034e-12
-        figures[f"{prefix}_swing_down"] = 1.0034e-12
-    k = mp.plate_params(figures)["plate_k3"]
-    assert k == pytest.approx(0.0034 / (4 * 0.46 ** 2))
-    # a sample at 0.92 V then reads 0.34 % large, as the mean capacitance says
-    assert k * 0.92 ** 2 == pytest.approx(0.0034)
-    figures["c6n_swing_down"] = -1e-12
-    with pytest.raises(mp.ParameterError, match="c6n"):
-        mp.plate_params(figures)
+    for k, (held, code) in enumerate([(-0.91, 3), (-0.455, 17), (0.455, 46), (0.91, 60)]):
+        seen = held + k1 * held + k3 * held ** 3
+        figures[f"coarse_code{k}"] = code
+        figures[f"coarse_held{k}"] = held
+        figures[f"coarse_residue{k}"] = seen + mp.coarse_step(arrays, code)
+    terms = mp.plate_params(figures, arrays)
+    assert terms["plate_k1"] == pytest.approx(k1, abs=1e-9)
+    assert terms["plate_k3"] == pytest.approx(k3, abs=1e-9)
+
+    # a residue 2 mV higher at -0.91 V raises the fitted input there
+    figures["coarse_residue0"] += 2e-3
+    moved = mp.plate_params(figures, arrays)
+    fitted = moved["plate_k1"] * -0.91 + moved["plate_k3"] * -0.91 ** 3
+    assert fitted > k1 * -0.91 + k3 * -0.91 ** 3 + 0.5e-3
+
+    del figures["coarse_residue2"]
+    with pytest.raises(mp.ParameterError, match="coarse_residue2"):
+        mp.plate_params(figures, arrays)
+    figures["coarse_residue2"] = 0.0
+    figures["coarse_code1"] = 17.5
+    with pytest.raises(mp.ParameterError, match="code 17.5"):
+        mp.plate_params(figures, arrays)

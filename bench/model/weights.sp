@@ -4,12 +4,9 @@ model_weights: capacitance of every array control and of each whole plate, with 
 * capacitors from vrefn to vrefp. The charge a holder returns over that step is
 * the control's capacitance times vrefp - vrefn. A 10 mV step of every holder
 * at the end gives each plate's whole capacitance: array, sampling switch,
-* comparator, amplifier and wiring, as the core connects them. The coarse
-* plates are then swung 0.46 V up and down, the swing of a full-scale sample,
-* because their junction and gate loads make the charge a little more than
-* linear in the plate voltage.
+* comparator, amplifier and wiring, as the core connects them.
 
-.param vstep=10m vswing=0.46 vcm_coarse=0.88 vcm_fine=0.64
+.param vstep=10m vcm_coarse=0.88 vcm_fine=0.64
 
 * supplies and references
 vvdd vdd 0 {vdd}
@@ -19,10 +16,8 @@ vvrefa vrefa 0 1.45
 vvcm vcm 0 0.9
 
 * plate holders
-vtop_p top_p 0 pwl(0 {vcm_coarse} 265n {vcm_coarse} 266n {vcm_coarse+vstep}
-+ 290n {vcm_coarse+vstep} 291n {vcm_coarse+vswing} 310n {vcm_coarse+vswing} 311n {vcm_coarse} 330n {vcm_coarse} 331n {vcm_coarse-vswing})
-vtop_n top_n 0 pwl(0 {vcm_coarse} 265n {vcm_coarse} 266n {vcm_coarse+vstep}
-+ 290n {vcm_coarse+vstep} 291n {vcm_coarse+vswing} 310n {vcm_coarse+vswing} 311n {vcm_coarse} 330n {vcm_coarse} 331n {vcm_coarse-vswing})
+vtop_p top_p 0 pwl(0 {vcm_coarse} 265n {vcm_coarse} 266n {vcm_coarse+vstep})
+vtop_n top_n 0 pwl(0 {vcm_coarse} 265n {vcm_coarse} 266n {vcm_coarse+vstep})
 vfa_p fa_p 0 pwl(0 {vcm_fine} 265n {vcm_fine} 266n {vcm_fine+vstep})
 vfa_n fa_n 0 pwl(0 {vcm_fine} 265n {vcm_fine} 266n {vcm_fine+vstep})
 vfb_p fb_p 0 pwl(0 {vcm_fine} 265n {vcm_fine} 266n {vcm_fine+vstep})
@@ -111,9 +106,8 @@ cw_top_n top_n 0 40f
 .control
 set num_threads=1
 let vstep = 10m
-let vswing = 0.46
 save q_top_p q_top_n q_fa_p q_fa_n q_fb_p q_fb_n vrefp vrefn
-tran 2n 350n
+tran 2n 290n
 
 let vref = v(vrefp)[0] - v(vrefn)[0]
 let failed = 0
@@ -280,42 +274,6 @@ if q0 = 99 or q1 = 99
 end
 let c = -1p * (q1 - q0) / vstep
 echo "c7bn_total = $&c"
-
-* mean capacitance of top_p over the swing up and down
-let q0 = 99
-let q1 = 99
-let q2 = 99
-let q3 = 99
-meas tran q0 find v(q_top_p) at=289n
-meas tran q1 find v(q_top_p) at=309n
-meas tran q2 find v(q_top_p) at=329n
-meas tran q3 find v(q_top_p) at=349n
-if q0 = 99 or q1 = 99 or q2 = 99 or q3 = 99
-  echo "error: swing of top_p not measured"
-  let failed = 1
-end
-let c = -1p * (q1 - q0) / (vswing - vstep)
-echo "c6p_swing_up = $&c"
-let c = 1p * (q3 - q2) / vswing
-echo "c6p_swing_down = $&c"
-
-* mean capacitance of top_n over the swing up and down
-let q0 = 99
-let q1 = 99
-let q2 = 99
-let q3 = 99
-meas tran q0 find v(q_top_n) at=289n
-meas tran q1 find v(q_top_n) at=309n
-meas tran q2 find v(q_top_n) at=329n
-meas tran q3 find v(q_top_n) at=349n
-if q0 = 99 or q1 = 99 or q2 = 99 or q3 = 99
-  echo "error: swing of top_n not measured"
-  let failed = 1
-end
-let c = -1p * (q1 - q0) / (vswing - vstep)
-echo "c6n_swing_up = $&c"
-let c = 1p * (q3 - q2) / vswing
-echo "c6n_swing_down = $&c"
 
 if failed = 1
   quit 1

@@ -3,6 +3,8 @@
 import math
 import re
 
+import numpy as np
+
 COARSE_CONTROLS = "hi5 hi4 hi3 hi2 hi1 lo5 lo4 lo3 lo2 lo1 lsb sft".split()
 FINE_CONTROLS = "hi6 hi5 hi4 hi3 hi2 hi1 lo6 lo5 lo4 lo3 lo2 lo1".split()
 CURVE_POINTS = 9
@@ -17,8 +19,8 @@ NOISE_FACTOR = 2.0
 VREFP = 1.45
 VREFN = 0.35
 
-# the weights deck swings each coarse plate this far either side of its common mode
-PLATE_SWING = 0.46
+# DC inputs of the coarse-stage deck
+COARSE_STAGE_SAMPLES = 4
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -60,23 +62,55 @@ def array_params(figures):
     return params
 
 
-def plate_params(figures):
-    """Third-order term of the coarse plates' charge, referred to the held input.
+def coarse_step(arrays, code):
+    """Plate difference that the coarse arrays add for a code, from the track state."""
+    vref = VREFP - VREFN
+    p_total, n_total = arrays["c6p_total"], arrays["c6n_total"]
+    change = 0.0
+    for bit in range(5, 0, -1):
+        if code >> bit & 1:
+            change -= (arrays[f"c6p_hi{bit}"] / p_total + arrays[f"c6n_lo{bit}"] / n_total) * vref
+        else:
+            change += (arrays[f"c6p_lo{bit}"] / p_total + arrays[f"c6n_hi{bit}"] / n_total) * vref
+    if code & 1:
+        change -= arrays["c6p_lsb"] / p_total * vref
+    else:
+        change += arrays["c6n_lsb"] / n_total * vref
+    return change
 
-    With Q(d) = C0 d + c1 d^2 / 2 + c2 d^3 / 3 on each plate, the mean capacitance
-    over a swing d up and down is C0 + c2 d^2 / 3, and the differential charge of a
-    sample v is C0 v + c2 v^3 / 12. The held input then acts as v + k v^3, with
-    k = (mean - C0) / (4 C0 d^2), the mean of both sides.
+
+def plate_params(coarse, arrays):
+    """Held input as the coarse arrays see it, against the held plate difference.
+
+    The coarse-stage deck reads the held difference h and the residue r of four
+    inputs under fixed codes. Taking the arrays' own step off the residue leaves
+    the input that the arrays worked against, which is fitted as
+    h + plate_k1 h + plate_k3 h^3.
     """
-    terms = []
-    for prefix in ("c6p", "c6n"):
-        small = _take(figures, f"{prefix}_total", "the weights deck")
-        up = _take(figures, f"{prefix}_swing_up", "the weights deck")
-        down = _take(figures, f"{prefix}_swing_down", "the weights deck")
-        if min(small, up, down) <= 0:
-            raise ParameterError(f"the weights deck gives {prefix} capacitances {small}, {up}, {down}")
-        terms.append(((up + down) / 2 - small) / (4 * small * PLATE_SWING ** 2))
-    return {"plate_k3": sum(terms) / len(terms)}
+    held, excess = [], []
+    for k in range(COARSE_STAGE_SAMPLES):
+        code = _take(coarse, f"coarse_code{k}", "the coarse-stage deck")
+        h = _take(coarse, f"coarse_held{k}", "the coarse-stage deck")
+        r = _take(coarse, f"coarse_residue{k}", "the coarse-stage deck")
+        if code != int(code) or not 0 <= code < 64:
+            raise ParameterError(f"the coarse-stage deck printed code {code}")
+        held.append(h)
+        excess.append(r - coarse_step(arrays, int(code)) - h)
+    basis = [[h, h ** 3] for h in held]
+    if max(abs(h) for h in held) < 0.2:
+        raise ParameterError(f"the coarse-stage deck held only {held}, too small to fit")
+    (k1, k3), *_ = _least_squares(basis, excess)
+    if abs(k1) > 0.05 or abs(k3) > 0.05:
+        raise ParameterError(f"the coarse plates' fit gives plate_k1 = {k1}, plate_k3 = {k3}, "
+                             "more than a few percent")
+    return {"plate_k1": k1, "plate_k3": k3}
+
+
+def _least_squares(basis, values):
+    solution, residual, rank, _ = np.linalg.lstsq(np.array(basis), np.array(values), rcond=None)
+    if rank < len(basis[0]):
+        raise ParameterError("the coarse-stage inputs cannot separate the two terms")
+    return solution, residual
 
 
 def curve_params(figures):
@@ -159,12 +193,12 @@ def noise_params(figures):
     }
 
 
-def model_params(weights, curve, comparators, sampler, noise, seed):
+def model_params(weights, coarse, curve, comparators, sampler, noise, seed):
     params = {"vrefp": VREFP, "vrefn": VREFN}
     params.update(sampler_params(sampler))
     params.update(noise_params(noise))
     params.update(array_params(weights))
-    params.update(plate_params(weights))
+    params.update(plate_params(coarse, params))
     params.update(curve_params(curve))
     params.update(comparator_params(comparators))
     params.update({"amp_gain_scale": 1.0, "amp_offset": 0.0, "amp_swing": 1.0,

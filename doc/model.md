@@ -14,7 +14,7 @@ arrays directly, and its comparator inputs are driven by the model.
 
 | Block | Model | Parameters |
 |---|---|---|
-| sampler (bootsw) | at the falling edge of clk_smp, held = samp_gain·vin + samp_k3·vin³ + samp_noise·n; while smp_cal is high, held = samp_noise·n (vcm on both plates); then held + plate_k3·held³ for the coarse plates' charge beyond linear | samp_gain, samp_k3, samp_noise, plate_k3 |
+| sampler (bootsw) | at the falling edge of clk_smp, held = samp_gain·vin + samp_k3·vin³ + samp_noise·n; while smp_cal is high, held = samp_noise·n (vcm on both plates); then held + plate_k1·held + plate_k3·held³, the held input as the coarse arrays see it | samp_gain, samp_k3, samp_noise, plate_k1, plate_k3 |
 | coarse arrays (cdac6) | each side: plate = ±held/2 + (vrefp − vrefn)·Σ C_k (s_k − s_k,track) / C_total, with s_k the controller's hi/lo/lsb/sft outputs and the track state hi = 1, lo = 0, lsb = 1, sft = 1 | c6p_*, c6n_* (12 controls and total) |
 | amplifier (dynamp) | on every rising edge of clk_bit while amp_en is high, out = y0 + amp_gain_scale·(curve(x + amp_offset) − y0), clipped at ±amp_swing, x the coarse residue plus amp_noise·n, y0 = curve(0); the curve is the calibration one for a sample tracked while smp_cal was high, else the conversion one; out is held on the selected fine array (sel_a, sel_b) | amp_cal_in0..8, amp_cal_out0..8, amp_conv_in0..8, amp_conv_out0..8, amp_gain_scale, amp_offset, amp_noise, amp_swing |
 | fine arrays (cdac7 a, b) | plate difference = held output + the same sum over hi6..hi1, lo6..lo1 about the reset state (hi = 1, lo = 0), each side with its own weights | c7ap_*, c7an_*, c7bp_*, c7bn_* |
@@ -45,20 +45,24 @@ see the corner, the seed and the extracted amplifier of the run.
 
 | Deck | Measures | Model parameters |
 |---|---|---|
-| `bench/model/weights.sp` | each control's capacitance by charge, each plate's total by a 10 mV step, both cdac6 sides and the four cdac7 instances, with bootsw, the comparators, dynamp and 40 fF wiring on the plates; the coarse plates' mean capacitance over a 0.46 V swing up and down | c6*, c7*, plate_k3 |
+| `bench/model/weights.sp` | each control's capacitance by charge, each plate's total by a 10 mV step, both cdac6 sides and the four cdac7 instances, with bootsw, the comparators, dynamp and 40 fF wiring on the plates | c6*, c7* |
+| `bench/model/coarse_stage.sp` | four DC inputs (±0.46, ±0.92 V) sampled by bootsw onto the coarse plates, a fixed code applied at once, and the residue read 20 ns later | plate_k1, plate_k3 |
 | `bench/model/amp_curve.sp` | the amp_gain sequence at 0, ±16.25, ±32.5, ±48.75, ±65 mV held (the held inputs come out about 5 % larger), at 0.88 V and at 0.87 V common mode | amp_cal_*, amp_conv_* |
 | `bench/model/cmp_trip.sp` | trip points of sacmp at 0.88 V and two sacmp_p at 0.64 V by a 0.5 mV-a-strobe ramp | cmp_*_offset |
 | `bench/boot_track.sp` with its post | held amplitude and rms error after a sine fit, 4.9 MHz at −0.5 dBFS | samp_gain, samp_k3 |
 | `bench/model/noise.sp` | the noise bench's estimate at the run's temperature, with a 100 ps step in its bias transient | samp_noise, amp_noise, cmp_c_noise, cmp_f_noise |
 
-The coarse plates carry junction and gate capacitance (bootsw, sacmp, the amplifier's input
-pair) that grows away from the common mode. At tt the mean capacitance over a 0.46 V swing
-is 0.35 % above the small-signal one, so a full-scale sample holds 0.35 % more charge than
-a linear array would. `plate_k3` refers this to the held input as a third-order term, from
-the mean of both sides, and leaves out the even-order part, which cancels between the sides
-but for their mismatch. Without it the model's codes of adc_steps' inputs beyond ±0.6 V
-came out 1 to 2 codes nearer mid-scale than the transistors' (model_agree at tt, 2 LSB).
-The same effect on the fine plates is divided by the amplifier's gain and is left out.
+The weights deck holds every plate with an ideal source, and the model's arrays act on
+that small-signal capacitance. A plate that the sampling switch has let go of sees its loads
+in another state, and a full-scale sample swings it far from the common mode, so the held
+charge acts on the arrays as a slightly larger input. The coarse-stage deck measures this
+directly. It samples four DC inputs through bootsw, applies each input's code at once and
+reads the residue. With the arrays' own step (from the weights deck) taken off, the rest is
+fitted as held·(1 + plate_k1) + plate_k3·held³. At tt without mismatch the fit gives
+plate_k1 = 0.30 % and plate_k3 = 0.18 % /V², so a 0.92 V input acts as 0.45 % larger. An
+earlier form of the model took only a third-order term from the plates' mean capacitance
+over a 0.46 V swing under the ideal holders, and its codes stayed up to 2 LSB nearer
+mid-scale than the transistors' (doc/notes/model-agreement-gain.md).
 
 The conversion common mode is taken 10 mV below the calibration one. That is the bound of
 the project row plate_cm_shift, and adc_steps measures the shift in that direction (−0.8 to

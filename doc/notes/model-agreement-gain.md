@@ -37,12 +37,28 @@ model holds 0.9906 times the input plus its third-order terms. The same run's su
 figures put 21 uA on vrefp and vrefn, 0.2 mV across their 10 ohm, so the references do not
 explain it either.
 
-## Open
+## What was tried
 
-The cause is not found. It lies between the held sample and the fine codes: the arrays'
-scale against the held charge, or the residue that reaches the amplifier. One difference
-is known: adc_steps puts the coarse plates' common mode at 0.860 V before the evaluations,
-while the weights deck holds them at 0.88 V and the amplifier deck evaluates at 0.88 and
-0.87 V. The next runs are the weights and the curve at 0.86 V, and the residue on the
-plates inside adc_steps before the first evaluation against the model's. The row
-model_agreement stays missed (2 LSB at tt).
+| Attempt | Result |
+|---|---|
+| plate_k3 from the plates' mean capacitance over a 0.46 V swing under ideal holders | codes beyond ±0.6 V moved by a quarter of an LSB; still 2 LSB |
+| the plates' total capacitance for a differential 10 mV step instead of a common one (weights deck, tt) | 1.1202 against 1.1190 pF, so the capacitance between the two plates is about 0.6 fF and is not the cause |
+| the plate difference inside adc_steps just before the first evaluation, against the model's residue for the same coarse code | the transistors' residue lies 0.53 % of the input further from zero, from -5.0 mV at -0.92 V to +4.9 mV at 0.94 V, while the held samples agree; the arrays act on the held charge as on a 0.5 % larger input |
+| a coarse-stage deck (bootsw, both cdac6, the comparator, dynamp and wiring) that samples ±0.46 and ±0.92 V and applies each code at once | the residues show the same effect, 0.34 % at 0.46 V and 0.45 % at 0.92 V, steady from 5 to 50 ns after the code, so no charge leaks away |
+
+## Fix
+
+The coarse-stage deck is now one of the model's block decks (`bench/model/coarse_stage.sp`).
+Its residues, with the arrays' own step taken off, are fitted as held·(1 + plate_k1) +
+plate_k3·held³, and the model applies that to every held sample. At tt the fit gives
+plate_k1 = 0.30 % and plate_k3 = 0.18 % /V². The swing measurement in the weights deck was
+dropped. model_agree at tt then gave a largest difference of 1 LSB (met), with the codes
+
+| Input (V) | -0.92 | -0.73 | -0.52 | -0.3125 | -0.14 | 0 | 0.171875 | 0.33 | 0.5 | 0.61 | 0.78 | 0.94 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | 23 | 71 | 124 | 177 | 220 | 256 | 300 | 340 | 383 | 411 | 454 | 494 |
+| model | 23 | 71 | 125 | 177 | 221 | 256 | 299 | 339 | 382 | 410 | 453 | 494 |
+
+That run still had the core without its strobe delay and 2 ns in the bridges
+(doc/notes/strobe-delay.md); the model has no timing, and CI runs model_agree on the present
+core. Why the held state adds about 0.3 % was not found; the fit takes it as it is measured.
