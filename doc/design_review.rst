@@ -3,10 +3,11 @@ Design review findings
 
 The plan was reviewed once before any circuit was drawn, by reading and
 calculation. Three cases were then read from the plan and the specification
-alone, and a second review of the plan followed the first working
-converter. Each finding is listed with the case that fails, how serious it is,
-what was changed, and the test or run that now covers it. "Not yet covered"
-names the part that will cover it when it is built.
+alone, a second review of the plan followed the first working converter, and
+a third one reviewed a change to the strobe timing after the controller was
+routed. Each finding is listed with the case that fails, how serious it is,
+what was changed, and the test or run that now covers it. "Not covered" says
+where no run covers a finding, and why.
 
 First review
 ------------
@@ -90,7 +91,9 @@ First review
      - The DNL budget left out the rounding of Dp - Dm in calibration.
      - minor
      - DNL budgeted as 3/A, design centre A = 5.7.
-     - Not yet covered: the model's dnl and gain_spread rows.
+     - The model's dnl row and the gain_spread stretch row at every corner
+       with three mismatch seeds in CI, and over 30 seeds at each corner
+       with `make model-sweep` (doc/datasheet.md).
    * - R8
      - The settling window left out the controller's 1.5 ns, and a one-cycle
        multiply does not fit.
@@ -98,8 +101,10 @@ First review
      - Arrays settle in 1.6 ns, d_cosim carries the controller's output
        delay (2 ns since S2 below), and the multiply is shift and add over
        11 cycles.
-     - adc_steps at every corner with the 2 ns delay. Not yet covered:
-       ctrl_slack_slow.
+     - adc_steps at every corner with the 2 ns delay, and ctrl_slack_slow,
+       which misses: the routed switch outputs come at 2.41 ns at the cells'
+       slow corner (doc/notes/ctrl-flow-timing.md) and at 2.66 ns at ss_cold
+       (doc/notes/controller-delay-ss-cold.md).
    * - R9
      - The CPU budget had no margin.
      - minor
@@ -133,16 +138,18 @@ Cases read from the plan
      - serious
      - A bench runs the sampler on a 4.9 MHz, -0.5 dBFS sine through 50 ohm.
      - boot_track at every corner, its sample_error_uv held to the 300 uV of
-       the sampler budget by a project row. Not yet covered: feeding it to the
-       model.
+       the sampler budget by a project row. The model bench runs the same
+       deck at each corner and seed and gives the model its held gain and
+       third-order error.
    * - C2
      - The controller's slack was not tied to the 1 ns that the SAR loops
        assume, so a routed controller could leave the fine array 0.75 ns.
      - serious
-     - Not yet built: ctrl_flow must constrain clk_bit's falling edge to every
-       switch output to 1 ns at the slow corner, and the routed delays go
-       into the bridges.
-     - Not yet covered: ctrl_flow.
+     - ctrl_flow constrains clk_bit's falling edge to every switch,
+       strobe-enable and amplifier output to 2 ns at the slow corner, clock
+       tree included (S2 below), and adc_steps' bridges carry 2 ns.
+     - ctrl_slack_slow, missed at -0.415 ns: the routed outputs take
+       2.41 ns (doc/notes/ctrl-flow-timing.md).
    * - C3
      - A plain vcm switch leaves a smaller pedestal than the bootstrapped one,
        so the gain is calibrated at another common mode.
@@ -152,8 +159,9 @@ Cases read from the plan
      - adc_steps measures the coarse plates' common mode before evaluation in
        the calibration and the stepped samples, and the project row
        plate_cm_shift holds the difference within 10 mV (about 1.5 % of
-       gain, from amp_gain's 5.96 at 0.85 V and 5.20 at 0.92 V). Not yet
-       covered: the model's separate calibration and conversion gains.
+       gain, from amp_gain's 5.96 at 0.85 V and 5.20 at 0.92 V). The model
+       takes its calibration curve at 0.88 V and its conversion curve 10 mV
+       lower, the row's bound, from its own amplifier deck.
 
 Second review
 -------------
@@ -182,8 +190,9 @@ budget.
        within 3 %. The model takes the measured transfer curve.
      - The project row amp_compression at every corner (0.990 to 1.012 on the
        extracted amplifier) and at the crossings; 10 mismatch samples of the
-       extracted amplifier at tt gave 0.976 to 1.026 (doc/notes/mismatch.md). Not yet covered: the
-       model's nine-point curve, dnl and model_agree.
+       extracted amplifier at tt gave 0.976 to 1.026 (doc/notes/mismatch.md).
+       The model bench measures the nine-point curve at each corner and seed,
+       and the dnl row and model_agree use it.
    * - S2
      - The controller was given 1 ns from clk_bit's falling edge to its
        outputs, but tree, clock-to-output and port buffer take 1.5 to 2.1 ns
@@ -191,8 +200,10 @@ budget.
      - serious
      - The controller's budget is 2 ns, and adc_steps' bridges carry 2 ns at
        every corner.
-     - adc_steps at tt, ss_cold and ff_hot with the 2 ns d_cosim delay.
-       Not yet covered: ctrl_slack_slow with the 2 ns output constraint.
+     - adc_steps at tt, ss_cold and ff_hot with the 2 ns d_cosim delay, and
+       ctrl_slack_slow with the 2 ns output constraint, which misses at
+       -0.415 ns: the tree takes about 1.1 to 1.2 ns, not 0.7 to 1.0
+       (doc/notes/ctrl-flow-timing.md, and the third review below).
    * - S3
      - The fine span holds 7.3 x 64.25 mV + 15 mV with 3 sigma offsets, but
        the gain row allows up to 8.
@@ -208,19 +219,89 @@ budget.
      - minor
      - The model bench runs its own .noise decks and labels the noise an
        estimate.
-     - Not yet covered: the model bench.
+     - The model bench's noise deck (bench/model/noise.sp) at each corner
+       and seed; its draws carry the noise row's factor of 2 and are labelled
+       an estimate in the bench's log and in doc/model.md.
    * - S5
      - A sine histogram of 4096 samples gives about five hits a code, so the
        dnl row would fail on counting alone.
      - minor
      - DNL comes from the 511 transition levels found by bisection with the
        noise draws frozen.
-     - Not yet covered: the dnl row and the Python tests of transition-level
-       DNL.
+     - The dnl row, from 511 transition levels bisected with the noise draws
+       frozen, and tests/test_linearity.py (a missing code gives -1, the
+       worst value picked in both orders, a garbled level record fails).
    * - S6
      - At 0.7 x 4.5 the rounding of a noiseless calibration can cost more
        than the 0.7 dB of the gain-spread stretch row.
      - minor
      - Left to the model's results; a residue that moves between the four
        calibration conversions is the first thing to try.
-     - Not yet covered: gain_spread (stretch, printed).
+     - gain_spread (stretch, printed) at every corner with three seeds in CI
+       and over 30 seeds with `make model-sweep`; it is met (doc/datasheet.md),
+       so the calibration was not changed.
+
+Third review
+------------
+
+Once the controller was routed, its switch outputs came 2.41 ns after clk_bit's
+falling edge at the cells' slow corner and 2.66 ns at the converter's own
+ss_cold corner, and adc_steps at ss_cold with 2.7 ns in its bridges missed
+line_corners (3.74 LSB). A change was proposed: a delay chain in front of the
+comparator strobes (1.22 ns at ss_cold), a 2.8 ns budget for the controller
+and 2.8 ns in the bridges. One reviewer, who had no part in the change, read it
+with the specification, the plan and the routed netlist, ran small decks of the
+strobe path with the real comparators as loads, and timed the routed
+controller at four Liberty corners. The change was then taken back
+(doc/notes/controller-delay-ss-cold.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_cold the controller captures a decision 3.125 + 1.12 - 0.43 ns
+       after clk_bit rises and its input path takes 2.16 ns, so a decision
+       must be ready by 1.66 to 2.02 ns. With the chain the comparators give
+       it at 2.05 ns (coarse) and 2.39 ns (fine) for 0.5 mV, and a late read
+       keeps the latch's previous decision. d_cosim reads at the ideal edge
+       and cannot see it.
+     - serious
+     - Change taken back. A strobe path near 0.8 ns in all, ended by
+       clk_buf's own edge, would leave about 0.2 ns on both sides.
+     - Not covered: a run of adc_steps whose input bridges carry the on-chip
+       capture time, and ctrl_flow with per-corner comparator input delays.
+       Listed in signoff/pending (ctrl_timing_ss_cold).
+   * - T2
+     - One comparator input delay (3.2 ns) at every corner made the fast
+       corner's setup slack -0.40 ns on the routed netlist, where the core
+       delivers a decision about 1.0 ns after the edge.
+     - serious
+     - Change taken back; the input delay is 1.5 ns at both corners again.
+     - ctrl_slack_fast in CI.
+   * - T3
+     - At ff the fastest strobe enable changes 0.66 ns after the falling
+       edge, 0.10 ns after the delayed strobe ends (-0.02 ns with high
+       passives), so a runt strobe could kick the plates as they sample.
+     - minor
+     - Change taken back. A strobe gated by clk_buf and its delayed copy
+       would end on clk_buf's edge.
+     - Not covered, since no delay chain remains.
+   * - T4
+     - At ss_cold with the chain the largest fine fraction grew from 0.72 to
+       1.21 coarse LSB although the arrays had more time.
+     - minor
+     - Cause not found; change taken back.
+     - Not covered.
+   * - T5
+     - 2.8 ns in the bridges at ff_hot leaves the arrays 0.99 ns, where the
+       chip gives them about 2.9 ns; line error rose from 0.86 to 1.74 LSB.
+     - minor
+     - Change taken back; a later change should give each corner its routed
+       delay.
+     - adc_steps at ff_hot in CI, with 2 ns again.

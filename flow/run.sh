@@ -45,8 +45,12 @@ last=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -1 |
 
 # timing, one corner loaded at a time
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
-declare -A libs=([slow]=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib [fast]=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib)
-for corner in slow fast; do
+# The cells' own slow and fast corners are judged. The cold slow Liberty
+# (ss, -40 C, 1.60 V) is the converter's ss_cold corner, where the cells are
+# slower still; it is timed too and printed, and judged by nothing.
+declare -A libs=([slow]=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib [fast]=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+    [cold]=$lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib)
+for corner in slow fast cold; do
     log=$work/timing_$corner.log
     CTRL_CORNER=$corner CTRL_LIB=${libs[$corner]} CTRL_ODB=$results/6_final.odb \
         CTRL_SPEF=$results/6_final.spef CTRL_SDC=$root/flow/constraint.sdc \
@@ -80,7 +84,8 @@ die=$(metric finish__design__die__area)
 echo "route_violations = $violations"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
-for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns switch_arrival_slow_ns; do
+for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns switch_arrival_slow_ns \
+    setup_slack_cold_ns hold_slack_cold_ns switch_arrival_cold_ns; do
     value=$(figure $name)
     echo "$name = $value"
 done
