@@ -100,3 +100,12 @@ model-sweep: all
 # controller through the stock OpenROAD flow on sky130hd, as the bench ctrl_flow runs it
 flow:
 	SIGNOFF_DIR=build/flow flow/run.sh
+
+# datasheet plots from the last whole signoff run: its values and the model's records at tt, seed 1
+SIGNOFF_SPEC := build/signoff/schedinterp/spec
+.PHONY: datasheet-plots
+datasheet-plots: build/.python-deps
+	python3 python/plot_datasheet.py --values $(SIGNOFF_SPEC)/values.csv \
+	    --sine $(SIGNOFF_SPEC)/model/tt_sample_1/sine/codes.txt \
+	    --levels $(SIGNOFF_SPEC)/model/tt_sample_1/transitions/levels.txt \
+	    --label "model, tt, mismatch seed 1" --out doc

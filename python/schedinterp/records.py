@@ -27,37 +27,34 @@ def _check_count(path, values, count):
         raise RecordError(f"{path}: record too {kind}, {len(values)} values where {count} were expected")
 
 
-def read_codes(path, count=None, bits=9):
-    """One output code a line, every one a whole number from 0 to 2**bits - 1."""
+def _read(path, count, kind, convert):
     path, rows = _lines(path)
-    codes = []
+    values = []
     for number, text in rows:
         try:
-            code = int(text)
+            value = convert(text)
         except ValueError:
-            raise RecordError(f"{path}, line {number}: '{text}' is not a code") from None
+            raise RecordError(f"{path}, line {number}: '{text}' is not a {kind}") from None
+        values.append((number, value))
+    _check_count(path, values, count)
+    if not values:
+        raise RecordError(f"{path}: record holds no {kind}s")
+    return path, values
+
+
+def read_codes(path, count=None, bits=9):
+    """One output code a line, every one a whole number from 0 to 2**bits - 1."""
+    path, values = _read(path, count, "code", int)
+    for number, code in values:
         if not 0 <= code < 2 ** bits:
             raise RecordError(f"{path}, line {number}: code {code} lies outside 0 to {2 ** bits - 1}")
-        codes.append(code)
-    _check_count(path, codes, count)
-    if not codes:
-        raise RecordError(f"{path}: record holds no codes")
-    return np.array(codes, dtype=int)
+    return np.array([code for _, code in values], dtype=int)
 
 
 def read_levels(path, count=None):
     """One transition level a line; nan marks a transition that was never found."""
-    path, rows = _lines(path)
-    levels = []
-    for number, text in rows:
-        try:
-            level = float(text)
-        except ValueError:
-            raise RecordError(f"{path}, line {number}: '{text}' is not a level") from None
+    path, values = _read(path, count, "level", float)
+    for number, level in values:
         if np.isinf(level):
             raise RecordError(f"{path}, line {number}: level is infinite")
-        levels.append(level)
-    _check_count(path, levels, count)
-    if not levels:
-        raise RecordError(f"{path}: record holds no levels")
-    return np.array(levels, dtype=float)
+    return np.array([level for _, level in values], dtype=float)

@@ -101,12 +101,19 @@ its extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. Whil
 the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists each open row with its figure and
 reason.
 
-Each configuration has one planted fault. In schedinterp, the gates of the fine comparator's
-input pair are exchanged in `sacmp_p` and sacmp_decision must report wrong decisions. This
-replaces the earlier fault on dynamp's schematic (fine array b wired with its outputs
-exchanged), which no longer moves amp_gain once the extracted amplifier stands in: run at tt
-with that patch applied, amp_gain stayed at 5.39. In dynamp, one drain column of the input pair
-lands on the other side's drain in the layout script, and LVS must catch it.
+Four faults are planted, each a patch that the fault check applies to a copy:
+
+| Fault | Configuration | Must fail |
+|---|---|---|
+| the gates of the fine comparator's input pair exchanged in `sacmp_p` | schedinterp | cmp_wrong_decisions (sacmp_decision) |
+| the shift capacitor of `cdac6` drawn as two units, a circuit slip that moves a figure of the model | schedinterp | dnl (the model bench) |
+| the two shift units exchanged in `rtl/sar_ctrl.sv` | schedinterp | ctrl_bench (ctrl_tb) |
+| one drain column of the amplifier's input pair landed on the other side's drain in `layout/dynamp.tcl` | dynamp | LVS |
+
+With the shift capacitor fault applied, the model bench at tt gave a DNL of 1.11 LSB against 0.29
+without it (both without mismatch). The sacmp_p fault replaces an earlier one on dynamp's
+schematic (fine array b wired with its outputs exchanged), which no longer moved amp_gain once the
+extracted amplifier stood in.
 
 ## Getting started
 
@@ -121,6 +128,12 @@ make layout         # build/gds/dynamp.gds from layout/dynamp.tcl
 make layout-png     # doc/dynamp_layout.png from the built GDS
 make crossings      # each block's shortest bench at the four crossings, outside CI
 make mismatch       # seeded offset and weight spread of the blocks at tt, outside CI
+make model          # the real-number model in Icarus (build/model/adc_model_tb.vvp)
+make model-sweep    # the model over 30 mismatch seeds at each corner and over frequency, outside CI
+make ctrl-tb        # the controller's self-checking bench around the model
+make ctrl-reset     # the controller's reset test
+make flow           # the controller through the stock OpenROAD flow, with its timing
+make datasheet-plots  # doc/*.png from the last whole signoff run
 ```
 
 `make converter-tt` builds the xschem netlists, the layout and the controller, runs `adc_steps`
@@ -136,9 +149,11 @@ CI (`.ci/run`) installs the Python packages, builds everything, runs `make test`
 |---|---|
 | design/ | xschem leaf cells, `adc_core.spice` |
 | layout/ | Magic Tcl script of the drawn amplifier, and the script that draws its picture |
-| rtl/ | `sar_ctrl.sv` and its d_cosim wrapper |
-| bench/ | ngspice testbenches and their post scripts |
-| python/ | measurement code (line fit, sine fit, run readers), tested in tests/ |
+| rtl/ | `sar_ctrl.sv`, `fine_sar.sv` and the d_cosim wrapper |
+| model/ | the real-number model and its testbench (doc/model.md) |
+| bench/ | ngspice testbenches, the model's block decks and command benches, the controller's benches |
+| flow/ | the controller's OpenROAD configuration, constraints and its one script |
+| python/ | measurement code (line fit, sine fit, SNDR, DNL and INL, model parameters, run readers), tested in tests/; the datasheet's plot script |
 | signoff/ | configurations, the copied limits, `pending` |
-| crossings/, mismatch/ | configurations run once outside CI |
-| doc/ | design review, notes on the design and its failures, the layout picture |
+| crossings/, mismatch/, sweep/ | configurations run outside CI |
+| doc/ | datasheet, model, design review, notes on the design and its failures, plots |
