@@ -27,12 +27,15 @@ SARs, calibrates the denominator at start-up and forms the output code.
 
 ## Results
 
-Every figure comes from `signoff sim signoff/schedinterp.toml BENCH --corner CORNER` (or
-`signoff/dynamp.toml` where it says so). The amplifier dynamp is drawn and extracted, and every
-bench that holds it simulates its extracted netlist (capacitance only). Every other block is
-simulated from its schematic, with estimated wire loads in `design/adc_core.spice` where the core
-joins them. The limits are the specification's. The rows after the first seven are the project's
-own.
+Every figure comes from CI's `signoff run signoff/schedinterp.toml` (or `signoff/dynamp.toml`
+where it says so), and each agrees with `signoff sim signoff/schedinterp.toml BENCH --corner
+CORNER`. The amplifier dynamp is drawn and extracted, and every bench that holds it simulates its
+extracted netlist (capacitance only). Every other block is simulated from its schematic, with
+estimated wire loads in `design/adc_core.spice` where the core joins them. The model's rows come
+from the real-number model (doc/model.md), whose parameters the model bench measures with block
+decks at the same corner and mismatch seed. The limits are the specification's. The rows from
+amp_gain_max on are the project's own. The datasheet (doc/datasheet.md) has the same figures
+with the converter's ports, timing and area.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -43,6 +46,13 @@ own.
 | amp_gain | 4 to 8 | 5.39 | 6.99 | 4.56 | amp_gain | extracted amplifier, cdac7 schematic |
 | noise, estimate at 85 °C (µV rms) | 450 | 236 | 216 | 258 | noise | extracted amplifier, rest schematic |
 | boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup | schematic |
+| sndr: 4.9 MHz, -0.5 dBFS, three mismatch seeds (dB) | at least 50 (53 stretch) | 54.43 to 54.58 | 54.57 to 54.61 | 52.64 to 54.31 | model | model |
+| dnl, three mismatch seeds (LSB) | 0.8 | 0.20 to 0.28 | 0.13 to 0.20 | 0.25 to 0.62 | model | model |
+| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.14 to 0.49 | 0.03 to 0.38 | 0.26 to 0.69 | model | model |
+| model_agreement: 12 stepped inputs (LSB) | 1 at tt | 1 | | | model_agree | model against extracted amplifier, rest schematic |
+| ctrl_bench, ctrl_bench_checks: failures, checks | 0, at least 16 | 0, 24 | | | ctrl_tb | Icarus |
+| ctrl_reset, ctrl_reset_checked: unknown outputs, bits watched | 0, at least 10 | 0, 112 | | | ctrl_reset | Icarus |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (ns) | 0, at least 0, at least 0 | 0, -0.415 (missed), 0.227 | | | ctrl_flow | routed, sky130hd |
 | amp_gain_max; at ss, -40 °C, 1.98 V (amp_gain_max_supply) | 7.3 | 5.39 | 6.99; 7.27 | 4.56 | amp_gain | extracted amplifier |
 | amp_compression: gain at ±45 mV over gain at ±5 mV | 0.97 to 1.03 | 1.012 | 0.993 | 1.009 | amp_gain | extracted amplifier |
 | dp_minus_dm: mean Dp - Dm | 16 to 32 | 22.6 | 27.8 | 20.5 | adc_steps | extracted amplifier, rest schematic |
@@ -54,8 +64,9 @@ own.
 
 In adc_steps the converter calibrates with -0.92 V at its pins, then converts 12 DC steps from
 -0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). The
-controller's outputs reach the core 2 ns after the falling edge of clk_bit, the delay that its
-clock tree, flops and port buffers take at the slow corner. At tt the codes are 23, 71, 124, 177,
+controller's outputs reach the core 2 ns after the falling edge of clk_bit, the budget that the
+plan gives its clock tree, flops and port buffers at the slow corner (the routed controller takes
+longer, see below). At tt the codes are 23, 71, 124, 177,
 220, 256, 300, 340, 383, 411, 454 and 494. Power counts every reference as a load, whether its
 source supplies or sinks current. The noise figure is an estimate from `.noise` at representative
 bias points plus kT/C, doubled for what `.noise` cannot see (see `bench/noise.sp`).
@@ -71,8 +82,25 @@ and each process with the passives at the opposite extreme) were run once with `
 and are in `doc/notes/crossings.md`. The mismatch spread of the blocks (comparator and amplifier
 offsets, array weights) comes from `make mismatch` and is in `doc/notes/mismatch.md`.
 
-The model rows (sndr, dnl, the stretch rows, model_agreement) and the controller's rows (ctrl_*)
-are not built yet and are listed in `signoff/pending` with everything else that is open.
+The real-number model (`model/`, described in doc/model.md) is the controller's own RTL in
+Icarus with every analog block replaced by its equation. The model bench measures the
+parameters at each corner and seed with short block decks (array weights by charge, the coarse
+stage's residues, the amplifier's nine-point curve at two common modes, comparator trip points
+by a slow ramp, the sampler's error on boot_track's sine, and noise from `.noise`, which makes
+the model's noise an estimate). It then prints the SNDR of a 4.9 MHz sine, the DNL from all 511
+transition levels, and the SNDR change with the gain at 0.7 and 1.3 times its value. The 30-seed
+sweep and the SNDR over frequency (`make model-sweep`) are in the datasheet: the SNDR stays
+above 50 dB on all 90 seeds (lowest 52.36 dB at ff_hot) and the DNL below 0.8 LSB (largest
+0.65), while the gain spread misses its 0.7 dB stretch row on 11 of the 90.
+
+The controller's self-checking bench (ctrl_tb) runs it around the model through every reset
+phase, gains from 4 to 8, 15 mV offsets, signals at the pins during calibration, clipped and
+stuck calibrations and equal comparator outputs, and checks the reciprocal and the offset that
+the calibration forms from the conversions it really made. Routed by the stock flow, the
+controller meets routing and the fast corner, but its switch outputs take 2.41 ns at the slow
+corner against the 2 ns that the arrays allow (doc/notes/ctrl-flow-timing.md). At the
+converter's own ss_cold corner they take 2.66 ns, and adc_steps with that delay misses
+line_corners, so this is the converter's main open fault (doc/notes/controller-delay-ss-cold.md).
 
 ### Run time of adc_steps
 
@@ -85,11 +113,18 @@ ngspice process's user time from `/usr/bin/time`, at tt.
 | trapezoidal, device bypass, 200 ps step ceiling, 2 ns delay | 523 s | 428 s (1 ns delay) | 28,786 / 4,729 |
 
 The six runs of the final deck side by side (three corners and three seeds, as in CI) each took
-600 to 625 s by ngspice's own `rusage`. The whole `.ci/run` on a fresh clone on this 8-core
-machine, with an empty HOME, took 927 s (15.5 minutes, wall time), of which signoff's spec group
-of schedinterp took 831 s. It had taken 1321 s (22 minutes) with the earlier deck, one
-configuration and three adc_steps runs. The aim of 6 minutes a run alone is not reached and is
+600 to 625 s by ngspice's own `rusage`. The aim of 6 minutes a run alone is not reached and is
 listed in `signoff/pending`. Where the time goes is in `doc/notes/adc-steps-run-time.md`.
+
+### Run time of CI
+
+The whole `.ci/run` on a fresh clone on this 8-core machine, with ../shared beside it and an
+empty HOME, took 2,599 s (43 minutes, wall time; 10,165 s of user CPU time), measured with
+`/usr/bin/time`. For its first five minutes the last three runs of the model sweep shared the
+machine. Of that, signoff's spec group of schedinterp took 1,526 s and its fault check 977 s,
+because the model-moving fault reruns the model bench's nine samples (three corners, three
+seeds) two at a time. The earlier CI, without the model and the controller's benches, took
+927 s. CI is above the 30 minutes it aims at, which is listed in `signoff/pending`.
 
 ## Sign-off
 

@@ -37,3 +37,13 @@ run's folder. `/usr/bin/time` of the whole `signoff sim` command gives the total
 
 The amplifier curve is the largest part. Its ten transients cost about 4 s each, most of
 it the transient itself.
+
+## With the coarse-stage deck
+
+The coarse-stage deck (doc/notes/model-agreement-gain.md) took 37 s at a 200 ps step ceiling
+and 14 s at 1 ns, with residues within 0.1 mV of each other, so it runs at 1 ns. The swing
+part of the weights deck was dropped with it. In CI's whole run, with the other benches beside
+it on 8 cores, the nine samples took 169 to 191 s each (sum of `cpu.txt`), and in the 30-seed
+sweep with five samples side by side they took 136 to 192 s. Five of CI's nine samples are
+above the 3 minutes, so the aim is not met under load; the amplifier curve (25 to 42 s) and the
+comparator trip points (24 to 38 s) are the largest steps.
