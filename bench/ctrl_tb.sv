@@ -213,6 +213,14 @@ module ctrl_tb;
                     $display("input %0.4f V: Dp %0d, Dm %0d", inputs[i], fine_p[i], fine_m[i]);
     endtask
 
+    // a calibration that must give up: three attempts of six conversions, then cal_error
+    task automatic expect_cal_error();
+        if (check.record("cal_retry", finished && cal_error === 1'b1 && check.attempts_failed == 3
+                                      && check.cal_conversions == 18))
+            $display("cal_error %b after %0d failed attempts, %0d conversions",
+                     cal_error, check.attempts_failed, check.cal_conversions);
+    endtask
+
     // undecided comparators: equal latch outputs at the coarse MSB and at
     // the last fine decision, where a 0 read is as good as a 1
     logic equal_on = 1'b0;
@@ -371,18 +379,12 @@ module ctrl_tb;
         // clipped denominator: both fine codes at full scale, R5
         set_model(5.7, 0.2, 0.0, 0.0, 0.0);
         run_case("clipped denominator", 0, 1.0, CAL_AT_ZERO, 0.0);
-        if (check.record("cal_retry", finished && cal_error === 1'b1 && check.attempts_failed == 3
-                                      && check.cal_conversions == 18))
-            $display("cal_error %b after %0d failed attempts, %0d conversions",
-                     cal_error, check.attempts_failed, check.cal_conversions);
+        expect_cal_error();
 
         // denominator above the window
         set_model(14.0, 0.0, 0.0, 0.0, 0.0);
         run_case("gain 14", 0, 1.0, CAL_AT_ZERO, 0.0);
-        if (check.record("cal_retry", finished && cal_error === 1'b1 && check.attempts_failed == 3
-                                      && check.cal_conversions == 18))
-            $display("cal_error %b after %0d failed attempts, %0d conversions",
-                     cal_error, check.attempts_failed, check.cal_conversions);
+        expect_cal_error();
 
         // first attempt clipped, the second one good
         set_model(5.7, 0.2, 0.0, 0.0, 0.0);
