@@ -237,9 +237,12 @@ budget.
      - minor
      - Left to the model's results; a residue that moves between the four
        calibration conversions is the first thing to try.
-     - gain_spread (stretch, printed) at every corner with three seeds in CI
-       and over 30 seeds with `make model-sweep`; it is met (doc/datasheet.md),
-       so the calibration was not changed.
+     - gain_spread (stretch, printed) at every corner with three seeds in CI,
+       where it is met (0.03 to 0.69 dB), and over 30 seeds with `make
+       model-sweep`, where it misses on 11 of 90 seeds (up to 1.33 dB at
+       tt), as this finding predicted (doc/datasheet.md). The calibration was
+       not changed, because the row is a stretch row and sndr and dnl hold on
+       every seed.
 
 Third review
 ------------

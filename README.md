@@ -145,8 +145,8 @@ Four faults are planted, each a patch that the fault check applies to a copy:
 | the two shift units exchanged in `rtl/sar_ctrl.sv` | schedinterp | ctrl_bench (ctrl_tb) |
 | one drain column of the amplifier's input pair landed on the other side's drain in `layout/dynamp.tcl` | dynamp | LVS |
 
-With the shift capacitor fault applied, the model bench at tt gave a DNL of 1.11 LSB against 0.29
-without it (both without mismatch). The sacmp_p fault replaces an earlier one on dynamp's
+With the shift capacitor fault applied, CI's fault check gave a DNL of 1.07 to 1.35 LSB over the
+model bench's nine samples, against 0.13 to 0.62 LSB without it. The sacmp_p fault replaces an earlier one on dynamp's
 schematic (fine array b wired with its outputs exchanged), which no longer moved amp_gain once the
 extracted amplifier stood in.
 
