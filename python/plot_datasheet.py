@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from schedinterp.linearity import from_transitions  # noqa: E402
 from schedinterp.records import read_codes, read_levels  # noqa: E402
-from schedinterp.spectrum import analyse  # noqa: E402
+from schedinterp.spectrum import analyse, power_spectrum  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SAMPLES = 4096
@@ -31,9 +31,7 @@ def small_figure():
 def spectrum_plot(record, png, label):
     codes = read_codes(record, SAMPLES)
     figures = analyse(codes, CYCLES)
-    x = codes - codes.mean()
-    power = np.abs(np.fft.rfft(x)) ** 2
-    power[1:] *= 2
+    power = power_spectrum(codes.astype(float))
     full_scale = (2 ** 8) ** 2 / 2 * SAMPLES ** 2      # a full-scale sine's bin
     frequency = np.arange(power.size) * RATE_MHZ / SAMPLES
 

@@ -99,18 +99,13 @@ def plate_params(coarse, arrays):
     basis = [[h, h ** 3] for h in held]
     if max(abs(h) for h in held) < 0.2:
         raise ParameterError(f"the coarse-stage deck held only {held}, too small to fit")
-    (k1, k3), *_ = _least_squares(basis, excess)
+    (k1, k3), _, rank, _ = np.linalg.lstsq(np.array(basis), np.array(excess), rcond=None)
+    if rank < 2:
+        raise ParameterError("the coarse-stage inputs cannot separate the two terms")
     if abs(k1) > 0.05 or abs(k3) > 0.05:
         raise ParameterError(f"the coarse plates' fit gives plate_k1 = {k1}, plate_k3 = {k3}, "
                              "more than a few percent")
     return {"plate_k1": k1, "plate_k3": k3}
-
-
-def _least_squares(basis, values):
-    solution, residual, rank, _ = np.linalg.lstsq(np.array(basis), np.array(values), rcond=None)
-    if rank < len(basis[0]):
-        raise ParameterError("the coarse-stage inputs cannot separate the two terms")
-    return solution, residual
 
 
 def curve_params(figures):

@@ -12,6 +12,17 @@ def _bin(frequency_bin, length):
     return min(folded, length - folded)
 
 
+def power_spectrum(x):
+    """One-sided power of each bin of a record, its mean taken off; a tone of
+    amplitude A over N samples puts A**2 N**2 / 2 in its bin."""
+    spectrum = np.abs(fft.rfft(x - x.mean())) ** 2
+    spectrum[1:] *= 2
+    spectrum[0] = 0.0
+    if x.size % 2 == 0:
+        spectrum[-1] /= 2
+    return spectrum
+
+
 def analyse(codes, cycles, harmonics=5, bits=9):
     """Figures of a record holding exactly `cycles` periods of one sine.
 
@@ -31,12 +42,7 @@ def analyse(codes, cycles, harmonics=5, bits=9):
     if gcd(cycles, length) != 1:
         raise ValueError(f"{cycles} cycles in {length} samples repeat the same phases; choose a number prime to {length}")
 
-    # one-sided power spectrum, DC left out
-    spectrum = np.abs(fft.rfft(x - x.mean())) ** 2
-    spectrum[1:] *= 2
-    spectrum[0] = 0.0
-    if length % 2 == 0:
-        spectrum[-1] /= 2
+    spectrum = power_spectrum(x)
 
     signal = spectrum[cycles]
     if signal <= 0:
