@@ -36,7 +36,7 @@ layout-png: build/gds/dynamp.gds
 # controller compiled for d_cosim
 rtl: build/rtl/sar_ctrl_cosim.vvp
 
-build/rtl/sar_ctrl_cosim.vvp: rtl/fine_sar.sv rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+build/rtl/sar_ctrl_cosim.vvp: rtl/fine_sar.sv rtl/sar_cal.sv rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -71,12 +71,12 @@ mismatch: all
 .PHONY: model
 model: build/model/adc_model_tb.vvp
 
-build/model/adc_model_tb.vvp: rtl/fine_sar.sv rtl/sar_ctrl.sv model/adc_model.sv model/adc_model_tb.sv
+build/model/adc_model_tb.vvp: rtl/fine_sar.sv rtl/sar_cal.sv rtl/sar_ctrl.sv model/adc_model.sv model/adc_model_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
 # controller benches in Icarus: around the model, and alone for reset
-CTRL_RTL := rtl/fine_sar.sv rtl/sar_ctrl.sv
+CTRL_RTL := rtl/fine_sar.sv rtl/sar_cal.sv rtl/sar_ctrl.sv
 .PHONY: ctrl-tb ctrl-reset
 ctrl-tb: build/ctrl/ctrl_tb.vvp
 	vvp -n $< +params=model/default.params

@@ -35,7 +35,7 @@ module ctrl_tb;
         .dout (dut.ctrl.dout), .dvalid (dut.ctrl.dvalid),
         .cal_busy (dut.ctrl.cal_busy), .cal_error (dut.ctrl.cal_error),
         .raw_d1 (dut.ctrl.raw_d1), .raw_dp (dut.ctrl.raw_dp), .raw_dm (dut.ctrl.raw_dm),
-        .r_gain (dut.ctrl.r_gain), .cal_mean (dut.ctrl.cal_mean)
+        .r_gain (dut.ctrl.cal.r_gain), .cal_mean (dut.ctrl.cal.cal_mean)
     );
 
     // clocks as in adc_steps: clk_smp high from the rise of cycle 0 to the fall of cycle 2
@@ -170,8 +170,8 @@ module ctrl_tb;
             waited++;
         end
         finished  = cal_busy === 1'b0 && code_count == INPUTS;
-        case_r    = dut.ctrl.r_gain;
-        case_mean = dut.ctrl.cal_mean;
+        case_r    = dut.ctrl.cal.r_gain;
+        case_mean = dut.ctrl.cal.cal_mean;
         collecting = 1'b0;
         sine_on    = 1'b0;
         case_done  = 1'b1;

@@ -9,7 +9,7 @@ export DESIGN_NICKNAME = sar_ctrl
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(CTRL_ROOT)/rtl/fine_sar.sv $(CTRL_ROOT)/rtl/sar_ctrl.sv
+export VERILOG_FILES = $(CTRL_ROOT)/rtl/fine_sar.sv $(CTRL_ROOT)/rtl/sar_cal.sv $(CTRL_ROOT)/rtl/sar_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_ARGS ?=
 

@@ -70,8 +70,8 @@ module adc_model_tb;
 
     always @(negedge cal_busy) begin
         calibrated = 1'b1;
-        $display("r_gain = %0d", dut.ctrl.r_gain);
-        $display("cal_mean_lsb = %0.4f", dut.ctrl.cal_mean / 1024.0 - 256.0);
+        $display("r_gain = %0d", dut.ctrl.cal.r_gain);
+        $display("cal_mean_lsb = %0.4f", dut.ctrl.cal.cal_mean / 1024.0 - 256.0);
         $display("cal_error = %0d", cal_error);
     end
 

@@ -50,7 +50,7 @@ module sar_ctrl_cosim (
     always @(negedge cal_busy)
     begin
         $fwrite(trace, "cal %0.3f %0d %0d %0d\n",
-                $realtime, ctrl.r_gain, ctrl.cal_mean, cal_error);
+                $realtime, ctrl.cal.r_gain, ctrl.cal.cal_mean, cal_error);
         $fflush(trace);
     end
 
