@@ -1,7 +1,7 @@
 # schedinterp build: xschem netlists, the controller for d_cosim, tests
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp
+CELLS := bootsw cdac6 cdac7 sacmp sacmp_p dynamp bitlatch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout layout-png test converter-tt crossings mismatch clean flow

@@ -43,48 +43,57 @@ vclksmp clk_smp 0 pulse(0 {vdd} 0 100p 100p 15.525n 100n)
 vrstn rst_n 0 pwl(0 0 37n 0 37.1n {vdd})
 
 xcore inp inn vcm vrefp vrefn vrefa clk_bit clk_smp
-+ c_hi_p5 c_hi_p4 c_hi_p3 c_hi_p2 c_hi_p1 c_lo_p5 c_lo_p4 c_lo_p3 c_lo_p2 c_lo_p1 c_lsb_p c_sft_p
-+ c_hi_n5 c_hi_n4 c_hi_n3 c_hi_n2 c_hi_n1 c_lo_n5 c_lo_n4 c_lo_n3 c_lo_n2 c_lo_n1 c_lsb_n c_sft_n
-+ a_hi_p6 a_hi_p5 a_hi_p4 a_hi_p3 a_hi_p2 a_hi_p1 a_lo_p6 a_lo_p5 a_lo_p4 a_lo_p3 a_lo_p2 a_lo_p1
-+ a_hi_n6 a_hi_n5 a_hi_n4 a_hi_n3 a_hi_n2 a_hi_n1 a_lo_n6 a_lo_n5 a_lo_n4 a_lo_n3 a_lo_n2 a_lo_n1
-+ b_hi_p6 b_hi_p5 b_hi_p4 b_hi_p3 b_hi_p2 b_hi_p1 b_lo_p6 b_lo_p5 b_lo_p4 b_lo_p3 b_lo_p2 b_lo_p1
-+ b_hi_n6 b_hi_n5 b_hi_n4 b_hi_n3 b_hi_n2 b_hi_n1 b_lo_n6 b_lo_n5 b_lo_n4 b_lo_n3 b_lo_n2 b_lo_n1
++ c_ptr5 c_ptr4 c_ptr3 c_ptr2 c_ptr1 c_ptr0 c_clr c_tie2 c_tie1 c_tie0 c_sft_p c_sft_n
++ a_ptr6 a_ptr5 a_ptr4 a_ptr3 a_ptr2 a_ptr1 a_clr a_tie2 a_tie1 a_tie0
++ b_ptr6 b_ptr5 b_ptr4 b_ptr3 b_ptr2 b_ptr1 b_clr b_tie2 b_tie1 b_tie0
 + amp_rst amp_en sel_a sel_b stb_c stb_a stb_b smp_cal
 + cmp_c_p cmp_c_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n
 + vdd 0 adc_core
 
-* controller under d_cosim: its 2 ns output delay from the falling edge of
-* clk_bit stands for flop, decode and wiring at the slow corner
-.model ctrl d_cosim(simulation="ivlng" delay=2n sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"])
+* controller clock: the pin's clk_bit through the kit's cells, standing for the
+* routed clock tree, the flop with its output inverter and the port buffer, so the
+* controller's output delay follows the corner. The chain has a supply of its own,
+* as the logic does, so the analog power leaves it out.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+vvdd_logic vdd_logic 0 {vdd}
+xtree clk_bit 0 0 vdd_logic vdd_logic tree sky130_fd_sc_hd__clkbuf_4
+xflop1 tree 0 0 vdd_logic vdd_logic flop1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xflop2 flop1 0 0 vdd_logic vdd_logic flop2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xflop3 flop2 0 0 vdd_logic vdd_logic flop3 sky130_fd_sc_hd__clkdlybuf4s25_1
+xport flop3 0 0 vdd_logic vdd_logic clk_ctrl sky130_fd_sc_hd__buf_2
+* the tree's fan-out, the flop's own loads and the bridge's input wire
+cw_tree tree 0 100f
+cw_flop1 flop1 0 10f
+cw_flop2 flop2 0 15f
+cw_flop3 flop3 0 10f
+cw_ctrl clk_ctrl 0 10f
+
+* controller under d_cosim
+* Its own delay stays above the 200 ps step ceiling. With less, an output that
+* falls inside a step makes d_cosim cut the step short, and a retry of that step
+* leaves Icarus ahead of ngspice ("time reversal").
+.model ctrl d_cosim(simulation="ivlng" delay=215p sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"])
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
-ain [clk_bit clk_smp rst_n cmp_c_p cmp_c_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n]
+ain [clk_ctrl clk_smp rst_n cmp_c_p cmp_c_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n]
 + [d_clk_bit d_clk_smp d_rst_n d_cmp_c_p d_cmp_c_n d_cmp_a_p d_cmp_a_n d_cmp_b_p d_cmp_b_n] to_logic
 
+* The wrapper's three output vectors fill one node list, most significant bit first.
 actrl [d_clk_bit d_clk_smp d_rst_n d_cmp_c_p d_cmp_c_n d_cmp_a_p d_cmp_a_n d_cmp_b_p d_cmp_b_n]
-+ [d_c_hi_p5 d_c_hi_p4 d_c_hi_p3 d_c_hi_p2 d_c_hi_p1 d_c_lo_p5 d_c_lo_p4 d_c_lo_p3 d_c_lo_p2 d_c_lo_p1 d_c_lsb_p d_c_sft_p
-+  d_c_hi_n5 d_c_hi_n4 d_c_hi_n3 d_c_hi_n2 d_c_hi_n1 d_c_lo_n5 d_c_lo_n4 d_c_lo_n3 d_c_lo_n2 d_c_lo_n1 d_c_lsb_n d_c_sft_n
-+  d_a_hi_p6 d_a_hi_p5 d_a_hi_p4 d_a_hi_p3 d_a_hi_p2 d_a_hi_p1 d_a_lo_p6 d_a_lo_p5 d_a_lo_p4 d_a_lo_p3 d_a_lo_p2 d_a_lo_p1
-+  d_a_hi_n6 d_a_hi_n5 d_a_hi_n4 d_a_hi_n3 d_a_hi_n2 d_a_hi_n1 d_a_lo_n6 d_a_lo_n5 d_a_lo_n4 d_a_lo_n3 d_a_lo_n2 d_a_lo_n1
-+  d_b_hi_p6 d_b_hi_p5 d_b_hi_p4 d_b_hi_p3 d_b_hi_p2 d_b_hi_p1 d_b_lo_p6 d_b_lo_p5 d_b_lo_p4 d_b_lo_p3 d_b_lo_p2 d_b_lo_p1
-+  d_b_hi_n6 d_b_hi_n5 d_b_hi_n4 d_b_hi_n3 d_b_hi_n2 d_b_hi_n1 d_b_lo_n6 d_b_lo_n5 d_b_lo_n4 d_b_lo_n3 d_b_lo_n2 d_b_lo_n1
++ [d_c_ptr5 d_c_ptr4 d_c_ptr3 d_c_ptr2 d_c_ptr1 d_c_ptr0 d_c_clr d_c_tie2 d_c_tie1 d_c_tie0 d_c_sft_p d_c_sft_n
++  d_a_ptr6 d_a_ptr5 d_a_ptr4 d_a_ptr3 d_a_ptr2 d_a_ptr1 d_a_clr d_a_tie2 d_a_tie1 d_a_tie0
++  d_b_ptr6 d_b_ptr5 d_b_ptr4 d_b_ptr3 d_b_ptr2 d_b_ptr1 d_b_clr d_b_tie2 d_b_tie1 d_b_tie0
 +  d_amp_rst d_amp_en d_sel_a d_sel_b d_stb_c d_stb_a d_stb_b d_smp_cal
 +  d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_cal_busy d_cal_error] ctrl
 
-aout [d_c_hi_p5 d_c_hi_p4 d_c_hi_p3 d_c_hi_p2 d_c_hi_p1 d_c_lo_p5 d_c_lo_p4 d_c_lo_p3 d_c_lo_p2 d_c_lo_p1 d_c_lsb_p d_c_sft_p
-+  d_c_hi_n5 d_c_hi_n4 d_c_hi_n3 d_c_hi_n2 d_c_hi_n1 d_c_lo_n5 d_c_lo_n4 d_c_lo_n3 d_c_lo_n2 d_c_lo_n1 d_c_lsb_n d_c_sft_n
-+  d_a_hi_p6 d_a_hi_p5 d_a_hi_p4 d_a_hi_p3 d_a_hi_p2 d_a_hi_p1 d_a_lo_p6 d_a_lo_p5 d_a_lo_p4 d_a_lo_p3 d_a_lo_p2 d_a_lo_p1
-+  d_a_hi_n6 d_a_hi_n5 d_a_hi_n4 d_a_hi_n3 d_a_hi_n2 d_a_hi_n1 d_a_lo_n6 d_a_lo_n5 d_a_lo_n4 d_a_lo_n3 d_a_lo_n2 d_a_lo_n1
-+  d_b_hi_p6 d_b_hi_p5 d_b_hi_p4 d_b_hi_p3 d_b_hi_p2 d_b_hi_p1 d_b_lo_p6 d_b_lo_p5 d_b_lo_p4 d_b_lo_p3 d_b_lo_p2 d_b_lo_p1
-+  d_b_hi_n6 d_b_hi_n5 d_b_hi_n4 d_b_hi_n3 d_b_hi_n2 d_b_hi_n1 d_b_lo_n6 d_b_lo_n5 d_b_lo_n4 d_b_lo_n3 d_b_lo_n2 d_b_lo_n1
+aout [d_c_ptr5 d_c_ptr4 d_c_ptr3 d_c_ptr2 d_c_ptr1 d_c_ptr0 d_c_clr d_c_tie2 d_c_tie1 d_c_tie0 d_c_sft_p d_c_sft_n
++  d_a_ptr6 d_a_ptr5 d_a_ptr4 d_a_ptr3 d_a_ptr2 d_a_ptr1 d_a_clr d_a_tie2 d_a_tie1 d_a_tie0
++  d_b_ptr6 d_b_ptr5 d_b_ptr4 d_b_ptr3 d_b_ptr2 d_b_ptr1 d_b_clr d_b_tie2 d_b_tie1 d_b_tie0
 +  d_amp_rst d_amp_en d_sel_a d_sel_b d_stb_c d_stb_a d_stb_b d_smp_cal]
-+ [c_hi_p5 c_hi_p4 c_hi_p3 c_hi_p2 c_hi_p1 c_lo_p5 c_lo_p4 c_lo_p3 c_lo_p2 c_lo_p1 c_lsb_p c_sft_p
-+  c_hi_n5 c_hi_n4 c_hi_n3 c_hi_n2 c_hi_n1 c_lo_n5 c_lo_n4 c_lo_n3 c_lo_n2 c_lo_n1 c_lsb_n c_sft_n
-+  a_hi_p6 a_hi_p5 a_hi_p4 a_hi_p3 a_hi_p2 a_hi_p1 a_lo_p6 a_lo_p5 a_lo_p4 a_lo_p3 a_lo_p2 a_lo_p1
-+  a_hi_n6 a_hi_n5 a_hi_n4 a_hi_n3 a_hi_n2 a_hi_n1 a_lo_n6 a_lo_n5 a_lo_n4 a_lo_n3 a_lo_n2 a_lo_n1
-+  b_hi_p6 b_hi_p5 b_hi_p4 b_hi_p3 b_hi_p2 b_hi_p1 b_lo_p6 b_lo_p5 b_lo_p4 b_lo_p3 b_lo_p2 b_lo_p1
-+  b_hi_n6 b_hi_n5 b_hi_n4 b_hi_n3 b_hi_n2 b_hi_n1 b_lo_n6 b_lo_n5 b_lo_n4 b_lo_n3 b_lo_n2 b_lo_n1
++ [c_ptr5 c_ptr4 c_ptr3 c_ptr2 c_ptr1 c_ptr0 c_clr c_tie2 c_tie1 c_tie0 c_sft_p c_sft_n
++  a_ptr6 a_ptr5 a_ptr4 a_ptr3 a_ptr2 a_ptr1 a_clr a_tie2 a_tie1 a_tie0
++  b_ptr6 b_ptr5 b_ptr4 b_ptr3 b_ptr2 b_ptr1 b_clr b_tie2 b_tie1 b_tie0
 +  amp_rst amp_en sel_a sel_b stb_c stb_a stb_b smp_cal] to_analog
 
 * XSPICE lowers the truncation tolerance to 1 by default, which triples the run time.
@@ -95,9 +104,13 @@ aout [d_c_hi_p5 d_c_hi_p4 d_c_hi_p3 d_c_hi_p2 d_c_hi_p1 d_c_lo_p5 d_c_lo_p4 d_c_
 .control
 set num_threads=1
 save srcp srcn vdd_src vrefp_src vrefn_src vrefa_src vcm_src
-+ i(vvdd) i(vvrefp) i(vvrefn) i(vvrefa) i(vvcm) xcore.smp xcore.strobe_c xcore.top_p xcore.top_n
++ i(vvdd) i(vvrefp) i(vvrefn) i(vvrefa) i(vvcm) xcore.smp xcore.top_p xcore.top_n clk_bit
++ c_ptr5 c_clr c_sft_n a_ptr6 b_ptr6 a_clr b_clr amp_rst sel_a stb_c stb_a stb_b
++ xcore.strobe_c xcore.strobe_a xcore.strobe_b
++ xcore.dp_c xcore.dn_c xcore.dp_a xcore.dn_a xcore.dp_b xcore.dn_b
 * A step ceiling above 200 ps lets the amplifier's integration lose about 2 % of its gain.
-tran 20p 2430n 0 200p
+* The run ends just after the last code leaves the controller (2430.8 ns at ss_cold).
+tran 20p 2435n 0 200p
 
 * input at each sampling instant (falling edge of clk_smp)
 let vdiff = v(srcp) - v(srcn)
@@ -156,6 +169,36 @@ meas tran topen when v(xcore.smp)=$&half fall=1 td=1100n
 meas tran tstrobe when v(xcore.strobe_c)=$&half rise=1 td=1100n
 echo "switch_open $&topen" >> adc_steps.meas
 echo "first_strobe $&tstrobe" >> adc_steps.meas
+
+* controller outputs launched on falling edges: time at the core and delay from the
+* falling edge of clk_bit at the pin that launched it (the last one at most 3.1 ns before)
+foreach out c_ptr5 c_clr a_ptr6 b_ptr6 a_clr b_clr sel_a
+  let tout = -999
+  meas tran tout when v($out)=$&half rise=1 td=1100n
+  let tlaunch = tout - 3.1e-9
+  let tfall = -999
+  meas tran tfall when v(clk_bit)=$&half fall=1 td=$&tlaunch
+  let tout_ns = 1e9 * tout
+  let delay_ns = 1e9 * (tout - tfall)
+  echo "ctrl_edge $out rise $&tout_ns $&delay_ns" >> adc_steps.meas
+end
+foreach out c_ptr5 c_clr c_sft_n amp_rst
+  let tout = -999
+  meas tran tout when v($out)=$&half fall=1 td=1100n
+  let tlaunch = tout - 3.1e-9
+  let tfall = -999
+  meas tran tfall when v(clk_bit)=$&half fall=1 td=$&tlaunch
+  let tout_ns = 1e9 * tout
+  let delay_ns = 1e9 * (tout - tfall)
+  echo "ctrl_edge $out fall $&tout_ns $&delay_ns" >> adc_steps.meas
+end
+
+* strobe enables, strobes and comparator rails for the post script's counts
+set wr_singlescale
+set wr_vecnames
+wrdata adc_steps_waves.txt v(clk_bit) v(stb_c) v(stb_a) v(stb_b)
++ v(xcore.strobe_c) v(xcore.strobe_a) v(xcore.strobe_b)
++ v(xcore.dp_c) v(xcore.dn_c) v(xcore.dp_a) v(xcore.dn_a) v(xcore.dp_b) v(xcore.dn_b)
 
 rusage all
 .endc

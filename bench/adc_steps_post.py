@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of adc_steps: best-fit line, full scale, power and timing."""
+"""Post script of adc_steps: best-fit line, full scale, power, timing and strobe counts."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from schedinterp.steps import RunError, figures, read_measures, read_trace  # noqa: E402
+from schedinterp.steps import RunError, figures, read_measures, read_trace, read_waves  # noqa: E402
 
 
 def main():
@@ -18,7 +18,8 @@ def main():
     try:
         codes = read_trace(Path(run) / "ctrl_trace.txt")
         measures = read_measures(Path(run) / "adc_steps.meas")
-        results = figures(codes, measures)
+        waves = read_waves(Path(run) / "adc_steps_waves.txt")
+        results = figures(codes, measures, waves)
     except (RunError, ValueError) as error:
         print(f"adc_steps_post: {error}", file=sys.stderr)
         return 1

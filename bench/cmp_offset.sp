@@ -27,8 +27,13 @@ xcnn inn_n vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcpp inp_p vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcpn inn_p vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 
-xcmp_n inp_n inn_n clk outp_n outn_n vddn vss sacmp
-xcmp_p inp_p inn_p clk outp_p outn_p vddp vss sacmp_p
+xcmp_n inp_n inn_n clk outp_n outn_n dp_n dn_n vddn vss sacmp
+xcmp_p inp_p inn_p clk outp_p outn_p dp_p dn_p vddp vss sacmp_p
+* rails: twelve bit latch inputs (about 19 fF) and 25 fF of wire, as in adc_core
+crail1 dp_n vss 45f
+crail2 dn_n vss 45f
+crail3 dp_p vss 45f
+crail4 dn_p vss 45f
 xload1 outp_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload2 outn_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload3 outp_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1

@@ -39,22 +39,47 @@ xhold_nn drv_nn inn_n track vss hold
 xhold_pp drv_pp inp_p track vss hold
 xhold_pn drv_pn inn_p track vss hold
 
+* rail load as in adc_core: twelve bit latches and 25 fF of wire (estimate)
+* The latches run from their own supply, so the energy figures stay the comparators'.
+.subckt rail_load dp dn vdd vss
+vclr clr vss {vdd}
+vptr ptr vss 0
+xu5 ptr dp dn vss d5b clr u5 u5b vdd vss bitlatch
+xd5 ptr dn dp vss u5b clr d5 d5b vdd vss bitlatch
+xu4 ptr dp dn vss d4b clr u4 u4b vdd vss bitlatch
+xd4 ptr dn dp vss u4b clr d4 d4b vdd vss bitlatch
+xu3 ptr dp dn vss d3b clr u3 u3b vdd vss bitlatch
+xd3 ptr dn dp vss u3b clr d3 d3b vdd vss bitlatch
+xu2 ptr dp dn vss d2b clr u2 u2b vdd vss bitlatch
+xd2 ptr dn dp vss u2b clr d2 d2b vdd vss bitlatch
+xu1 ptr dp dn vss d1b clr u1 u1b vdd vss bitlatch
+xd1 ptr dn dp vss u1b clr d1 d1b vdd vss bitlatch
+xu0 ptr dp dn vss d0b clr u0 u0b vdd vss bitlatch
+xd0 ptr dn dp vss u0b clr d0 d0b vdd vss bitlatch
+cwp dp vss 25f
+cwn dn vss 25f
+.ends
+
 * comparators with their bridge and wiring load
-xcmp_n inp_n inn_n clk outp_n outn_n vddn vss sacmp
-xcmp_p inp_p inn_p clk outp_p outn_p vddp vss sacmp_p
+vdd_l vddl 0 {vdd}
+xcmp_n inp_n inn_n clk outp_n outn_n dp_n dn_n vddn vss sacmp
+xcmp_p inp_p inn_p clk outp_p outn_p dp_p dn_p vddp vss sacmp_p
+xrail_n dp_n dn_n vddl vss rail_load
+xrail_p dp_p dn_p vddl vss rail_load
 xload1 outp_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload2 outn_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload3 outp_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload4 outn_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 
 .ic v(inp_n)={vcmn-vhalf} v(inn_n)={vcmn+vhalf} v(inp_p)={vcmp-vhalf} v(inn_p)={vcmp+vhalf}
-* Both latches start from the decision that the first strobe repeats. Left to the
-* operating point, a latch sits metastable at mid-supply and settles during that strobe.
-.ic v(outp_n)=0 v(outn_n)={vdd} v(outp_p)=0 v(outn_p)={vdd}
+* The output stages' set nodes float while the strobe is low, so the operating point
+* leaves them anywhere. They start from the decision that the first strobe repeats.
+.ic v(xcmp_n.sp)={vdd} v(xcmp_n.sn)=0 v(xcmp_p.sp)={vdd} v(xcmp_p.sn)=0
 
 .control
 set num_threads=1
 save clk vddn vdd_n#branch vdd_p#branch outp_n outn_n outp_p outn_p inp_n inn_n inp_p inn_p
++ dp_n dn_n dp_p dn_p
 tran 5p 21n
 
 let vsup = v(vddn)[0]
@@ -85,6 +110,17 @@ if tc1 < 0 or tc2 < 0 or up1 < 0 or dn1 < 0 or up2 < 0 or dn2 < 0 or q >= 0
 end
 let delay_n = 1e9 * max(max(up1, dn1) - tc1, max(up2, dn2) - tc2)
 let energy_n = -0.5e15 * q * vsup
+
+* the rail that rises in each strobe, the one that sets a bit latch
+let rails_n = v(dp_n) + v(dn_n)
+let r1 = -1
+let r2 = -1
+meas tran r1 when rails_n=$&vmid rise=1 td=8.2n
+meas tran r2 when rails_n=$&vmid rise=1 td=14.45n
+if r1 < 0 or r2 < 0
+  let failed = failed + 1
+end
+let rail_n = 1e9 * max(r1 - tc1, r2 - tc2)
 
 * read at each strobe fall and again just before the next strobe
 meas tran op1 find v(outp_n) at=11.33n
@@ -130,6 +166,16 @@ end
 let delay_p = 1e9 * max(max(up1, dn1) - tc1, max(up2, dn2) - tc2)
 let energy_p = -0.5e15 * q * vsup
 
+let rails_p = v(dp_p) + v(dn_p)
+let r1 = -1
+let r2 = -1
+meas tran r1 when rails_p=$&vmid rise=1 td=8.2n
+meas tran r2 when rails_p=$&vmid rise=1 td=14.45n
+if r1 < 0 or r2 < 0
+  let failed = failed + 1
+end
+let rail_p = 1e9 * max(r1 - tc1, r2 - tc2)
+
 * read at each strobe fall and again just before the next strobe
 meas tran op1 find v(outp_p) at=11.33n
 meas tran on1 find v(outn_p) at=11.33n
@@ -159,6 +205,8 @@ if failed > 0
 else
   echo "delay_n_ns = $&delay_n"
   echo "delay_p_ns = $&delay_p"
+  echo "rail_n_ns = $&rail_n"
+  echo "rail_p_ns = $&rail_p"
   echo "energy_n_fj = $&energy_n"
   echo "energy_p_fj = $&energy_p"
   echo "kickback_n_uv = $&kick_n"

@@ -9,8 +9,10 @@ C {ipin.sym} 0 -640 0 0 {name=p2 lab=inn}
 C {ipin.sym} 0 -600 0 0 {name=p3 lab=clk}
 C {opin.sym} 0 -560 0 0 {name=p4 lab=outp}
 C {opin.sym} 0 -520 0 0 {name=p5 lab=outn}
-C {iopin.sym} 0 -480 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 0 -440 0 0 {name=p7 lab=vss}
+C {opin.sym} 0 -500 0 0 {name=p8 lab=dp}
+C {opin.sym} 0 -480 0 0 {name=p9 lab=dn}
+C {iopin.sym} 0 -460 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 -420 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
@@ -95,72 +97,110 @@ C {lab_pin.sym} 1780 0 0 0 {name=l54 lab=bp}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 lab=ep}
 C {lab_pin.sym} 1820 0 0 1 {name=l56 lab=vdd}
 T {buffer: only resets, kept small} 1860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l57 lab=ep}
 C {lab_pin.sym} 2180 0 0 0 {name=l58 lab=bp}
 C {lab_pin.sym} 2220 30 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2220 0 0 1 {name=l60 lab=vss}
-T {buffer: equal loads whatever the latch holds} 2260 -60 0 0 0.2 0.2 {}
+T {buffer: 2 um for the rail inverter} 2260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2580 0 0 0 {name=l62 lab=bn}
 C {lab_pin.sym} 2620 30 0 1 {name=l63 lab=en}
 C {lab_pin.sym} 2620 0 0 1 {name=l64 lab=vdd}
 T {buffer: matched to M11} 2660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l65 lab=en}
 C {lab_pin.sym} 2980 0 0 0 {name=l66 lab=bn}
 C {lab_pin.sym} 3020 30 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 3020 0 0 1 {name=l68 lab=vss}
 T {buffer: matched to M12} 3060 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1780 250 0 0 {name=l70 lab=ep}
-C {lab_pin.sym} 1820 280 0 1 {name=l71 lab=outp}
-C {lab_pin.sym} 1820 250 0 1 {name=l72 lab=vdd}
-T {NAND: drives the 10 fF load} 1860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 250 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 220 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 2180 250 0 0 {name=l74 lab=outn}
-C {lab_pin.sym} 2220 280 0 1 {name=l75 lab=outp}
-C {lab_pin.sym} 2220 250 0 1 {name=l76 lab=vdd}
-T {NAND: holds the decision} 2260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 220 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 2580 250 0 0 {name=l78 lab=en}
-C {lab_pin.sym} 2620 280 0 1 {name=l79 lab=outn}
-C {lab_pin.sym} 2620 250 0 1 {name=l80 lab=vdd}
-T {NAND: matched to M15} 2660 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 250 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 220 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 2980 250 0 0 {name=l82 lab=outp}
-C {lab_pin.sym} 3020 280 0 1 {name=l83 lab=outn}
-C {lab_pin.sym} 3020 250 0 1 {name=l84 lab=vdd}
-T {NAND: matched to M16} 3060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=outp}
-C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=ep}
-C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=sp}
-C {lab_pin.sym} 1820 500 0 1 {name=l88 lab=vss}
-T {NAND: series NMOS} 1860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 470 0 1 {name=l89 lab=sp}
-C {lab_pin.sym} 2180 500 0 0 {name=l90 lab=outn}
-C {lab_pin.sym} 2220 530 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 2220 500 0 1 {name=l92 lab=vss}
-T {NAND: series NMOS} 2260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=M21 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 470 0 1 {name=l93 lab=outn}
-C {lab_pin.sym} 2580 500 0 0 {name=l94 lab=en}
-C {lab_pin.sym} 2620 530 0 1 {name=l95 lab=sn}
-C {lab_pin.sym} 2620 500 0 1 {name=l96 lab=vss}
-T {NAND: matched to M17} 2660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 500 0 0 {name=M22 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 470 0 1 {name=l97 lab=sn}
-C {lab_pin.sym} 2980 500 0 0 {name=l98 lab=outp}
-C {lab_pin.sym} 3020 530 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 3020 500 0 1 {name=l100 lab=vss}
-T {NAND: matched to M18} 3060 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l117 lab=sp}
+C {lab_pin.sym} 1780 250 0 0 {name=l118 lab=dp}
+C {lab_pin.sym} 1820 280 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1820 250 0 1 {name=l120 lab=vss}
+T {sets outp once dp has risen} 1860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 250 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2180 250 0 0 {name=l122 lab=clkb}
+C {lab_pin.sym} 2220 280 0 1 {name=l123 lab=cp}
+C {lab_pin.sym} 2220 250 0 1 {name=l124 lab=vdd}
+T {clears sp at the start of each strobe} 2260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 1 {name=l125 lab=cp}
+C {lab_pin.sym} 2580 250 0 0 {name=l126 lab=dp}
+C {lab_pin.sym} 2620 280 0 1 {name=l127 lab=sp}
+C {lab_pin.sym} 2620 250 0 1 {name=l128 lab=vdd}
+T {clear stops once dp is up; part-way keeps it} 2660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 250 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 220 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 2980 250 0 0 {name=l130 lab=sp}
+C {lab_pin.sym} 3020 280 0 1 {name=l131 lab=outp}
+C {lab_pin.sym} 3020 250 0 1 {name=l132 lab=vdd}
+T {output: drives the wire to the logic} 3060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 220 0 1 {name=l133 lab=outp}
+C {lab_pin.sym} 3380 250 0 0 {name=l134 lab=sp}
+C {lab_pin.sym} 3420 280 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 3420 250 0 1 {name=l136 lab=vss}
+T {output: matched edges for the bridge} 3460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l137 lab=sn}
+C {lab_pin.sym} 1780 500 0 0 {name=l138 lab=dn}
+C {lab_pin.sym} 1820 530 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1820 500 0 1 {name=l140 lab=vss}
+T {sets outn once dn has risen} 1860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 2180 500 0 0 {name=l142 lab=clkb}
+C {lab_pin.sym} 2220 530 0 1 {name=l143 lab=cn}
+C {lab_pin.sym} 2220 500 0 1 {name=l144 lab=vdd}
+T {clears sn at the start of each strobe} 2260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l145 lab=cn}
+C {lab_pin.sym} 2580 500 0 0 {name=l146 lab=dn}
+C {lab_pin.sym} 2620 530 0 1 {name=l147 lab=sn}
+C {lab_pin.sym} 2620 500 0 1 {name=l148 lab=vdd}
+T {clear stops once dn is up; part-way keeps it} 2660 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 500 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 470 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 2980 500 0 0 {name=l150 lab=sn}
+C {lab_pin.sym} 3020 530 0 1 {name=l151 lab=outn}
+C {lab_pin.sym} 3020 500 0 1 {name=l152 lab=vdd}
+T {output: drives the wire to the logic} 3060 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 500 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 470 0 1 {name=l153 lab=outn}
+C {lab_pin.sym} 3380 500 0 0 {name=l154 lab=sn}
+C {lab_pin.sym} 3420 530 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 3420 500 0 1 {name=l156 lab=vss}
+T {output: matched edges for the bridge} 3460 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 750 0 0 {name=M25 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 1780 750 0 0 {name=l102 lab=ep}
+C {lab_pin.sym} 1820 780 0 1 {name=l103 lab=dp}
+C {lab_pin.sym} 1820 750 0 1 {name=l104 lab=vdd}
+T {rail: 4 um for twelve bit latches and 25 fF of wire} 1860 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 750 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 720 0 1 {name=l105 lab=dp}
+C {lab_pin.sym} 2180 750 0 0 {name=l106 lab=ep}
+C {lab_pin.sym} 2220 780 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 2220 750 0 1 {name=l108 lab=vss}
+T {rail: resets only, low within 1 ns at ss_cold} 2260 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 750 0 0 {name=M27 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 720 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 2580 750 0 0 {name=l110 lab=en}
+C {lab_pin.sym} 2620 780 0 1 {name=l111 lab=dn}
+C {lab_pin.sym} 2620 750 0 1 {name=l112 lab=vdd}
+T {rail: matched to M25} 2660 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 720 0 1 {name=l113 lab=dn}
+C {lab_pin.sym} 2980 750 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 3020 780 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 3020 750 0 1 {name=l116 lab=vss}
+T {rail: matched to M26} 3060 690 0 0 0.2 0.2 {}
 T {PMOS-input StrongARM, evaluates while clk is high (clkb low). bp rises first when inp > inn.} 0 -760 0 0 0.3 0.3 {}
-T {NAND set-reset latch behind buffers. A strobe that ends undecided leaves bn and bp both high,} 1800 -760 0 0 0.3 0.3 {}
-T {so ep and en are low and outp = outn = 1, which the logic reads as 0.} 1800 -720 0 0 0.3 0.3 {}
+T {Rails dp and dn follow bp and bn through two inverters and are low while clk is low; they set the bit latches.} 1800 -640 0 0 0.3 0.3 {}
+T {Output stage: outp (outn) goes high once dp (dn) has risen in this strobe. sp and sn are cleared} 1800 -760 0 0 0.3 0.3 {}
+T {at the start of each strobe and float while clk is low, so an undecided strobe reads as outp = outn} 1800 -720 0 0 0.3 0.3 {}
+T {until the next strobe, and the logic then forces the bit's 0 side.} 1800 -680 0 0 0.3 0.3 {}

@@ -3,8 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from schedinterp.steps import (Code, Measures, RunError, figures, read_measures, read_trace,
-                               sample_of, stepped_codes, supply_power)
+import numpy as np
+
+from schedinterp.steps import (CLOCK, ENABLES, RAILS, STROBES, Code, Measures, RunError, Waves, figures,
+                               latest_rail, latest_rail_reset, read_measures, read_trace, read_waves, sample_of,
+                               stepped_codes, strobe_counts, supply_power)
 
 CASES = Path(__file__).resolve().parent / "cases" / "adc_steps"
 
@@ -34,12 +37,55 @@ def ideal_run(gain=4):
     measures.supplies = {"vdd": (1.8, -100e-6), "vrefp": (1.45, -20e-6), "vrefn": (0.35, 10e-6)}
     measures.plate_cm = {sample: 0.880 for sample in range(4, 8)}
     measures.plate_cm.update({sample: 0.883 for sample in measures.inputs})
+    measures.ctrl_delays = {("c_ptr5", "rise"): 2.812, ("c_clr", "fall"): 2.809, ("sel_a", "rise"): 2.815}
     return codes, measures
+
+
+PERIOD = 6.25e-9
+VDD = 1.8
+
+
+def ramp_wave(time, edges, start=0.0, edge=100e-12):
+    """A wave that starts at a level and toggles between 0 and VDD at the given times."""
+    volts = np.full_like(time, start)
+    level = start
+    for when in edges:
+        level = VDD - level
+        volts = np.where(time >= when + edge, level,
+                         np.where(time >= when, level - (level - (VDD - level)) * (when + edge - time) / edge, volts))
+    return volts
+
+
+def make_waves(cycles=8, enabled=(2, 3, 4), cut=(), runt=(), rail_after_fall=-1.0e-9, rail_reset=0.5e-9):
+    """Clock, enables, strobes and rails of a few cycles; strobes follow enabled cycles 0.2 ns late."""
+    time = np.arange(0, cycles * PERIOD, 10e-12)
+    rises = [k * PERIOD for k in range(cycles)]
+    falls = [k * PERIOD + PERIOD / 2 for k in range(cycles)]
+    columns = {CLOCK: ramp_wave(time, sorted(rises + falls))}
+    enable_edges, strobe_edges = [], []
+    for k in enabled:
+        enable_edges += [rises[k - 1] + 2e-9, rises[k] + 2e-9]
+        end = falls[k] + 0.2e-9 if k not in cut else rises[k] + 1.2e-9
+        strobe_edges += [rises[k] + 0.2e-9, end]
+    for k in runt:
+        strobe_edges += [rises[k] + 0.2e-9, rises[k] + 0.3e-9]
+    enable = ramp_wave(time, sorted(enable_edges))
+    strobe = ramp_wave(time, sorted(strobe_edges))
+    rail_edges = []
+    for k in enabled:
+        rail_edges += [falls[k] + rail_after_fall, falls[k] + rail_reset]
+    rail = ramp_wave(time, sorted(rail_edges))
+    for sar in ENABLES:
+        columns[ENABLES[sar]] = enable
+        columns[STROBES[sar]] = strobe
+    for name in RAILS:
+        columns[name] = rail if name.endswith("dp_c)") else np.zeros_like(time)
+    return Waves(time, columns)
 
 
 def test_figures_of_an_ideal_run():
     codes, measures = ideal_run(gain=5)
-    result = figures(codes, measures)
+    result = figures(codes, measures, make_waves())
     assert result["line_error_lsb"] <= 0.5
     assert result["full_scale_vpp"] == pytest.approx(2.0, rel=0.01)
     # vrefn sinks its current and still adds
@@ -48,6 +94,68 @@ def test_figures_of_an_ideal_run():
     assert result["strobe_after_sample_ns"] == pytest.approx(3.1)
     # conversions sit 3 mV above calibration, not below
     assert result["plate_cm_shift_mv"] == pytest.approx(3.0)
+    assert result["ctrl_delay_ns"] == pytest.approx(2.809)
+    assert (result["strobes_enabled"], result["strobes_missing"], result["strobes_extra"]) == (9, 0, 0)
+    # every rail rises 1 ns before its cycle's falling edge
+    assert result["latest_rail_after_fall_ns"] == pytest.approx(-1.0, abs=0.01)
+    # and falls 0.5 ns after it
+    assert result["latest_rail_reset_ns"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_cut_strobe_and_runt_are_counted():
+    # cycle 3's strobe ends after 1 ns; cycle 6, not enabled, strobes briefly
+    assert strobe_counts(make_waves(cut=(3,), runt=(6,)), VDD) == (9, 3, 3)
+
+
+def test_late_rail_is_positive():
+    waves = make_waves(rail_after_fall=0.3e-9)
+    assert latest_rail(waves, VDD) * 1e9 == pytest.approx(0.3, abs=0.01)
+
+
+def test_rail_reset_takes_the_latest_fall():
+    # the rail rises early in one run and late in the other; its fall is the same
+    early = make_waves(rail_after_fall=-2.0e-9, rail_reset=0.7e-9)
+    late = make_waves(rail_after_fall=0.2e-9, rail_reset=0.3e-9)
+    assert latest_rail_reset(early, VDD) * 1e9 == pytest.approx(0.7, abs=0.01)
+    assert latest_rail_reset(late, VDD) * 1e9 == pytest.approx(0.3, abs=0.01)
+
+
+def test_rails_that_never_fall_fail():
+    waves = make_waves()
+    for name in RAILS:
+        waves.columns[name] = np.zeros_like(waves.time_s)
+    with pytest.raises(RunError, match="no comparator rail fell"):
+        latest_rail_reset(waves, VDD)
+
+
+def test_controller_output_outside_the_half_cycle_fails():
+    codes, measures = ideal_run()
+    measures.ctrl_delays[("c_ptr4", "rise")] = 3.3
+    with pytest.raises(RunError, match="outside the half cycle"):
+        figures(codes, measures, make_waves())
+
+
+def test_enable_at_mid_level_fails():
+    waves = make_waves()
+    waves.columns[ENABLES["b"]] = np.full_like(waves.time_s, VDD / 2)
+    with pytest.raises(RunError, match="neither high nor low"):
+        strobe_counts(waves, VDD)
+
+
+def test_waves_without_rails_fail():
+    with pytest.raises(RunError, match="lacks"):
+        read_waves(CASES / "waves_no_rails.txt")
+
+
+def test_garbled_waves_fail():
+    with pytest.raises(RunError, match="garbled"):
+        read_waves(CASES / "waves_garbled.txt")
+
+
+def test_good_waves_read():
+    waves = read_waves(CASES / "waves_good.txt")
+    assert waves.time_s.size == 4
+    assert waves.columns[CLOCK][2] == pytest.approx(1.8)
 
 
 @pytest.mark.parametrize("sinking", ["vrefp", "vrefn"])
@@ -65,20 +173,20 @@ def test_missing_plate_cm_fails():
     codes, measures = ideal_run()
     del measures.plate_cm[15]
     with pytest.raises(RunError, match="plate common mode"):
-        figures(codes, measures)
+        figures(codes, measures, make_waves())
 
 
 def test_a_wrong_code_shows():
     codes, measures = ideal_run()
     codes[5].dout += 4
-    assert figures(codes, measures)["line_error_lsb"] > 3
+    assert figures(codes, measures, make_waves())["line_error_lsb"] > 3
 
 
 def test_missing_code_fails():
     codes, measures = ideal_run()
     del codes[3]
     with pytest.raises(RunError, match="sample 14 has 0 output codes"):
-        figures(codes, measures)
+        figures(codes, measures, make_waves())
 
 
 def test_code_during_calibration_fails():
@@ -103,6 +211,8 @@ def test_missing_files_fail(tmp_path):
         read_trace(tmp_path / "ctrl_trace.txt")
     with pytest.raises(RunError, match="no measurement file"):
         read_measures(tmp_path / "adc_steps.meas")
+    with pytest.raises(RunError, match="no waveform file"):
+        read_waves(tmp_path / "adc_steps_waves.txt")
 
 
 def test_failed_deck_measure_fails():
@@ -115,3 +225,9 @@ def test_good_measure_file_reads():
     assert measures.inputs[11] == pytest.approx(-0.92)
     assert measures.supplies["vrefa"] == pytest.approx((1.45, -3.2e-5))
     assert math.isclose(measures.first_strobe_s - measures.switch_open_s, 3.1e-9, rel_tol=1e-6)
+    assert measures.ctrl_delays[("c_clr", "fall")] == pytest.approx(2.8101)
+
+
+def test_measure_file_without_controller_edges_fails():
+    with pytest.raises(RunError, match="no controller output edges"):
+        read_measures(CASES / "no_ctrl_edge.meas")

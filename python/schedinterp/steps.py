@@ -4,6 +4,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from schedinterp.linefit import full_scale, line_error
 
 # sample n tracks from 100 n ns; its sampling edge is the falling edge of cycle 2
@@ -13,6 +15,18 @@ SAMPLING_EDGE_NS = 15.675
 OUTPUT_LATENCY = 2
 # sentinels the deck sets before each measure; no real input, current or time takes them
 FAILED_MEASURE = {-999.0, 999.0}
+# a controller output launched on a falling edge must arrive before the next rising edge
+HALF_PERIOD_NS = 3.125
+# columns of the deck's waveform file
+CLOCK = "v(clk_bit)"
+ENABLES = {"c": "v(stb_c)", "a": "v(stb_a)", "b": "v(stb_b)"}
+STROBES = {"c": "v(xcore.strobe_c)", "a": "v(xcore.strobe_a)", "b": "v(xcore.strobe_b)"}
+RAILS = ["v(xcore.dp_c)", "v(xcore.dn_c)", "v(xcore.dp_a)", "v(xcore.dn_a)",
+         "v(xcore.dp_b)", "v(xcore.dn_b)"]
+# An enable is read this long before the rising edge it serves; a strobe must stay
+# high for this share of the clock's high time to count as whole.
+ENABLE_READ_NS = 0.3
+WHOLE_STROBE = 0.8
 
 
 class RunError(Exception):
@@ -37,6 +51,13 @@ class Measures:
     plate_cm: dict = field(default_factory=dict)    # sample -> coarse plate common mode before evaluation, V
     switch_open_s: float = math.nan
     first_strobe_s: float = math.nan
+    ctrl_delays: dict = field(default_factory=dict)  # (output, edge) -> ns from clk_bit falling at the pin
+
+
+@dataclass
+class Waves:
+    time_s: np.ndarray
+    columns: dict                                   # name -> volts at each time
 
 
 def _integer(word, what, line_number):
@@ -104,6 +125,10 @@ def read_measures(path):
             measures.switch_open_s = _number(words[1], "switch_open")
         elif key == "first_strobe" and len(words) == 2:
             measures.first_strobe_s = _number(words[1], "first_strobe")
+        elif key == "ctrl_edge" and len(words) == 5 and words[2] in ("rise", "fall"):
+            what = f"{words[1]} {words[2]}"
+            _number(words[3], f"time of {what}")
+            measures.ctrl_delays[(words[1], words[2])] = _number(words[4], f"delay of {what}")
         else:
             raise RunError(f"measurement line not understood: {line!r}")
     if not measures.inputs:
@@ -113,7 +138,132 @@ def read_measures(path):
     for name in ("switch_open_s", "first_strobe_s"):
         if math.isnan(getattr(measures, name)):
             raise RunError(f"the measurement file has no {name[:-2]}")
+    if not measures.ctrl_delays:
+        raise RunError("the measurement file holds no controller output edges")
     return measures
+
+
+def read_waves(path):
+    """The deck's waveform file: a time column, then one column a node, names in the first line."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"no waveform file at {path}")
+    with open(path) as text:
+        names = text.readline().split()
+        try:
+            data = np.loadtxt(text, ndmin=2)
+        except ValueError as error:
+            raise RunError(f"waveform file {path.name} is garbled: {error}") from None
+    if not names or names[0] != "time" or data.shape[1] != len(names):
+        raise RunError(f"waveform file {path.name}: {len(names)} names for {data.shape[1]} columns")
+    missing = [name for name in [CLOCK, *ENABLES.values(), *STROBES.values(), *RAILS] if name not in names]
+    if missing:
+        raise RunError(f"waveform file {path.name} lacks {', '.join(missing)}")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise RunError(f"waveform file {path.name} holds no rising sequence of finite samples")
+    return Waves(data[:, 0], {name: data[:, i] for i, name in enumerate(names) if i})
+
+
+def crossings(time, volts, level, rising):
+    """Times at which a sampled waveform crosses a level, by linear interpolation."""
+    above = volts > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], volts[index], volts[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def time_above(time, volts, level, start, stop):
+    """Time that a sampled waveform spends above a level between two instants."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    wave = np.interp(grid, time, volts) - level
+    total = 0.0
+    for t0, t1, v0, v1 in zip(grid[:-1], grid[1:], wave[:-1], wave[1:]):
+        if v0 >= 0 and v1 >= 0:
+            total += t1 - t0
+        elif v0 >= 0 or v1 >= 0:
+            total += (t1 - t0) * max(v0, v1) / abs(v1 - v0)
+    return total
+
+
+def clock_edges(waves, vdd):
+    """Rising and falling edges of clk_bit at the pin, each rising edge with the falling one after it."""
+    clock = waves.columns[CLOCK]
+    rises = crossings(waves.time_s, clock, vdd / 2, True)
+    falls = crossings(waves.time_s, clock, vdd / 2, False)
+    cycles = []
+    for rise, after in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > rise) & (falls < after)]
+        if len(fall) != 1:
+            raise RunError(f"clk_bit has {len(fall)} falling edges in the cycle from {rise * 1e9:.3f} ns")
+        cycles.append((rise, fall[0], after))
+    if not cycles:
+        raise RunError("clk_bit has no whole cycle in the waveform file")
+    return cycles
+
+
+def strobe_counts(waves, vdd):
+    """Enabled cycles, enabled cycles without a whole strobe, and strobes of cycles not enabled."""
+    enabled = missing = extra = 0
+    for rise, fall, after in clock_edges(waves, vdd):
+        read = rise - ENABLE_READ_NS * 1e-9
+        if read < waves.time_s[0]:
+            continue
+        for sar in ENABLES:
+            level = float(np.interp(read, waves.time_s, waves.columns[ENABLES[sar]]))
+            if vdd / 4 < level < 3 * vdd / 4:
+                raise RunError(f"strobe enable of {sar} is {level:.3g} V before {rise * 1e9:.3f} ns, "
+                               f"neither high nor low")
+            strobe = waves.columns[STROBES[sar]]
+            if level > vdd / 2:
+                enabled += 1
+                if time_above(waves.time_s, strobe, vdd / 2, rise, after) < WHOLE_STROBE * (fall - rise):
+                    missing += 1
+            else:
+                window = (waves.time_s >= rise) & (waves.time_s < after)
+                if np.any(strobe[window] > vdd / 4):
+                    extra += 1
+    return enabled, missing, extra
+
+
+def latest_rail(waves, vdd):
+    """Latest rising crossing of any comparator rail after the falling edge of its strobe's cycle, in s."""
+    cycles = np.array(clock_edges(waves, vdd))
+    latest = -math.inf
+    for rail in RAILS:
+        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, True)
+        cycle = np.searchsorted(cycles[:, 0], when, side="right") - 1
+        inside = (cycle >= 0) & (when < cycles[np.maximum(cycle, 0), 2])
+        if inside.any():
+            latest = max(latest, float(np.max(when[inside] - cycles[cycle[inside], 1])))
+    if latest == -math.inf:
+        raise RunError("no comparator rail rose in the waveform file")
+    return latest
+
+
+def latest_rail_reset(waves, vdd):
+    """Latest falling crossing of any comparator rail after the falling edge of its cycle, in s.
+
+    The next bit's pointer rises on that edge, so it must not arrive before the rails are low."""
+    cycles = np.array(clock_edges(waves, vdd))
+    latest = -math.inf
+    for rail in RAILS:
+        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, False)
+        cycle = np.searchsorted(cycles[:, 0], when, side="right") - 1
+        inside = (cycle >= 0) & (when < cycles[np.maximum(cycle, 0), 2])
+        if inside.any():
+            latest = max(latest, float(np.max(when[inside] - cycles[cycle[inside], 1])))
+    if latest == -math.inf:
+        raise RunError("no comparator rail fell in the waveform file")
+    return latest
+
+
+def controller_delay(measures):
+    """Smallest delay of the measured controller outputs; every one must land in the half cycle."""
+    for (name, edge), delay in measures.ctrl_delays.items():
+        if not 0 < delay < HALF_PERIOD_NS:
+            raise RunError(f"controller output {name} ({edge}) arrived {delay:.4g} ns after clk_bit fell, "
+                           f"outside the half cycle")
+    return min(measures.ctrl_delays.values())
 
 
 def sample_of(time_ns):
@@ -159,12 +309,16 @@ def supply_power(supplies):
     return sum(abs(level * current) for level, current in supplies.values())
 
 
-def figures(codes, measures):
+def figures(codes, measures, waves):
     samples = sorted(measures.inputs)
     chosen = stepped_codes(codes, samples)
     inputs = [measures.inputs[s] for s in samples]
     outputs = [c.dout for c in chosen]
     power_w = supply_power(measures.supplies)
+    if "vdd" not in measures.supplies:
+        raise RunError("the measurement file has no vdd level")
+    vdd = measures.supplies["vdd"][0]
+    enabled, missing, extra = strobe_counts(waves, vdd)
     return {
         "line_error_lsb": line_error(inputs, outputs),
         "full_scale_vpp": full_scale(inputs, outputs),
@@ -172,4 +326,10 @@ def figures(codes, measures):
         "mean_dp_minus_dm": sum(c.dp - c.dm for c in chosen) / len(chosen),
         "strobe_after_sample_ns": (measures.first_strobe_s - measures.switch_open_s) * 1e9,
         "plate_cm_shift_mv": plate_cm_shift(measures, samples) * 1e3,
+        "ctrl_delay_ns": controller_delay(measures),
+        "strobes_enabled": enabled,
+        "strobes_missing": missing,
+        "strobes_extra": extra,
+        "latest_rail_after_fall_ns": latest_rail(waves, vdd) * 1e9,
+        "latest_rail_reset_ns": latest_rail_reset(waves, vdd) * 1e9,
     }
