@@ -8,21 +8,25 @@ module ctrl_check (
     input  logic               rst_n,
     input  logic [3:0]         cycle,
     input  logic               cmp_c_p, cmp_c_n, cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n,
-    input  logic [5:1]         c_hi_p, c_lo_p, c_hi_n, c_lo_n,
-    input  logic               c_lsb_p, c_sft_p, c_lsb_n, c_sft_n,
-    input  logic [6:1]         a_hi_p, a_lo_p, a_hi_n, a_lo_n,
-    input  logic [6:1]         b_hi_p, b_lo_p, b_hi_n, b_lo_n,
+    input  logic [5:0]         c_ptr,
+    input  logic               c_clr, c_sft_p, c_sft_n,
+    input  logic [2:0]         c_tie, a_tie, b_tie,
+    input  logic [6:1]         a_ptr, b_ptr,
+    input  logic               a_clr, b_clr,
     input  logic               amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal,
     input  logic [8:0]         dout,
     input  logic               dvalid, cal_busy, cal_error,
     input  logic [5:0]         raw_d1,
     input  logic [6:0]         raw_dp, raw_dm,
     input  logic [10:0]        r_gain,
-    input  logic signed [23:0] cal_mean
+    input  logic signed [23:0] cal_mean,
+    // the core's bit latches, from the model
+    input  logic [5:0]         c_up, c_down,
+    input  logic [6:1]         a_up, a_down, b_up, b_down
 );
 
     // check names
-    localparam int CHECKS = 24;
+    localparam int CHECKS = 30;
     string       names [0:CHECKS-1];
     int unsigned made [0:CHECKS-1];
     int unsigned missed [0:CHECKS-1];
@@ -30,29 +34,35 @@ module ctrl_check (
 
     initial begin
         names[0]  = "shift_states";
-        names[1]  = "track_state";
+        names[1]  = "coarse_clear";
         names[2]  = "coarse_strobe";
-        names[3]  = "coarse_switches";
-        names[4]  = "amplifier_phases";
-        names[5]  = "array_select";
-        names[6]  = "fine_strobes";
-        names[7]  = "fine_load";
-        names[8]  = "fine_switches";
-        names[9]  = "raw_codes";
-        names[10] = "output_valid";
-        names[11] = "output_arithmetic";
-        names[12] = "output_code";
-        names[13] = "cal_reciprocal";
-        names[14] = "cal_offset";
-        names[15] = "cal_flags";
-        names[16] = "cal_retry";
-        names[17] = "known_outputs";
-        names[18] = "gain_spread";
-        names[19] = "offset_spread";
-        names[20] = "reset_phase";
-        names[21] = "pins_in_cal";
-        names[22] = "equal_outputs";
-        names[23] = "fine_span";
+        names[3]  = "coarse_pointers";
+        names[4]  = "coarse_ties";
+        names[5]  = "coarse_latches";
+        names[6]  = "amplifier_phases";
+        names[7]  = "array_select";
+        names[8]  = "fine_strobes";
+        names[9]  = "fine_clear";
+        names[10] = "fine_pointers";
+        names[11] = "fine_ties";
+        names[12] = "fine_latches";
+        names[13] = "output_edges";
+        names[14] = "raw_codes";
+        names[15] = "output_valid";
+        names[16] = "output_arithmetic";
+        names[17] = "output_code";
+        names[18] = "cal_reciprocal";
+        names[19] = "cal_offset";
+        names[20] = "cal_flags";
+        names[21] = "cal_retry";
+        names[22] = "known_outputs";
+        names[23] = "gain_spread";
+        names[24] = "offset_spread";
+        names[25] = "reset_phase";
+        names[26] = "pins_in_cal";
+        names[27] = "equal_outputs";
+        names[28] = "fine_span";
+        names[29] = "decision_timing";
         for (int i = 0; i < CHECKS; i++) begin
             made[i] = 0;
             missed[i] = 0;
@@ -213,10 +223,37 @@ module ctrl_check (
     endfunction
 
     // ------------------------------------------------------------------
-    // decisions, read on the falling edge as the controller reads them
+    // decisions, read on the falling edge as the controller reads them, and
+    // what the controller must drive from that edge. Bit latches are mirrored
+    // from the decisions: up holds a 1, down a 0 or a tie. Fine arrays are
+    // indexed 0 for a, 1 for b.
+    logic [5:0] mirror_c_up = '0, mirror_c_down = '0;
+    logic [6:1] mirror_up [0:1];
+    logic [6:1] mirror_down [0:1];
+    logic       mirror_valid [0:2];     // coarse, a, b
+    logic [5:0] expect_c_ptr;
+    logic [2:0] expect_c_tie;
+    logic [6:1] expect_ptr [0:1];
+    logic [2:0] expect_tie [0:1];
+    logic       expect_clr [0:1];
+    logic       checkable = 1'b0;       // no run of a sample out of step with the bench is left
+    int unsigned tie_reads = 0;         // reads that must force a latch
+
+    initial
+        for (int i = 0; i < 3; i++) mirror_valid[i] = 1'b0;
+
+    always @(negedge rst_n)
+        for (int i = 0; i < 3; i++) mirror_valid[i] = 1'b0;
+
+    function automatic int fine_array(input int role, input int at);
+        // role 0 ping, 1 pong; 0 is array a
+        return (role == 0) == ping_a[at] ? 0 : 1;
+    endfunction
+
     always @(negedge clk_bit) begin
         int unsigned n, previous;
-        int          sn, sp;
+        int          sn, sp, at, j, k, array, start;
+        logic        tie, d, p, m;
         n = sample;
         previous = sample - 1;
         sn = slot(n);
@@ -224,25 +261,92 @@ module ctrl_check (
 
         if (rst_n && clk_smp) seen[sn] = 1'b1;
         if (cycle == 0) aligned[sn] = rst_n;
+        checkable = aligned[sn] && (cycle > 8 || aligned[sp]);
 
-        // coarse, cycles 3 to 8
-        if (cycle >= 3 && cycle <= 8)
-            d1[sn][8 - cycle] = decision(cmp_c_p, cmp_c_n);
+        // coarse: bit k armed in cycle 7 - k, read in 8 - k
+        expect_c_ptr = '0;
+        expect_c_tie = '0;
+        if (cycle >= 2 && cycle <= 7)
+            expect_c_ptr[7 - cycle] = 1'b1;
+        if (cycle >= 3 && cycle <= 8) begin
+            k   = 8 - cycle;
+            tie = cmp_c_p === cmp_c_n;
+            d   = decision(cmp_c_p, cmp_c_n);
+            d1[sn][k] = d;
+            mirror_c_up[k]   = d;
+            mirror_c_down[k] = !d;
+            if (tie) begin
+                expect_c_ptr[k]     = 1'b1;
+                expect_c_tie[k % 3] = 1'b1;
+                tie_reads++;
+            end
+        end
+        if (cycle == 14 || cycle == 2) begin
+            mirror_c_up   = '0;
+            mirror_c_down = '0;
+            mirror_valid[0] = aligned[sn];
+        end
 
-        // ping: cycles 12 to 15, then 0 to 2 of the next sample
-        if (cycle >= 12)
-            dp[sn][6 - (cycle - 12)] = ping_a[sn] ? decision(cmp_a_p, cmp_a_n)
-                                                            : decision(cmp_b_p, cmp_b_n);
-        if (cycle <= 2)
-            dp[sp][2 - cycle] = ping_a[sp] ? decision(cmp_a_p, cmp_a_n)
-                                                                   : decision(cmp_b_p, cmp_b_n);
+        // fine: ping starts at 11 and reads 12 to 15, 0 to 2; pong starts at
+        // 14 and reads 15, 0 to 5. Step j reads bit 7 - j and arms bit 6 - j.
+        for (int i = 0; i < 2; i++) begin
+            expect_ptr[i] = '0;
+            expect_tie[i] = '0;
+        end
+        for (int role = 0; role < 2; role++) begin
+            start = role == 0 ? 11 : 14;
+            if (cycle >= start) begin
+                j  = cycle - start;
+                at = sn;
+            end else begin
+                j  = cycle + 16 - start;
+                at = sp;
+            end
+            if (j <= 7) begin
+                array = fine_array(role, at);
+                if (j <= 5)
+                    expect_ptr[array][6 - j] = 1'b1;
+                if (j >= 1) begin
+                    k   = 7 - j;
+                    p   = array == 0 ? cmp_a_p : cmp_b_p;
+                    m   = array == 0 ? cmp_a_n : cmp_b_n;
+                    tie = p === m;
+                    d   = decision(p, m);
+                    if (role == 0) dp[at][k] = d;
+                    else           dm[at][k] = d;
+                    if (k >= 1 && aligned[at]) begin
+                        mirror_up[array][k]   = d;
+                        mirror_down[array][k] = !d;
+                        if (tie) begin
+                            expect_ptr[array][k]     = 1'b1;
+                            expect_tie[array][k % 3] = 1'b1;
+                            tie_reads++;
+                        end
+                    end
+                end
+            end
+        end
 
-        // pong: cycle 15, then 0 to 5 of the next sample
-        if (cycle == 15)
-            dm[sn][6] = ping_a[sn] ? decision(cmp_b_p, cmp_b_n) : decision(cmp_a_p, cmp_a_n);
-        if (cycle <= 5)
-            dm[sp][5 - cycle] = ping_a[sp] ? decision(cmp_b_p, cmp_b_n)
-                                                                   : decision(cmp_a_p, cmp_a_n);
+        // A fine array's latches are cleared from its load (8 for ping, 11
+        // for pong) to its start, and from reset to its first start. Ping
+        // alternates, so at cycle 8 it is the array that was not ping before.
+        // In cycles 9 and 10 the pong array last started in the sample
+        // before, unknown after a reset.
+        for (int i = 0; i < 2; i++) expect_clr[i] = 1'b0;
+        if (cycle == 8)
+            expect_clr[ping_a[sp] ? 1 : 0] = 1'b1;
+        if (cycle >= 9 && cycle <= 10) begin
+            expect_clr[fine_array(0, sn)] = 1'b1;
+            if (!aligned[sp]) expect_clr[fine_array(1, sn)] = 1'bx;
+        end
+        if (cycle >= 11 && cycle <= 13)
+            expect_clr[fine_array(1, sn)] = 1'b1;
+        if (cycle == 11) begin
+            array = fine_array(1, sn);
+            mirror_up[array]   = '0;
+            mirror_down[array] = '0;
+            mirror_valid[1 + array] = aligned[sn];
+        end
 
         // sample complete
         if (cycle == 5 && aligned[sp] && valid[sp] && cal[sp]
@@ -250,27 +354,59 @@ module ctrl_check (
             take_calibration(previous);
     end
 
+    // pointers, clears and tie forces just after the falling edge
+    always @(negedge clk_bit) begin
+        #0.001;
+        if (rst_n === 1'b1 && checkable) begin
+            if (record("coarse_pointers", c_ptr === expect_c_ptr))
+                $display("cycle %0d: c_ptr %b, expected %b", cycle, c_ptr, expect_c_ptr);
+            if (record("coarse_ties", c_tie === expect_c_tie))
+                $display("cycle %0d: c_tie %b, expected %b", cycle, c_tie, expect_c_tie);
+            if (record("coarse_clear", c_clr === (cycle >= 14 || cycle <= 1)))
+                $display("cycle %0d: c_clr %b", cycle, c_clr);
+            if (record("fine_pointers", a_ptr === expect_ptr[0] && b_ptr === expect_ptr[1]))
+                $display("cycle %0d: a_ptr %b b_ptr %b, expected %b %b", cycle, a_ptr, b_ptr,
+                         expect_ptr[0], expect_ptr[1]);
+            if (record("fine_ties", a_tie === expect_tie[0] && b_tie === expect_tie[1]))
+                $display("cycle %0d: a_tie %b b_tie %b, expected %b %b", cycle, a_tie, b_tie,
+                         expect_tie[0], expect_tie[1]);
+            if (record("fine_clear", (a_clr === expect_clr[0] || expect_clr[0] === 1'bx)
+                                     && (b_clr === expect_clr[1] || expect_clr[1] === 1'bx)))
+                $display("cycle %0d: a_clr %b b_clr %b, expected %b %b", cycle, a_clr, b_clr,
+                         expect_clr[0], expect_clr[1]);
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Every output moves on its own edge: strobe enables on rising edges,
+    // everything else on falling edges, and all of them at a reset.
+    realtime last_rise = -1.0, last_fall = -1.0, last_reset = -1.0;
+    logic edges_armed = 1'b0;
+
+    always @(posedge clk_bit) last_rise = $realtime;
+    always @(negedge clk_bit) last_fall = $realtime;
+    always @(negedge rst_n) begin
+        last_reset  = $realtime;
+        edges_armed = 1'b1;
+    end
+
+    always @(c_ptr or c_clr or c_tie or a_ptr or a_clr or a_tie or b_ptr or b_clr or b_tie
+             or c_sft_p or c_sft_n or amp_rst or amp_en or sel_a or sel_b or smp_cal)
+        if (edges_armed)
+            if (record("output_edges", $realtime == last_fall || $realtime == last_reset))
+                $display("a falling-edge output moved away from a falling edge");
+
+    always @(stb_c or stb_a or stb_b)
+        if (edges_armed)
+            if (record("output_edges", $realtime == last_rise || $realtime == last_reset))
+                $display("a strobe enable moved away from a rising edge");
+
     // ------------------------------------------------------------------
     // states, looked at on the rising edge, set by the falling edge before
     logic smp_cal_before;
 
-    function automatic logic coarse_track();
-        return c_hi_p == '1 && c_lo_p == '0 && c_lsb_p && c_sft_p
-            && c_hi_n == '1 && c_lo_n == '0 && c_lsb_n && c_sft_n;
-    endfunction
-
-    function automatic logic fine_reset(input logic [6:1] hi_p, lo_p, hi_n, lo_n);
-        return hi_p == '1 && lo_p == '0 && hi_n == '1 && lo_n == '0;
-    endfunction
-
-    function automatic logic fine_moved(input logic [6:1] hi_p, lo_p, hi_n, lo_n,
-                                        input logic [6:0] code);
-        return hi_p == ~code[6:1] && lo_p == ~code[6:1] && hi_n == code[6:1] && lo_n == code[6:1];
-    endfunction
-
     always @(posedge clk_bit) begin
         int unsigned n, previous, earlier;
-        logic [5:1] hi_p, lo_p, hi_n, lo_n;
         logic       strobe_a, strobe_b, dvalid_expected, here;
         int         sn, sp, se;
 
@@ -305,30 +441,8 @@ module ctrl_check (
                                 $display("cycle %0d: sft_p %b sft_n %b, expected 1 1", cycle, c_sft_p, c_sft_n);
             endcase
 
-            if (cycle <= 3 || cycle == 15)
-                if (record("track_state", coarse_track()))
-                    $display("cycle %0d: coarse array not in its track state", cycle);
-
             if (record("coarse_strobe", stb_c === (cycle >= 3 && cycle <= 8)))
                 $display("cycle %0d: stb_c %b", cycle, stb_c);
-
-            // coarse switches after each decision
-            if (cycle >= 4 && cycle <= 14) begin
-                for (int b = 1; b <= 5; b++) begin
-                    logic decided;
-                    decided = cycle > 8 - b;
-                    hi_p[b] = decided ? ~d1[sn][b] : 1'b1;
-                    lo_p[b] = decided ? ~d1[sn][b] : 1'b0;
-                    hi_n[b] = decided ?  d1[sn][b] : 1'b1;
-                    lo_n[b] = decided ?  d1[sn][b] : 1'b0;
-                end
-                if (record("coarse_switches",
-                           c_hi_p === hi_p && c_lo_p === lo_p && c_hi_n === hi_n && c_lo_n === lo_n
-                           && c_lsb_p === (cycle >= 9 ? ~d1[sn][0] : 1'b1)
-                           && c_lsb_n === (cycle >= 9 ?  d1[sn][0] : 1'b1)))
-                    $display("cycle %0d: D1 %b, hi_p %b lo_p %b hi_n %b lo_n %b lsb %b %b", cycle,
-                             d1[sn], c_hi_p, c_lo_p, c_hi_n, c_lo_n, c_lsb_p, c_lsb_n);
-            end
 
             if (record("amplifier_phases",
                        amp_en === (cycle == 10 || cycle == 11 || cycle == 13 || cycle == 14) && amp_rst === !amp_en))
@@ -351,15 +465,29 @@ module ctrl_check (
                     $display("cycle %0d: sel_a %b sel_b %b", cycle, sel_a, sel_b);
             end
 
-            // arrays reset while the amplifier resets them
-            if (cycle == 9)
-                if (record("fine_load", ping_a[sn] ? fine_reset(a_hi_p, a_lo_p, a_hi_n, a_lo_n)
-                                                        : fine_reset(b_hi_p, b_lo_p, b_hi_n, b_lo_n)))
-                    $display("ping array not reset at cycle 9");
-            if (cycle == 12)
-                if (record("fine_load", ping_a[sn] ? fine_reset(b_hi_p, b_lo_p, b_hi_n, b_lo_n)
-                                                        : fine_reset(a_hi_p, a_lo_p, a_hi_n, a_lo_n)))
-                    $display("pong array not reset at cycle 12");
+            // the ping array's latches were cleared at its load
+            if (cycle == 9) begin
+                mirror_up[fine_array(0, sn)]   = '0;
+                mirror_down[fine_array(0, sn)] = '0;
+                mirror_valid[1 + fine_array(0, sn)] = 1'b1;
+            end
+        end
+
+        // The core's latches before this edge's strobes hold every decision
+        // read so far, a tie as a 0, and nothing else.
+        if (cycle >= 1 && aligned[sn] && (cycle > 9 || aligned[sp])) begin
+            if (mirror_valid[0])
+                if (record("coarse_latches", c_up === mirror_c_up && c_down === mirror_c_down))
+                    $display("cycle %0d: coarse latches up %b down %b, decisions give %b %b", cycle,
+                             c_up, c_down, mirror_c_up, mirror_c_down);
+            if (mirror_valid[1])
+                if (record("fine_latches", a_up === mirror_up[0] && a_down === mirror_down[0]))
+                    $display("cycle %0d: array a latches up %b down %b, decisions give %b %b", cycle,
+                             a_up, a_down, mirror_up[0], mirror_down[0]);
+            if (mirror_valid[2])
+                if (record("fine_latches", b_up === mirror_up[1] && b_down === mirror_down[1]))
+                    $display("cycle %0d: array b latches up %b down %b, decisions give %b %b", cycle,
+                             b_up, b_down, mirror_up[1], mirror_down[1]);
         end
 
         // fine strobes: ping 12 to 2, pong 15 to 5
@@ -377,18 +505,8 @@ module ctrl_check (
                 $display("cycle %0d: stb_a %b stb_b %b, expected %b %b", cycle, stb_a, stb_b, strobe_a, strobe_b);
         end
 
-        // switches and raw codes of the previous sample once its SARs finish
+        // raw codes of the previous sample once its SARs finish
         if (aligned[sp]) begin
-            if (cycle == 3)
-                if (record("fine_switches", ping_a[sp]
-                           ? fine_moved(a_hi_p, a_lo_p, a_hi_n, a_lo_n, dp[sp])
-                           : fine_moved(b_hi_p, b_lo_p, b_hi_n, b_lo_n, dp[sp])))
-                    $display("ping array does not hold Dp %0d", dp[sp]);
-            if (cycle == 6)
-                if (record("fine_switches", ping_a[sp]
-                           ? fine_moved(b_hi_p, b_lo_p, b_hi_n, b_lo_n, dm[sp])
-                           : fine_moved(a_hi_p, a_lo_p, a_hi_n, a_lo_n, dm[sp])))
-                    $display("pong array does not hold Dm %0d", dm[sp]);
             if (cycle == 7)
                 if (record("raw_codes", raw_d1 === d1[sp] && raw_dp === dp[sp]
                                         && raw_dm === dm[sp]))
@@ -463,9 +581,8 @@ module ctrl_check (
 
     // ------------------------------------------------------------------
     // every output known on every clock edge out of reset
-    wire [111:0] outputs = {
-        c_hi_p, c_lo_p, c_lsb_p, c_sft_p, c_hi_n, c_lo_n, c_lsb_n, c_sft_n,
-        a_hi_p, a_lo_p, a_hi_n, a_lo_n, b_hi_p, b_lo_p, b_hi_n, b_lo_n,
+    wire [68:0] outputs = {
+        c_ptr, c_clr, c_tie, c_sft_p, c_sft_n, a_ptr, a_clr, a_tie, b_ptr, b_clr, b_tie,
         amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal,
         dout, dvalid, cal_busy, cal_error, raw_d1, raw_dp, raw_dm
     };

@@ -9,9 +9,11 @@ module ctrl_reset;
     logic       rst_n;
     logic       cmp_c_p, cmp_c_n, cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n;
 
-    logic [5:1] c_hi_p, c_lo_p, c_hi_n, c_lo_n;
-    logic       c_lsb_p, c_sft_p, c_lsb_n, c_sft_n;
-    logic [6:1] a_hi_p, a_lo_p, a_hi_n, a_lo_n, b_hi_p, b_lo_p, b_hi_n, b_lo_n;
+    logic [5:0] c_ptr;
+    logic       c_clr, c_sft_p, c_sft_n;
+    logic [2:0] c_tie, a_tie, b_tie;
+    logic [6:1] a_ptr, b_ptr;
+    logic       a_clr, b_clr;
     logic       amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal;
     logic [8:0] dout;
     logic       dvalid, cal_busy, cal_error;
@@ -20,9 +22,8 @@ module ctrl_reset;
 
     sar_ctrl ctrl (.*);
 
-    wire [111:0] outputs = {
-        c_hi_p, c_lo_p, c_lsb_p, c_sft_p, c_hi_n, c_lo_n, c_lsb_n, c_sft_n,
-        a_hi_p, a_lo_p, a_hi_n, a_lo_n, b_hi_p, b_lo_p, b_hi_n, b_lo_n,
+    wire [71:0] outputs = {
+        c_ptr, c_clr, c_tie, c_sft_p, c_sft_n, a_ptr, a_clr, a_tie, b_ptr, b_clr, b_tie,
         amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal,
         dout, dvalid, cal_busy, cal_error, raw_d1, raw_dp, raw_dm
     };
@@ -53,7 +54,7 @@ module ctrl_reset;
 
     // watch every output bit
     logic         armed = 1'b0;
-    logic [111:0] unknown_bits = '0;
+    logic [71:0]  unknown_bits = '0;
     int unsigned  edges = 0;
 
     always @(posedge clk_bit or negedge clk_bit)

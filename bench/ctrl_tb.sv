@@ -20,14 +20,10 @@ module ctrl_tb;
         .cmp_c_p (dut.ctrl.cmp_c_p), .cmp_c_n (dut.ctrl.cmp_c_n),
         .cmp_a_p (dut.ctrl.cmp_a_p), .cmp_a_n (dut.ctrl.cmp_a_n),
         .cmp_b_p (dut.ctrl.cmp_b_p), .cmp_b_n (dut.ctrl.cmp_b_n),
-        .c_hi_p (dut.ctrl.c_hi_p), .c_lo_p (dut.ctrl.c_lo_p),
-        .c_hi_n (dut.ctrl.c_hi_n), .c_lo_n (dut.ctrl.c_lo_n),
-        .c_lsb_p (dut.ctrl.c_lsb_p), .c_sft_p (dut.ctrl.c_sft_p),
-        .c_lsb_n (dut.ctrl.c_lsb_n), .c_sft_n (dut.ctrl.c_sft_n),
-        .a_hi_p (dut.ctrl.a_hi_p), .a_lo_p (dut.ctrl.a_lo_p),
-        .a_hi_n (dut.ctrl.a_hi_n), .a_lo_n (dut.ctrl.a_lo_n),
-        .b_hi_p (dut.ctrl.b_hi_p), .b_lo_p (dut.ctrl.b_lo_p),
-        .b_hi_n (dut.ctrl.b_hi_n), .b_lo_n (dut.ctrl.b_lo_n),
+        .c_ptr (dut.ctrl.c_ptr), .c_clr (dut.ctrl.c_clr), .c_tie (dut.ctrl.c_tie),
+        .c_sft_p (dut.ctrl.c_sft_p), .c_sft_n (dut.ctrl.c_sft_n),
+        .a_ptr (dut.ctrl.a_ptr), .a_clr (dut.ctrl.a_clr), .a_tie (dut.ctrl.a_tie),
+        .b_ptr (dut.ctrl.b_ptr), .b_clr (dut.ctrl.b_clr), .b_tie (dut.ctrl.b_tie),
         .amp_rst (dut.ctrl.amp_rst), .amp_en (dut.ctrl.amp_en),
         .sel_a (dut.ctrl.sel_a), .sel_b (dut.ctrl.sel_b),
         .stb_c (dut.ctrl.stb_c), .stb_a (dut.ctrl.stb_a), .stb_b (dut.ctrl.stb_b),
@@ -35,7 +31,9 @@ module ctrl_tb;
         .dout (dut.ctrl.dout), .dvalid (dut.ctrl.dvalid),
         .cal_busy (dut.ctrl.cal_busy), .cal_error (dut.ctrl.cal_error),
         .raw_d1 (dut.ctrl.raw_d1), .raw_dp (dut.ctrl.raw_dp), .raw_dm (dut.ctrl.raw_dm),
-        .r_gain (dut.ctrl.cal.r_gain), .cal_mean (dut.ctrl.cal.cal_mean)
+        .r_gain (dut.ctrl.cal.r_gain), .cal_mean (dut.ctrl.cal.cal_mean),
+        .c_up (dut.c_up), .c_down (dut.c_down),
+        .a_up (dut.a_up), .a_down (dut.a_down), .b_up (dut.b_up), .b_down (dut.b_down)
     );
 
     // clocks as in adc_steps: clk_smp high from the rise of cycle 0 to the fall of cycle 2
@@ -61,6 +59,9 @@ module ctrl_tb;
         end
     end
 
+    // controller output delay at the core: the budgets of tt, ss_cold and ff_hot
+    real ctrl_delay_tt = 1.45e-9;
+
     // ------------------------------------------------------------------
     // model settings: a linear amplifier with the same gain in calibration and
     // conversion, and the noise draws off, so that cases can be compared code for code
@@ -77,6 +78,7 @@ module ctrl_tb;
         dut.amp_noise      = 0.0;
         dut.cmp_c_noise    = 0.0;
         dut.cmp_f_noise    = 0.0;
+        dut.ctrl_delay     = ctrl_delay_tt;
     endtask
 
     // ------------------------------------------------------------------
@@ -221,39 +223,80 @@ module ctrl_tb;
                      cal_error, check.attempts_failed, check.cal_conversions);
     endtask
 
-    // undecided comparators: equal latch outputs at the coarse MSB and at
-    // the last fine decision, where a 0 read is as good as a 1
-    logic equal_on = 1'b0;
+    // ------------------------------------------------------------------
+    // decision timing of the model's comparators, chosen before each strobe:
+    // the measured law of the parameter file (early), every decision 50 ps
+    // before clk_bit falls (late), or none at all, which leaves both latch
+    // outputs high and no rail (a tie). Fine comparators a and b share one
+    // setting.
+    localparam int EARLY = 0, LATE = 1, NEVER = 2;
+    localparam int TIMING_OFF = 0, TIMING_EQUAL = 1, TIMING_RANDOM = 2, TIMING_STUCK = 3;
+    int          timing_mode = TIMING_OFF;
+    int          coarse_timing = EARLY, fine_timing = EARLY;
+    int unsigned strobes_timed [0:2];
+    real         law [0:5];
+    logic        law_saved = 1'b0;
+    integer      timing_seed = 7;
 
-    task automatic force_coarse_equal();
-        force dut.ctrl.cmp_c_p = 1'b1;
-        force dut.ctrl.cmp_c_n = 1'b1;
+    task automatic time_decisions(input int coarse, input int fine);
+        real late;
+        if (!law_saved) begin
+            law[0] = dut.cmp_c_delay;
+            law[1] = dut.cmp_c_regen;
+            law[2] = dut.cmp_c_delay_min;
+            law[3] = dut.cmp_f_delay;
+            law[4] = dut.cmp_f_regen;
+            law[5] = dut.cmp_f_delay_min;
+            law_saved = 1'b1;
+        end
+        late = 3.125e-9 - dut.strobe_delay - 50e-12;
+        case (coarse)
+            LATE:    begin dut.cmp_c_delay = late; dut.cmp_c_regen = 0.0; dut.cmp_c_delay_min = late; end
+            NEVER:   begin dut.cmp_c_delay = 1.0; dut.cmp_c_regen = 0.0; dut.cmp_c_delay_min = 1.0; end
+            default: begin dut.cmp_c_delay = law[0]; dut.cmp_c_regen = law[1]; dut.cmp_c_delay_min = law[2]; end
+        endcase
+        case (fine)
+            LATE:    begin dut.cmp_f_delay = late; dut.cmp_f_regen = 0.0; dut.cmp_f_delay_min = late; end
+            NEVER:   begin dut.cmp_f_delay = 1.0; dut.cmp_f_regen = 0.0; dut.cmp_f_delay_min = 1.0; end
+            default: begin dut.cmp_f_delay = law[3]; dut.cmp_f_regen = law[4]; dut.cmp_f_delay_min = law[5]; end
+        endcase
+        coarse_timing = coarse;
+        fine_timing   = fine;
     endtask
 
-    task automatic force_fine_equal();
-        force dut.ctrl.cmp_a_p = 1'b1;
-        force dut.ctrl.cmp_a_n = 1'b1;
-        force dut.ctrl.cmp_b_p = 1'b0;
-        force dut.ctrl.cmp_b_n = 1'b0;
-    endtask
+    function automatic int random_timing();
+        int draw;
+        draw = $urandom(timing_seed) % 100;
+        timing_seed = timing_seed + 1;
+        return draw < 50 ? EARLY : draw < 85 ? LATE : NEVER;
+    endfunction
 
-    task automatic release_latches();
-        release dut.ctrl.cmp_c_p;
-        release dut.ctrl.cmp_c_n;
-        release dut.ctrl.cmp_a_p;
-        release dut.ctrl.cmp_a_n;
-        release dut.ctrl.cmp_b_p;
-        release dut.ctrl.cmp_b_n;
-    endtask
-
-    always @(posedge clk_bit) if (equal_on) begin
+    // Equal outputs: the coarse MSB, the last decisions of both fine SARs and
+    // the fourth of pong, strobed with the ping's last, never come; in a
+    // calibration conversion each of them reads 0 anyway. Random: each strobe
+    // early, late or never. Stuck: no comparator ever decides, and fine b's
+    // latch outputs are held both low at the controller, so that equal outputs
+    // of either level are seen.
+    always @(negedge clk_bit) begin
+        logic [3:0] next;
         #0.5;
-        if (cycle == 3) force_coarse_equal();
-        if (cycle == 5) force_fine_equal();
-        @(negedge clk_bit);
-        #0.5;
-        release_latches();
+        next = cycle + 4'd1;
+        case (timing_mode)
+            TIMING_EQUAL:  time_decisions(next == 3 ? NEVER : EARLY, next == 2 || next == 5 ? NEVER : EARLY);
+            TIMING_RANDOM: time_decisions(random_timing(), random_timing());
+            TIMING_STUCK:  time_decisions(NEVER, NEVER);
+            default:       if (coarse_timing != EARLY || fine_timing != EARLY) time_decisions(EARLY, EARLY);
+        endcase
     end
+
+    // strobes of each timing, counted at the edges they enable
+    always @(posedge clk_bit) if (timing_mode == TIMING_RANDOM) begin
+        if (dut.ctrl.stb_c === 1'b1) strobes_timed[coarse_timing]++;
+        if (dut.ctrl.stb_a === 1'b1 || dut.ctrl.stb_b === 1'b1) strobes_timed[fine_timing]++;
+    end
+
+    initial
+        for (int i = 0; i < 3; i++) strobes_timed[i] = 0;
 
     // The cases end by themselves within about 200 us; a run that does not
     // could not be judged, so it stops with an error.
@@ -266,11 +309,14 @@ module ctrl_tb;
     // ------------------------------------------------------------------
     initial begin
         real gains [0:6];
-        int unsigned equal_before;
+        real delays [0:2];
+        int unsigned equal_before, ties_before;
+        int unsigned timed_before [0:2];
 
         rst_n = 1'b0;
         gains[0] = 4.0; gains[1] = 4.5; gains[2] = 5.0; gains[3] = 6.0;
         gains[4] = 6.5; gains[5] = 7.3; gains[6] = 8.0;
+        delays[0] = ctrl_delay_tt; delays[1] = 2.8e-9; delays[2] = 1.0e-9;
 
         // nominal
         set_model(5.7, 0.0, 0.0, 0.0, 0.0);
@@ -346,16 +392,16 @@ module ctrl_tb;
         // equal latch outputs while calibrating, R2
         set_model(5.7, 0.0, 0.0, 0.0, 0.0);
         equal_before = check.equal_reads;
-        equal_on = 1'b1;
         fork
             run_case("equal latch outputs", 3, 1.0, CAL_AT_ZERO, 0.0);
             begin
                 wait (rst_n === 1'b0);
+                timing_mode = TIMING_EQUAL;
                 wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
-                equal_on = 1'b0;
+                timing_mode = TIMING_OFF;
             end
         join
-        equal_on = 1'b0;
+        timing_mode = TIMING_OFF;
         if (check.record("equal_outputs", check.equal_reads - equal_before >= 3 * 8))
             $display("only %0d equal reads", check.equal_reads - equal_before);
         compare_near("equal_outputs");
@@ -367,14 +413,45 @@ module ctrl_tb;
             run_case("latch outputs stuck equal", 6, 1.0, CAL_AT_ZERO, 0.0);
             begin
                 wait (rst_n === 1'b0);
-                force_coarse_equal();
-                force_fine_equal();
+                timing_mode = TIMING_STUCK;
+                force dut.ctrl.cmp_b_p = 1'b0;
+                force dut.ctrl.cmp_b_n = 1'b0;
                 wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
-                release_latches();
+                timing_mode = TIMING_OFF;
+                release dut.ctrl.cmp_b_p;
+                release dut.ctrl.cmp_b_n;
             end
         join
+        timing_mode = TIMING_OFF;
         if (check.record("equal_outputs", finished && cal_error === 1'b1 && check.attempts_failed == 3))
             $display("cal_error %b after %0d failed attempts", cal_error, check.attempts_failed);
+
+        // decisions early, just before the falling edge and never, at random
+        // once calibrated, with the controller's output delay of each corner
+        // at the core
+        foreach (delays[i]) begin
+            set_model(5.7, 0.0, 0.0, 0.0, 0.0);
+            dut.ctrl_delay = delays[i];
+            for (int k = 0; k < 3; k++) timed_before[k] = strobes_timed[k];
+            ties_before = check.tie_reads;
+            fork
+                run_case($sformatf("random timing, %0.2f ns", delays[i] * 1e9), 4, 1.0, CAL_AT_ZERO, 0.0);
+                begin
+                    wait (rst_n === 1'b0);
+                    wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
+                    timing_mode = TIMING_RANDOM;
+                    wait (case_done);
+                    timing_mode = TIMING_OFF;
+                end
+            join
+            if (check.record("decision_timing", finished && strobes_timed[EARLY] - timed_before[EARLY] >= 50
+                                                && strobes_timed[LATE] - timed_before[LATE] >= 50
+                                                && strobes_timed[NEVER] - timed_before[NEVER] >= 20
+                                                && check.tie_reads - ties_before >= 20))
+                $display("too few: strobes early %0d late %0d never %0d, tie reads %0d",
+                         strobes_timed[EARLY] - timed_before[EARLY], strobes_timed[LATE] - timed_before[LATE],
+                         strobes_timed[NEVER] - timed_before[NEVER], check.tie_reads - ties_before);
+        end
 
         // clipped denominator: both fine codes at full scale, R5
         set_model(5.7, 0.2, 0.0, 0.0, 0.0);

@@ -21,6 +21,8 @@ TRANSITIONS = 511
 STEPS = 12
 FIRST_STEP_SAMPLE = 11
 GAIN_SCALES = (0.7, 1.3)
+# one code of the coarse SAR and of a fine SAR, differential (V)
+ARRAY_LSB = {"c6": 2.0 / 64, "c7": 1.0 / 128}
 FREQUENCY_CYCLES = (103, 411, 819, 1229, 1639, 2007, 2047)
 
 # the .spiceinit that signoff gives its own decks
@@ -36,6 +38,8 @@ BLOCK_DECKS = {
     "coarse_stage": "bench/model/coarse_stage.sp",
     "amp_curve": "bench/model/amp_curve.sp",
     "cmp_trip": "bench/model/cmp_trip.sp",
+    "decision": "bench/model/decision.sp",
+    "settling": "bench/model/settling.sp",
     "boot_track": "bench/boot_track.sp",
     "noise": "bench/model/noise.sp",
 }
@@ -113,9 +117,10 @@ def block_figures(header, netlist, folder):
 
 def parameters(figures, folder):
     seed = os.environ.get("SIGNOFF_SEED") or "1"
-    params = model_params.model_params(figures["weights"], figures["coarse_stage"], figures["amp_curve"], figures["cmp_trip"],
-                                       figures["boot_track"], figures["noise"], seed)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    params = model_params.model_params(figures["weights"], figures["coarse_stage"], figures["amp_curve"],
+                                       figures["cmp_trip"], figures["boot_track"], figures["noise"],
+                                       figures["decision"], figures["settling"], corner, seed)
     path = folder / "model.params"
     model_params.write_params(path, params, f"model parameters from the block decks at {corner}, "
                               f"mismatch seed {os.environ.get('SIGNOFF_SEED') or 'none'}; noise is an estimate")
@@ -180,6 +185,16 @@ def bench_model(header, netlist, folder):
     print_figure("amp_offset_mv", 1e3 * model_params.curve_offset(params, "cal"))
     for name in ("c", "a", "b"):
         print_figure(f"cmp_{name}_offset_mv", 1e3 * params[f"cmp_{name}_offset"])
+    for name in ("c6", "c7"):
+        print_figure(f"{name}_settle_tau_ns", 1e9 * params[f"{name}_settle_tau"])
+        print_figure(f"{name}_settle_delay_ns", 1e9 * params[f"{name}_settle_delay"])
+        print_figure(f"{name}_settle_lsb", model_params.settling_error(params, name, ARRAY_LSB[name]))
+    for name in ("c", "f"):
+        print_figure(f"cmp_{name}_delay_ns", 1e9 * params[f"cmp_{name}_delay"])
+        print_figure(f"cmp_{name}_regen_ps", 1e12 * params[f"cmp_{name}_regen"])
+    print_figure("latch_delay_ns", 1e9 * params["latch_delay"])
+    print_figure("strobe_delay_ns", 1e9 * params["strobe_delay"])
+    print_figure("ctrl_delay_ns", 1e9 * params["ctrl_delay"])
     print_figure("r_gain", calibration["r_gain"])
     print_figure("cal_delta_mean", calibration["cal_delta_mean"])
     print_figure("cal_errors", sum(result["cal_error"] for result in [calibration] + sine_runs))

@@ -1,9 +1,11 @@
 // Real-number model of the schedinterp core around the real controller. Each
 // analog block is its equation: the sampler holds the input with its error and
-// a kT/C draw, each array is its unit weights over its plate capacitance, each
-// comparator is its trip point plus a noise draw, and the amplifier is its
-// measured transfer curve. Parameters are read from a `name value` file given
-// by +params=FILE and can be overridden by hierarchical assignment once
+// a kT/C draw, each array is its unit weights over its plate capacitance and
+// settles after each step, each comparator is its trip point plus a noise draw
+// and decides after a delay that grows as its input shrinks, each bit latch is
+// set by its comparator's rail while its pointer is high, and the amplifier is
+// its measured transfer curve. Parameters are read from a `name value` file
+// given by +params=FILE and can be overridden by hierarchical assignment once
 // params_loaded is set.
 
 `timescale 1ns / 1ps
@@ -72,6 +74,27 @@ module adc_model (
     real cmp_c_noise;
     real cmp_f_noise;
 
+    // decision delay from the strobe to the rail (s): at 0.5 mV, its growth per
+    // e-fold of smaller input, and its floor for large inputs
+    real cmp_c_delay;
+    real cmp_c_regen;
+    real cmp_c_delay_min;
+    real cmp_f_delay;
+    real cmp_f_regen;
+    real cmp_f_delay_min;
+
+    // timing of the core (s): clk_bit to a strobe, rail to a driver input
+    // through a bit latch, clk_bit to a controller output at the core
+    real strobe_delay;
+    real latch_delay;
+    real ctrl_delay;
+
+    // array settling from a driver input (s): dead time, then exponential
+    real c6_settle_delay;
+    real c6_settle_tau;
+    real c7_settle_delay;
+    real c7_settle_tau;
+
     // noise draws
     integer noise_seed;
     bit     noise_frozen = 1'b0;
@@ -79,9 +102,11 @@ module adc_model (
 
     // ------------------------------------------------------------------
     // controller
-    logic [5:1] c_hi_p, c_lo_p, c_hi_n, c_lo_n;
-    logic       c_lsb_p, c_sft_p, c_lsb_n, c_sft_n;
-    logic [6:1] a_hi_p, a_lo_p, a_hi_n, a_lo_n, b_hi_p, b_lo_p, b_hi_n, b_lo_n;
+    logic [5:0] c_ptr;
+    logic       c_clr, c_sft_p, c_sft_n;
+    logic [2:0] c_tie, a_tie, b_tie;
+    logic [6:1] a_ptr, b_ptr;
+    logic       a_clr, b_clr;
     logic       amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal;
     logic       cmp_c_p = 1'b0, cmp_c_n = 1'b0;
     logic       cmp_a_p = 1'b0, cmp_a_n = 1'b0;
@@ -123,6 +148,19 @@ module adc_model (
         else if (name == "cmp_b_offset")   cmp_b_offset = value;
         else if (name == "cmp_c_noise")    cmp_c_noise = value;
         else if (name == "cmp_f_noise")    cmp_f_noise = value;
+        else if (name == "cmp_c_delay")    cmp_c_delay = value;
+        else if (name == "cmp_c_regen")    cmp_c_regen = value;
+        else if (name == "cmp_c_delay_min") cmp_c_delay_min = value;
+        else if (name == "cmp_f_delay")    cmp_f_delay = value;
+        else if (name == "cmp_f_regen")    cmp_f_regen = value;
+        else if (name == "cmp_f_delay_min") cmp_f_delay_min = value;
+        else if (name == "strobe_delay")   strobe_delay = value;
+        else if (name == "latch_delay")    latch_delay = value;
+        else if (name == "ctrl_delay")     ctrl_delay = value;
+        else if (name == "c6_settle_delay") c6_settle_delay = value;
+        else if (name == "c6_settle_tau")  c6_settle_tau = value;
+        else if (name == "c7_settle_delay") c7_settle_delay = value;
+        else if (name == "c7_settle_tau")  c7_settle_tau = value;
         else if (name == "noise_seed")     noise_seed = $rtoi(value);
         else begin
             for (int k = 0; k < 12; k++) begin
@@ -182,6 +220,10 @@ module adc_model (
         amp_gain_scale = UNSET; amp_offset = UNSET; amp_noise = UNSET; amp_swing = UNSET;
         cmp_c_offset = UNSET; cmp_a_offset = UNSET; cmp_b_offset = UNSET;
         cmp_c_noise = UNSET;  cmp_f_noise = UNSET;
+        cmp_c_delay = UNSET;  cmp_c_regen = UNSET;  cmp_c_delay_min = UNSET;
+        cmp_f_delay = UNSET;  cmp_f_regen = UNSET;  cmp_f_delay_min = UNSET;
+        strobe_delay = UNSET;  latch_delay = UNSET;  ctrl_delay = UNSET;
+        c6_settle_delay = UNSET;  c6_settle_tau = UNSET;  c7_settle_delay = UNSET;  c7_settle_tau = UNSET;
         noise_seed = -1;
         for (int k = 0; k < 12; k++) begin
             c6p_w[k] = UNSET;  c6n_w[k] = UNSET;
@@ -209,7 +251,11 @@ module adc_model (
                  + (c7bn_total == UNSET) + (amp_gain_scale == UNSET) + (amp_offset == UNSET)
                  + (amp_noise == UNSET) + (amp_swing == UNSET) + (cmp_c_offset == UNSET)
                  + (cmp_a_offset == UNSET) + (cmp_b_offset == UNSET) + (cmp_c_noise == UNSET)
-                 + (cmp_f_noise == UNSET) + (noise_seed < 0);
+                 + (cmp_f_noise == UNSET) + (cmp_c_delay == UNSET) + (cmp_c_regen == UNSET)
+                 + (cmp_c_delay_min == UNSET) + (cmp_f_delay == UNSET) + (cmp_f_regen == UNSET)
+                 + (cmp_f_delay_min == UNSET) + (strobe_delay == UNSET) + (latch_delay == UNSET)
+                 + (ctrl_delay == UNSET) + (c6_settle_delay == UNSET) + (c6_settle_tau == UNSET)
+                 + (c7_settle_delay == UNSET) + (c7_settle_tau == UNSET) + (noise_seed < 0);
         return missing;
     endfunction
 
@@ -254,16 +300,21 @@ module adc_model (
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "adc_model: no parameter file; give +params=FILE");
         load_params(path);
+        tabulate_arrays();
+        reseed();
         params_loaded = 1'b1;
     end
 
     // ------------------------------------------------------------------
     // noise draws, unit normal; frozen draws repeat the same sequence every sample
-    integer draw_state;
+    integer draw_state = 1;
 
     function real unit_normal();
         return $dist_normal(draw_state, 0, 1000000) / 1.0e6;
     endfunction
+
+    // arrays by index
+    localparam int COARSE = 0, FINE_A = 1, FINE_B = 2;
 
     // ------------------------------------------------------------------
     // sampler
@@ -282,6 +333,7 @@ module adc_model (
         held_p   = held / 2.0;
         held_n   = -held / 2.0;
         held_cal = smp_cal;
+        forget_steps(COARSE);
     end
 
     // call after changing noise_seed by hand
@@ -289,8 +341,6 @@ module adc_model (
         draw_state = noise_seed;
     endtask
 
-    initial draw_state = 1;
-    always @(posedge params_loaded) reseed();
 
     // ------------------------------------------------------------------
     // arrays: plate = held + (vrefp - vrefn) sum(C_k (s_k - s_k,reset)) / C_total
@@ -345,20 +395,191 @@ module adc_model (
             + (lo[3] ? +c7bn_w[9] : 0.0) + (lo[2] ? +c7bn_w[10] : 0.0) + (lo[1] ? +c7bn_w[11] : 0.0));
     endfunction
 
+    // ------------------------------------------------------------------
+    // controller outputs as the core sees them, ctrl_delay after their edge
+    logic [5:0] c_ptr_core = '0;
+    logic       c_clr_core = 1'b1, c_sft_p_core = 1'b1, c_sft_n_core = 1'b1;
+    logic [2:0] c_tie_core = '0, a_tie_core = '0, b_tie_core = '0;
+    logic [6:1] a_ptr_core = '0, b_ptr_core = '0;
+    logic       a_clr_core = 1'b1, b_clr_core = 1'b1;
+
+    always @(c_ptr or c_clr or c_tie or c_sft_p or c_sft_n) begin
+        c_ptr_core   <= #(ctrl_delay * 1e9) c_ptr;
+        c_clr_core   <= #(ctrl_delay * 1e9) c_clr;
+        c_tie_core   <= #(ctrl_delay * 1e9) c_tie;
+        c_sft_p_core <= #(ctrl_delay * 1e9) c_sft_p;
+        c_sft_n_core <= #(ctrl_delay * 1e9) c_sft_n;
+    end
+
+    always @(a_ptr or a_clr or a_tie) begin
+        a_ptr_core <= #(ctrl_delay * 1e9) a_ptr;
+        a_clr_core <= #(ctrl_delay * 1e9) a_clr;
+        a_tie_core <= #(ctrl_delay * 1e9) a_tie;
+    end
+
+    always @(b_ptr or b_clr or b_tie) begin
+        b_ptr_core <= #(ctrl_delay * 1e9) b_ptr;
+        b_clr_core <= #(ctrl_delay * 1e9) b_clr;
+        b_tie_core <= #(ctrl_delay * 1e9) b_tie;
+    end
+
+    // ------------------------------------------------------------------
+    // comparator rails: dp or dn rises when the comparator decides and both
+    // fall when its strobe ends
+    logic rail_c_p = 1'b0, rail_c_n = 1'b0;
+    logic rail_a_p = 1'b0, rail_a_n = 1'b0;
+    logic rail_b_p = 1'b0, rail_b_n = 1'b0;
+
+    // ------------------------------------------------------------------
+    // bit latches: a pair a bit, up set by dp and down by dn or the tie force
+    // of its line, each only while the bit's pointer is high and its partner
+    // is not set; the clear holds both at 0. Bit k takes the force tie[k % 3],
+    // so the replications start from the top bit's line.
+    logic [5:0] c_up = '0, c_down = '0;
+    logic [6:1] a_up = '0, a_down = '0, b_up = '0, b_down = '0;
+
+    always @(c_ptr_core or c_clr_core or c_tie_core or rail_c_p or rail_c_n)
+        if (c_clr_core !== 1'b0) begin
+            c_up   = '0;
+            c_down = '0;
+        end else begin
+            c_up   = c_up | (c_ptr_core & {6{rail_c_p & !rail_c_n}} & ~c_down);
+            c_down = c_down | (c_ptr_core & ({6{rail_c_n & !rail_c_p}} | {2{c_tie_core}}) & ~c_up);
+        end
+
+    always @(a_ptr_core or a_clr_core or a_tie_core or rail_a_p or rail_a_n)
+        if (a_clr_core !== 1'b0) begin
+            a_up   = '0;
+            a_down = '0;
+        end else begin
+            a_up   = a_up | (a_ptr_core & {6{rail_a_p & !rail_a_n}} & ~a_down);
+            a_down = a_down | (a_ptr_core & ({6{rail_a_n & !rail_a_p}} | {2{a_tie_core[0], a_tie_core[2], a_tie_core[1]}}) & ~a_up);
+        end
+
+    always @(b_ptr_core or b_clr_core or b_tie_core or rail_b_p or rail_b_n)
+        if (b_clr_core !== 1'b0) begin
+            b_up   = '0;
+            b_down = '0;
+        end else begin
+            b_up   = b_up | (b_ptr_core & {6{rail_b_p & !rail_b_n}} & ~b_down);
+            b_down = b_down | (b_ptr_core & ({6{rail_b_n & !rail_b_p}} | {2{b_tie_core[0], b_tie_core[2], b_tie_core[1]}}) & ~b_up);
+        end
+
+    // latch outputs at the switch drivers
+    logic [5:0] c_up_drv = '0, c_down_drv = '0;
+    logic [6:1] a_up_drv = '0, a_down_drv = '0, b_up_drv = '0, b_down_drv = '0;
+
+    always @(c_up or c_down) begin
+        c_up_drv   <= #(latch_delay * 1e9) c_up;
+        c_down_drv <= #(latch_delay * 1e9) c_down;
+    end
+
+    always @(a_up or a_down or b_up or b_down) begin
+        a_up_drv   <= #(latch_delay * 1e9) a_up;
+        a_down_drv <= #(latch_delay * 1e9) a_down;
+        b_up_drv   <= #(latch_delay * 1e9) b_up;
+        b_down_drv <= #(latch_delay * 1e9) b_down;
+    end
+
+    // ------------------------------------------------------------------
+    // settling: what is left of a step of an array's plate difference is the
+    // whole step for a dead time, then exp(-(t - t_step - delay) / tau). Every
+    // array's steps share one dead time, so they leave it in the order they
+    // came: each waits in a queue and then joins one decaying sum, kept as its
+    // value at decay_time. Both are brought up to date only when read.
+    localparam int QUEUE = 16;
+    real queue_due [0:3*QUEUE-1];
+    real queue_step [0:3*QUEUE-1];
+    int  queue_head [0:2] = '{0, 0, 0};
+    int  queue_tail [0:2] = '{0, 0, 0};
+    real waiting [0:2]    = '{0.0, 0.0, 0.0};
+    real decaying [0:2]   = '{0.0, 0.0, 0.0};
+    real decay_time [0:2] = '{0.0, 0.0, 0.0};
+    real ideal [0:2]      = '{0.0, 0.0, 0.0};
+
+    function real settle_tau(input int array);
+        return (array == COARSE ? c6_settle_tau : c7_settle_tau) * 1e9;
+    endfunction
+
+    task add_step(input int array, input real value);
+        int i;
+        if (value != ideal[array]) begin
+            i = array * QUEUE + queue_tail[array];
+            queue_due[i]  = $realtime + (array == COARSE ? c6_settle_delay : c7_settle_delay) * 1e9;
+            queue_step[i] = value - ideal[array];
+            waiting[array] = waiting[array] + queue_step[i];
+            queue_tail[array] = (queue_tail[array] + 1) % QUEUE;
+            if (queue_tail[array] == queue_head[array])
+                $fatal(1, "adc_model: more than %0d array steps inside one dead time", QUEUE);
+        end
+        ideal[array] = value;
+    endtask
+
+    // a plate overwritten by the sampler or the amplifier keeps none of its steps
+    task forget_steps(input int array);
+        queue_head[array] = queue_tail[array];
+        waiting[array]    = 0.0;
+        decaying[array]   = 0.0;
+    endtask
+
+    function real unsettled(input int array);
+        int i;
+        while (queue_head[array] != queue_tail[array]
+               && queue_due[array * QUEUE + queue_head[array]] <= $realtime) begin
+            i = array * QUEUE + queue_head[array];
+            decaying[array] = decaying[array] * $exp(-(queue_due[i] - decay_time[array]) / settle_tau(array))
+                              + queue_step[i];
+            decay_time[array] = queue_due[i];
+            waiting[array] = waiting[array] - queue_step[i];
+            queue_head[array] = (queue_head[array] + 1) % QUEUE;
+        end
+        return waiting[array] + decaying[array] * $exp(-($realtime - decay_time[array]) / settle_tau(array));
+    endfunction
+
+    // Plate difference of each array for every state of its latches, from
+    // the sums above: index {up, down}, where up drives hi_p = qb and lo_n = q,
+    // down lo_p = q and hi_n = qb, and the coarse LSB units are up.qb and
+    // down.qb. A testbench that changes a weight calls tabulate_arrays().
+    real coarse_table [0:4095];
+    real shift_table [0:3];
+    real fine_a_table [0:4095];
+    real fine_b_table [0:4095];
+
+    task tabulate_arrays();
+        logic [5:0] up, down;
+        for (int i = 0; i < 4096; i++) begin
+            {up, down} = 12'(i);
+            coarse_table[i] = coarse_p(~up[5:1], down[5:1], ~up[0], 1'b1)
+                              - coarse_n(~down[5:1], up[5:1], ~down[0], 1'b1);
+            fine_a_table[i] = fine_ap(~up, down) - fine_an(~down, up);
+            fine_b_table[i] = fine_bp(~up, down) - fine_bn(~down, up);
+        end
+        for (int i = 0; i < 4; i++)
+            shift_table[i] = coarse_p('1, '0, 1'b1, i[1]) - coarse_n('1, '0, 1'b1, i[0]);
+    endtask
+
+    always @(c_up_drv or c_down_drv or c_sft_p_core or c_sft_n_core)
+        add_step(COARSE, coarse_table[{c_up_drv, c_down_drv}] + shift_table[{c_sft_p_core, c_sft_n_core}]);
+
+    always @(a_up_drv or a_down_drv)
+        add_step(FINE_A, fine_a_table[{a_up_drv, a_down_drv}]);
+
+    always @(b_up_drv or b_down_drv)
+        add_step(FINE_B, fine_b_table[{b_up_drv, b_down_drv}]);
+
     function real coarse_residue();
-        return held_p + coarse_p(c_hi_p, c_lo_p, c_lsb_p, c_sft_p)
-             - held_n - coarse_n(c_hi_n, c_lo_n, c_lsb_n, c_sft_n);
+        return held_p - held_n + ideal[COARSE] - unsettled(COARSE);
     endfunction
 
     // amplifier output held on each fine array pair (V differential)
     real fine_a_held = 0.0, fine_b_held = 0.0;
 
     function real fine_a_input();
-        return fine_a_held + fine_ap(a_hi_p, a_lo_p) - fine_an(a_hi_n, a_lo_n);
+        return fine_a_held + ideal[FINE_A] - unsettled(FINE_A);
     endfunction
 
     function real fine_b_input();
-        return fine_b_held + fine_bp(b_hi_p, b_lo_p) - fine_bn(b_hi_n, b_lo_n);
+        return fine_b_held + ideal[FINE_B] - unsettled(FINE_B);
     endfunction
 
     // ------------------------------------------------------------------
@@ -386,30 +607,96 @@ module adc_model (
     endfunction
 
     // ------------------------------------------------------------------
-    // amplifier and comparators
-    // The controller moves every switch on falling edges, so the amplifier's
-    // output is taken on each rising edge while amp_en is high (the last one
-    // holds), and each comparator decides on the rising edges of its strobe.
-    // One block keeps the order of the draws fixed.
+    // comparators
+    // The decision takes delay + regen ln(0.5 mV / |v|), at least delay_min,
+    // from the strobe; an input of exactly 0 never decides. A comparator that
+    // has not decided when its strobe ends leaves both latch outputs high
+    // (equal, so the controller reads a tie) and raises no rail.
+    localparam real DELAY_INPUT = 0.5e-3;
+
+    function real decision_ns(input real v, input bit coarse);
+        real t;
+        if (v == 0.0)
+            return 1.0e6;
+        t = (coarse ? cmp_c_delay : cmp_f_delay)
+            + (coarse ? cmp_c_regen : cmp_f_regen) * $ln(DELAY_INPUT / (v < 0.0 ? -v : v));
+        if (t < (coarse ? cmp_c_delay_min : cmp_f_delay_min))
+            t = coarse ? cmp_c_delay_min : cmp_f_delay_min;
+        return t * 1e9;
+    endfunction
+
+    // The amplifier's output is taken on each rising edge while amp_en is
+    // high (the last one holds). The strobe enables are read at the rising
+    // edge, as the core's clock gate holds them, and each enabled comparator
+    // samples its input strobe_delay later. One block keeps the order of the
+    // draws fixed.
+    real half_period = 3.125;
+    real last_rise = 0.0;
+
     always @(posedge clk_bit) begin
-        real out;
+        real out, v, t;
+        bit  enable_c, enable_a, enable_b, up;
+        if (last_rise > 0.0)
+            half_period = ($realtime - last_rise) / 2.0;
+        last_rise = $realtime;
         if (amp_en === 1'b1) begin
             out = amplify(held_cal, coarse_residue() + amp_noise * unit_normal());
-            if (sel_a === 1'b1) fine_a_held = out;
-            if (sel_b === 1'b1) fine_b_held = out;
+            if (sel_a === 1'b1) begin
+                fine_a_held = out;
+                forget_steps(FINE_A);
+            end
+            if (sel_b === 1'b1) begin
+                fine_b_held = out;
+                forget_steps(FINE_B);
+            end
         end
-        if (stb_c === 1'b1) begin
-            cmp_c_p = coarse_residue() > cmp_c_offset + cmp_c_noise * unit_normal();
-            cmp_c_n = !cmp_c_p;
+        enable_c = stb_c === 1'b1;
+        enable_a = stb_a === 1'b1;
+        enable_b = stb_b === 1'b1;
+        #(strobe_delay * 1e9);
+
+        if (enable_c) begin
+            v = coarse_residue() - cmp_c_offset - cmp_c_noise * unit_normal();
+            t = decision_ns(v, 1'b1);
+            up = v > 0.0;
+            {cmp_c_p, cmp_c_n} = 2'b11;
+            if (t < half_period) begin
+                cmp_c_p  <= #(t) up;
+                cmp_c_n  <= #(t) !up;
+                rail_c_p <= #(t) up;
+                rail_c_n <= #(t) !up;
+            end
         end
-        if (stb_a === 1'b1) begin
-            cmp_a_p = fine_a_input() > cmp_a_offset + cmp_f_noise * unit_normal();
-            cmp_a_n = !cmp_a_p;
+        if (enable_a) begin
+            v = fine_a_input() - cmp_a_offset - cmp_f_noise * unit_normal();
+            t = decision_ns(v, 1'b0);
+            up = v > 0.0;
+            {cmp_a_p, cmp_a_n} = 2'b11;
+            if (t < half_period) begin
+                cmp_a_p  <= #(t) up;
+                cmp_a_n  <= #(t) !up;
+                rail_a_p <= #(t) up;
+                rail_a_n <= #(t) !up;
+            end
         end
-        if (stb_b === 1'b1) begin
-            cmp_b_p = fine_b_input() > cmp_b_offset + cmp_f_noise * unit_normal();
-            cmp_b_n = !cmp_b_p;
+        if (enable_b) begin
+            v = fine_b_input() - cmp_b_offset - cmp_f_noise * unit_normal();
+            t = decision_ns(v, 1'b0);
+            up = v > 0.0;
+            {cmp_b_p, cmp_b_n} = 2'b11;
+            if (t < half_period) begin
+                cmp_b_p  <= #(t) up;
+                cmp_b_n  <= #(t) !up;
+                rail_b_p <= #(t) up;
+                rail_b_n <= #(t) !up;
+            end
         end
+    end
+
+    // every strobe ends strobe_delay after clk_bit falls, and its rails with it
+    always @(negedge clk_bit) begin
+        #(strobe_delay * 1e9);
+        {rail_c_p, rail_c_n, rail_a_p, rail_a_n, rail_b_p, rail_b_n} = '0;
     end
 
 endmodule

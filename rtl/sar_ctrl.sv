@@ -1,9 +1,9 @@
-// schedinterp controller: sequences the coarse SAR, the two evaluations of the
-// dynamic amplifier and the two fine SARs, runs the start-up calibration and
-// forms the output code. The 16-cycle count follows clk_smp, which is sampled on
-// falling edges of clk_bit; every other register changes on falling edges, so
-// the switch controls move while clk_bit is low and the comparator strobes
-// (clk_bit gated by stb_*) are never cut short.
+// The schedinterp controller. Each comparator decision sets a bit latch beside
+// its array's drivers in the core, and we only arm those latches with one pointer
+// a bit, clear them, and force the 0 side of a bit whose comparator has not
+// decided, all from clock edges; the comparators are read on falling edges to
+// record the codes. The 16-cycle count follows clk_smp and also sequences the
+// amplifier's two evaluations into the ping and pong fine SARs and the calibration.
 
 `timescale 1ns / 1ps
 
@@ -20,25 +20,20 @@ module sar_ctrl (
     input  logic       cmp_b_p,
     input  logic       cmp_b_n,
 
-    // coarse array, one set a side
-    output logic [5:1] c_hi_p,
-    output logic [5:1] c_lo_p,
-    output logic       c_lsb_p,
+    // coarse bit latches and shift units
+    output logic [5:0] c_ptr,
+    output logic       c_clr,
+    output logic [2:0] c_tie,      // bit index mod 3
     output logic       c_sft_p,
-    output logic [5:1] c_hi_n,
-    output logic [5:1] c_lo_n,
-    output logic       c_lsb_n,
     output logic       c_sft_n,
 
-    // fine arrays a and b
-    output logic [6:1] a_hi_p,
-    output logic [6:1] a_lo_p,
-    output logic [6:1] a_hi_n,
-    output logic [6:1] a_lo_n,
-    output logic [6:1] b_hi_p,
-    output logic [6:1] b_lo_p,
-    output logic [6:1] b_hi_n,
-    output logic [6:1] b_lo_n,
+    // fine bit latches a and b
+    output logic [6:1] a_ptr,
+    output logic       a_clr,
+    output logic [2:0] a_tie,
+    output logic [6:1] b_ptr,
+    output logic       b_clr,
+    output logic [2:0] b_tie,
 
     // amplifier, strobe enables, sampler
     output logic       amp_rst,
@@ -104,22 +99,32 @@ module sar_ctrl (
 
     wire at = running;
 
+    // The rising-edge outputs decode the cycle that an edge starts.
+    wire [15:0] next_is = (smp_seen && !smp_prev) ? 16'd2 : {cycle_is[14:0], cycle_is[15]};
+
     // Equal latch outputs (a comparator that did not decide) read as 0.
     wire dec_c = cmp_c_p & ~cmp_c_n;
-    wire dec_a = cmp_a_p & ~cmp_a_n;
-    wire dec_b = cmp_b_p & ~cmp_b_n;
+    wire undecided_c = cmp_c_p ~^ cmp_c_n;
 
     // ------------------------------------------------------------------
     // coarse SAR and shift
+    // Bit k is strobed at the rising edge of cycle 8 - k; its pointer rises a
+    // falling edge before and falls at the falling edge that reads it.
     logic [5:0] d1, d1_hold;
     logic       valid_now, valid_hold;     // sample tracked after synchronisation
     logic       cal_now, cal_hold;         // sample tracked vcm
 
+    // pointer rises, decision read
+    wire [5:0] c_arm  = {cycle_is[2], cycle_is[3], cycle_is[4], cycle_is[5], cycle_is[6], cycle_is[7]};
+    wire [5:0] c_read = {cycle_is[3], cycle_is[4], cycle_is[5], cycle_is[6], cycle_is[7], cycle_is[8]};
+
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) begin
-            c_hi_p  <= '1;  c_lo_p  <= '0;  c_lsb_p <= 1'b1;  c_sft_p <= 1'b1;
-            c_hi_n  <= '1;  c_lo_n  <= '0;  c_lsb_n <= 1'b1;  c_sft_n <= 1'b1;
-            stb_c   <= 1'b0;
+            c_ptr   <= '0;
+            c_clr   <= 1'b1;
+            c_sft_p <= 1'b1;
+            c_sft_n <= 1'b1;
+            c_tie   <= '0;
             d1      <= '0;
             d1_hold <= '0;
             valid_now  <= 1'b0;
@@ -131,28 +136,22 @@ module sar_ctrl (
                 valid_now <= 1'b1;
                 cal_now   <= smp_cal;
             end
-            if (cycle_is[2]) stb_c <= 1'b1;
 
-            // cycles 3 to 7: weight 2^k units, k = 5 .. 1, moved on both sides
-            for (int k = 1; k <= 5; k++)
-                if (cycle_is[8 - k]) begin
-                    d1[k] <= dec_c;
-                    if (dec_c) begin
-                        c_hi_p[k] <= 1'b0;
-                        c_lo_n[k] <= 1'b1;
-                    end else begin
-                        c_lo_p[k] <= 1'b1;
-                        c_hi_n[k] <= 1'b0;
-                    end
-                end
+            // A tied bit keeps its pointer one more cycle, so that the force
+            // and the pointer overlap whatever the output delay.
+            c_ptr <= c_arm | (c_read & {6{undecided_c}});
+            d1    <= (d1 & ~c_read) | (c_read & {6{dec_c}});
 
+            // A tie force lasts one cycle on the line of its bit index mod 3,
+            // so the next bit on that line is armed a whole cycle after it ends.
+            c_tie[0] <= undecided_c && |(c_read & 6'b001001);
+            c_tie[1] <= undecided_c && |(c_read & 6'b010010);
+            c_tie[2] <= undecided_c && |(c_read & 6'b100100);
+
+            if (cycle_is[2]) c_clr <= 1'b0;
             if (cycle_is[8]) begin
-                // last decision moves the LSB unit, and the shift goes to +1/2
-                d1[0] <= dec_c;
-                if (dec_c) c_lsb_p <= 1'b0;
-                else       c_lsb_n <= 1'b0;
+                // after the last decision the shift goes to +1/2
                 c_sft_n <= 1'b0;
-                stb_c   <= 1'b0;
             end
             if (cycle_is[11]) begin
                 // shift to -1/2: both shift units move at once
@@ -164,10 +163,16 @@ module sar_ctrl (
                 d1_hold    <= d1;
                 valid_hold <= valid_now;
                 cal_hold   <= cal_now;
-                c_hi_p  <= '1;  c_lo_p  <= '0;  c_lsb_p <= 1'b1;  c_sft_p <= 1'b1;
-                c_hi_n  <= '1;  c_lo_n  <= '0;  c_lsb_n <= 1'b1;  c_sft_n <= 1'b1;
+                c_clr   <= 1'b1;
+                c_sft_p <= 1'b1;
+                c_sft_n <= 1'b1;
             end
         end
+
+    // coarse strobes at the rising edges of cycles 3 to 8
+    always_ff @(posedge clk_bit or negedge rst_n)
+        if (!rst_n) stb_c <= 1'b0;
+        else        stb_c <= running && (|next_is[7:2]);
 
     // ------------------------------------------------------------------
     // amplifier and array selection
@@ -210,9 +215,9 @@ module sar_ctrl (
 
     // ------------------------------------------------------------------
     // fine SARs
-    // An array is loaded when it is connected to the amplifier and starts
-    // strobing one cycle before its first decision. Ping decides in cycles 12
-    // to 2 of the next sample, pong in 15 to 5.
+    // An array's latches are cleared when it is connected to the amplifier,
+    // and its first pointer rises three cycles later. Ping decides at the
+    // rising edges of cycles 12 to 2 of the next sample, pong 15 to 5.
     logic [6:0] code_a, code_b;
     logic       role_p_a, role_p_b;     // array holds the +1/2 evaluation
     logic       done_a, done_b;
@@ -222,18 +227,22 @@ module sar_ctrl (
     wire load_b  = at && ((cycle_is[8] && !ping_is_a) || (cycle_is[11] && ping_is_a));
     wire start_a = at && ((cycle_is[11] && ping_is_a) || (cycle_is[14] && !ping_is_a));
     wire start_b = at && ((cycle_is[11] && !ping_is_a) || (cycle_is[14] && ping_is_a));
+    wire arm_a   = running && ((next_is[11] && ping_is_a) || (next_is[14] && !ping_is_a));
+    wire arm_b   = running && ((next_is[11] && !ping_is_a) || (next_is[14] && ping_is_a));
 
     fine_sar sar_a (
         .clk_bit, .rst_n,
-        .load (load_a), .load_plus (cycle_is[8]), .start (start_a), .decision (dec_a),
-        .hi_p (a_hi_p), .lo_p (a_lo_p), .hi_n (a_hi_n), .lo_n (a_lo_n),
+        .load (load_a), .load_plus (cycle_is[8]), .arm (arm_a), .start (start_a),
+        .cmp_p (cmp_a_p), .cmp_n (cmp_a_n),
+        .ptr (a_ptr), .clr (a_clr), .tie (a_tie),
         .strobe (stb_a), .code (code_a), .plus (role_p_a), .done (done_a)
     );
 
     fine_sar sar_b (
         .clk_bit, .rst_n,
-        .load (load_b), .load_plus (cycle_is[8]), .start (start_b), .decision (dec_b),
-        .hi_p (b_hi_p), .lo_p (b_lo_p), .hi_n (b_hi_n), .lo_n (b_lo_n),
+        .load (load_b), .load_plus (cycle_is[8]), .arm (arm_b), .start (start_b),
+        .cmp_p (cmp_b_p), .cmp_n (cmp_b_n),
+        .ptr (b_ptr), .clr (b_clr), .tie (b_tie),
         .strobe (stb_b), .code (code_b), .plus (role_p_b), .done (done_b)
     );
 
@@ -256,8 +265,6 @@ module sar_ctrl (
     // A sample is complete when its pong engine finishes (cycle 5 of the next
     // sample); the coarse code of that sample was kept at its cycle 14.
     wire sample_done = (done_a && !role_p_a) || (done_b && !role_p_b);
-
-
     wire [6:0] dm_done = (done_a && !role_p_a) ? code_a : code_b;
 
     // ------------------------------------------------------------------

@@ -6,15 +6,16 @@
 
 module sar_ctrl_cosim (
     input  logic [8:0]  din,
-    output logic [23:0] q_coarse,
-    output logic [23:0] q_fine_a,
-    output logic [23:0] q_fine_b,
+    output logic [11:0] q_coarse,
+    output logic [19:0] q_fine,
     output logic [19:0] q_misc
 );
 
-    logic [5:1] c_hi_p, c_lo_p, c_hi_n, c_lo_n;
-    logic       c_lsb_p, c_sft_p, c_lsb_n, c_sft_n;
-    logic [6:1] a_hi_p, a_lo_p, a_hi_n, a_lo_n, b_hi_p, b_lo_p, b_hi_n, b_lo_n;
+    logic [5:0] c_ptr;
+    logic       c_clr, c_sft_p, c_sft_n;
+    logic [2:0] c_tie, a_tie, b_tie;
+    logic [6:1] a_ptr, b_ptr;
+    logic       a_clr, b_clr;
     logic       amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal;
     logic [8:0] dout;
     logic       dvalid, cal_busy, cal_error;
@@ -29,10 +30,10 @@ module sar_ctrl_cosim (
         .*
     );
 
-    // the output delay of the controller is d_cosim's own delay parameter
-    assign q_coarse = {c_hi_p, c_lo_p, c_lsb_p, c_sft_p, c_hi_n, c_lo_n, c_lsb_n, c_sft_n};
-    assign q_fine_a = {a_hi_p, a_lo_p, a_hi_n, a_lo_n};
-    assign q_fine_b = {b_hi_p, b_lo_p, b_hi_n, b_lo_n};
+    // The deck clocks this copy through a chain of the kit's cells, so that
+    // the controller's delay follows the corner; d_cosim's own delay is small.
+    assign q_coarse = {c_ptr, c_clr, c_tie, c_sft_p, c_sft_n};
+    assign q_fine   = {a_ptr, a_clr, a_tie, b_ptr, b_clr, b_tie};
     assign q_misc   = {amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal,
                        dout, dvalid, cal_busy, cal_error};
 

@@ -115,3 +115,46 @@ def test_plate_terms_come_back_from_residues():
     figures["coarse_code1"] = 17.5
     with pytest.raises(mp.ParameterError, match="code 17.5"):
         mp.plate_params(figures, arrays)
+
+
+def test_decision_delay_law():
+    # 10 mV and 100 mV an e-fold of ln 10 apart: regen 16 ps, 0.5 mV ln 20 e-folds beyond 10 mV
+    regen = 16e-12
+    figures = {"strobe_delay": 0.25e-9, "c_delay10": 0.28e-9, "c_delay100": 0.28e-9 - regen * math.log(10),
+               "f_delay10": 0.45e-9, "f_delay100": 0.39e-9}
+    params = mp.decision_params(figures)
+    assert params["cmp_c_regen"] == pytest.approx(regen)
+    assert params["cmp_c_delay"] == pytest.approx(0.28e-9 + regen * math.log(20))
+    assert params["cmp_c_delay_min"] == pytest.approx(0.28e-9 - regen * math.log(10))
+    assert params["strobe_delay"] == pytest.approx(0.25e-9)
+    figures["f_delay100"] = 0.5e-9
+    with pytest.raises(mp.ParameterError, match="comparator f"):
+        mp.decision_params(figures)
+
+
+def test_settling_and_the_residue_at_the_next_strobe():
+    figures = {"c6_latch": 0.1e-9, "c6_tau": 0.12e-9, "c6_dead": 0.3e-9,
+               "c7_latch": 0.12e-9, "c7_tau": 0.25e-9, "c7_dead": -0.05e-9}
+    params = mp.settling_params(figures)
+    assert params["latch_delay"] == pytest.approx(0.12e-9)
+    assert params["c7_settle_delay"] == 0.0
+    assert params["c6_settle_tau"] == pytest.approx(0.12e-9)
+
+    # an ideal cdac7 pair: the MSB step is 2 x 32/280 of 1.1 V
+    params.update({"cmp_f_delay": 0.5e-9})
+    for side in ("c7ap", "c7an"):
+        params[f"{side}_total"] = 280e-15
+        params[f"{side}_hi6"] = params[f"{side}_lo6"] = 32e-15
+    step = 2 * 32 / 280 * 1.1
+    left = 6.25e-9 - 0.5e-9 - 0.12e-9 - 0.0
+    assert mp.settling_error(params, "c7", 1.0 / 128) == pytest.approx(step * math.exp(-left / 0.25e-9) * 128)
+
+    figures["c6_tau"] = 0.0
+    with pytest.raises(mp.ParameterError, match="c6_tau"):
+        mp.settling_params(figures)
+
+
+def test_controller_delay_by_corner():
+    assert mp.controller_params("ss_cold")["ctrl_delay"] == pytest.approx(2.8e-9)
+    with pytest.raises(mp.ParameterError, match="ss_hot"):
+        mp.controller_params("ss_hot")

@@ -83,7 +83,10 @@ xcplatep cinp 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcplaten cinn 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 vclk clksrc 0 dc {vdd} pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
 rclk clksrc clk 50
-xcmp cinp cinn clk coutp coutn vdd 0 sacmp_p
+xcmp cinp cinn clk coutp coutn cdp cdn vdd 0 sacmp_p
+* rails: twelve bit latch inputs and 25 fF of wire, as in adc_core
+crailp cdp 0 45f
+crailn cdn 0 45f
 xcloadp coutp 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xcloadn coutn 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 

@@ -18,9 +18,20 @@ NOISE_FACTOR = 2.0
 
 VREFP = 1.45
 VREFN = 0.35
+BIT_PERIOD = 6.25e-9
 
 # DC inputs of the coarse-stage deck
 COARSE_STAGE_SAMPLES = 4
+
+# The controller's output delay budget at the core (s) for each corner. The
+# bench's clock chain gives at least this much and the routed logic at most.
+CONTROLLER_DELAY = {"tt": 1.45e-9, "ss_cold": 2.8e-9, "ff_hot": 1.0e-9}
+
+# inputs of the decision deck's two pairs of strobes, and the model's reference
+# input for its decision delay (V)
+DECISION_SMALL = 10e-3
+DECISION_LARGE = 100e-3
+DECISION_REFERENCE = 0.5e-3
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -188,7 +199,65 @@ def noise_params(figures):
     }
 
 
-def model_params(weights, coarse, curve, comparators, sampler, noise, seed):
+def decision_params(figures):
+    """Decision delay of each comparator from the strobe to its rail.
+
+    The deck gives the mean delay of a pair of opposite inputs at 10 and at
+    100 mV. Regeneration makes the delay grow by regen for every e-fold of
+    smaller input, so regen comes from the two and the delay at 0.5 mV follows;
+    100 mV gives the floor that a larger input does not go below.
+    """
+    source = "the decision deck"
+    strobe = _take(figures, "strobe_delay", source)
+    if strobe <= 0:
+        raise ParameterError(f"{source} gives a strobe delay of {strobe} s")
+    params = {"strobe_delay": strobe}
+    for name in ("c", "f"):
+        small = _take(figures, f"{name}_delay10", source)
+        large = _take(figures, f"{name}_delay100", source)
+        if not 0 < large <= small:
+            raise ParameterError(f"{source} gives delays of {small} and {large} s at 10 and 100 mV "
+                                 f"for comparator {name}, which do not shrink as the input grows")
+        regen = (small - large) / math.log(DECISION_LARGE / DECISION_SMALL)
+        params[f"cmp_{name}_delay"] = small + regen * math.log(DECISION_SMALL / DECISION_REFERENCE)
+        params[f"cmp_{name}_regen"] = regen
+        params[f"cmp_{name}_delay_min"] = large
+    return params
+
+
+def settling_params(figures):
+    """Bit latch delay and each array's settling from the settling deck.
+
+    The deck gives the time from the rail to the array's controls, and after
+    the controls the dead time and time constant of an exponential through the
+    1 % and 0.1 % points of the MSB step. A dead time below zero (a fast start)
+    is taken as zero, which keeps the model's tail at or above the measured one.
+    """
+    source = "the settling deck"
+    params = {}
+    latch = []
+    for array in ("c6", "c7"):
+        tau = _take(figures, f"{array}_tau", source)
+        dead = _take(figures, f"{array}_dead", source)
+        latch.append(_take(figures, f"{array}_latch", source))
+        if tau <= 0:
+            raise ParameterError(f"{source} gives {array}_tau = {tau}")
+        params[f"{array}_settle_tau"] = tau
+        params[f"{array}_settle_delay"] = max(dead, 0.0)
+    if min(latch) <= 0:
+        raise ParameterError(f"{source} gives a latch delay of {min(latch)} s")
+    params["latch_delay"] = max(latch)
+    return params
+
+
+def controller_params(corner):
+    if corner not in CONTROLLER_DELAY:
+        raise ParameterError(f"no controller delay budget for corner {corner!r}; "
+                             f"known: {', '.join(CONTROLLER_DELAY)}")
+    return {"ctrl_delay": CONTROLLER_DELAY[corner]}
+
+
+def model_params(weights, coarse, curve, comparators, sampler, noise, decision, settling, corner, seed):
     params = {"vrefp": VREFP, "vrefn": VREFN}
     params.update(sampler_params(sampler))
     params.update(noise_params(noise))
@@ -196,9 +265,30 @@ def model_params(weights, coarse, curve, comparators, sampler, noise, seed):
     params.update(plate_params(coarse, params))
     params.update(curve_params(curve))
     params.update(comparator_params(comparators))
+    params.update(decision_params(decision))
+    params.update(settling_params(settling))
+    params.update(controller_params(corner))
     params.update({"amp_gain_scale": 1.0, "amp_offset": 0.0, "amp_swing": 1.0,
                    "noise_seed": int(seed)})
     return params
+
+
+def settling_error(params, array, lsb):
+    """What is left of an array's MSB step at the next strobe, in its own LSB.
+
+    The comparator decides a 0.5 mV input, its latch moves the controls, and
+    the array settles until the next strobe one bit cycle on. The MSB step is
+    the array's first half weight on each side.
+    """
+    prefix = "c6" if array == "c6" else "c7a"
+    bit = "5" if array == "c6" else "6"
+    name = "c" if array == "c6" else "f"
+    step = (VREFP - VREFN) * (params[f"{prefix}p_hi{bit}"] / params[f"{prefix}p_total"]
+                              + params[f"{prefix}n_lo{bit}"] / params[f"{prefix}n_total"])
+    left = (BIT_PERIOD - params[f"cmp_{name}_delay"] - params["latch_delay"]
+            - params[f"{array}_settle_delay"])
+    residue = step * math.exp(-max(left, 0.0) / params[f"{array}_settle_tau"])
+    return residue / lsb
 
 
 def write_params(path, params, heading):
