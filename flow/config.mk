@@ -31,9 +31,11 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
 # its typical Liberty hides), so the calibration sums missed by 0.9 ns.
 export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
 
-# timed and repaired at both Liberty corners
+# Repaired at the converter's own corners. At 1.60 V the cells are slower
+# cold than hot, so the slow Liberty is the cold one (ss_cold); run.sh times
+# ss_100C_1v60 and ff_100C_1v95 as well.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1

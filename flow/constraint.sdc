@@ -1,12 +1,27 @@
-# sar_ctrl on sky130hd: clk_bit at 160 MHz, switch outputs within 2 ns of its falling edge
+# sar_ctrl on sky130hd: clk_bit at 160 MHz, every core-facing output against the edge it serves
 
 current_design sar_ctrl
 
-set bit_period    6.25
-set switch_budget 2.0
+set bit_period  6.25
+set half_period [expr {$bit_period / 2}]
+
+# Falling-edge outputs must be in place 0.3 ns before the next rising edge at
+# ss_cold, clock tree included (the project's output budget at that corner).
+set fall_budget 2.8
+# No output may move before the comparators have reset: the next bit's
+# pointer rises on the falling edge that ends a strobe, and a rail still high
+# then would set that bit's latch too. At ff_hot the loaded rails fall through
+# half the supply 0.55 ns (coarse) and 0.68 ns (fine) after the edge, so every
+# output arrives 0.7 ns after it at the earliest. That also keeps a pointer up
+# until the latest decision (0.25 ns) has set its latch.
+set fall_hold   0.7
+# Clock-gate latch in the core ahead of the strobe gates: its setup, and the
+# core's clock path that closes it (0.3 ns at ss_cold, the longest).
+set enable_setup 0.3
+set enable_hold  0.3
 
 # bit clock
-create_clock -name clk_bit -period $bit_period -waveform [list 0 [expr {$bit_period / 2}]] [get_ports clk_bit]
+create_clock -name clk_bit -period $bit_period -waveform [list 0 $half_period] [get_ports clk_bit]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk_bit]
 }
@@ -15,13 +30,35 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# drivers and loads
+# port groups
+set clears         [get_ports {c_clr a_clr b_clr}]
+set fall_outputs   [get_ports {c_ptr* c_tie* c_sft_p c_sft_n a_ptr* a_tie* b_ptr* b_tie*
+                               c_clr a_clr b_clr amp_rst amp_en sel_a sel_b smp_cal}]
+set strobe_enables [get_ports {stb_c stb_a stb_b}]
+set code_outputs   [get_ports {dout* dvalid cal_busy cal_error raw_*}]
+
+# drivers
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk_bit]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk_smp rst_n cmp_*}]
-set_load 0.005 [all_outputs]
 
-# comparator decisions, 1.5 ns after the strobe at the slow corner
-set_input_delay -clock clk_bit -max 1.5 [get_ports cmp_*]
+# Loads, estimated from the floorplan. The controller's die is about 240 um
+# on a side and the analog blocks lie in a strip beside it, so the farthest
+# array's drivers are about 200 um of met2 and met3 from a pin, 28 fF at the
+# flow's 0.14 fF/um. A bit latch's inputs take 1.9 fF (pointer), 1.4 fF
+# (tie force) and 2.6 fF (clear) in ngspice at tt: a pointer drives a pair
+# of latches and a tie three, so 4 fF with the rest, and a clear all 12 of
+# its SAR, 31 fF. The strobe enables, the amplifier's and the sampler's
+# controls get the same wire and a gate or two.
+set_load 0.032 [concat $fall_outputs $strobe_enables]
+set_load 0.060 $clears
+# code outputs: a register beside the macro
+set_load 0.005 $code_outputs
+
+# The comparators are strobed by clk_bit through the core's buffer and gate
+# (0.3 ns at ss_cold) and take up to 1.3 ns for the smallest specified input;
+# a full-scale decision can come 0.1 ns after the edge. Their latch outputs
+# are read on the falling edge only to record the codes.
+set_input_delay -clock clk_bit -max 1.6 [get_ports cmp_*]
 set_input_delay -clock clk_bit -min 0.1 [get_ports cmp_*]
 
 # clk_smp moves with the rising edge of clk_bit (100 ps edge)
@@ -34,15 +71,18 @@ set_input_delay -clock clk_bit -min 0.0 [get_ports clk_smp]
 set_max_delay $bit_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# Switch, strobe-enable and amplifier outputs must settle within 2 ns of the
-# falling edge, clock tree included. The capture edge at the port is ideal,
-# so the required time is the next falling edge less (period - 2 ns), which
-# is exactly 2 ns after the ideal falling edge that launched the data.
-set switch_outputs [get_ports {c_* a_* b_* stb_* amp_rst amp_en sel_a sel_b smp_cal}]
-set_output_delay -clock clk_bit -clock_fall -max [expr {$bit_period - $switch_budget}] $switch_outputs
-set_output_delay -clock clk_bit -clock_fall -min 0.0 $switch_outputs
+# Falling-edge outputs, clock tree included. A port's capture edge is ideal,
+# so an output delay of one period less the budget requires the data exactly
+# fall_budget after the ideal falling edge that launched it.
+set_output_delay -clock clk_bit -clock_fall -max [expr {$bit_period - $fall_budget}] $fall_outputs
+set_output_delay -clock clk_bit -clock_fall -min [expr {-$fall_hold}] $fall_outputs
+
+# Strobe enables leave on the rising edge. The core's latch holds them while
+# its clock is high, so they have until the next rising edge less its setup,
+# and may not change before the edge has closed the latch.
+set_output_delay -clock clk_bit -max $enable_setup $strobe_enables
+set_output_delay -clock clk_bit -min [expr {-$enable_hold}] $strobe_enables
 
 # code, status and raw codes leave the macro with a full bit period
-set code_outputs [get_ports {dout* dvalid cal_busy cal_error raw_*}]
 set_output_delay -clock clk_bit -clock_fall -max 0.0 $code_outputs
 set_output_delay -clock clk_bit -clock_fall -min 0.0 $code_outputs

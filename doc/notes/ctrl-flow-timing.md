@@ -1,135 +1,140 @@
 # Controller timing through the stock flow
 
 The controller `sar_ctrl` runs through OpenROAD-flow-scripts on sky130hd with `flow/run.sh`
-(the bench ctrl_flow, or `make flow`). The script runs the flow in the run folder, then times
-the routed design in OpenSTA with one Liberty corner loaded at a time, the parasitics that
+(the bench ctrl_flow, or `make flow`). The flow repairs at two Liberty corners, ss_n40C_1v60
+and ff_n40C_1v95, with a hold margin of 0.1 ns. ss_n40C_1v60 is the Liberty of the converter's
+own ss_cold corner, and SKY130's cells at 1.60 V are slower cold than hot. The script then
+times the routed design in OpenSTA with one Liberty loaded at a time, the parasitics that
 OpenRCX extracts from the route, the propagated clock tree and a 5 % derate (late 1.05, early
-0.95, on cells and nets). The slow corner is `ss_100C_1v60` and the fast one `ff_n40C_1v95`.
-The flow itself repairs at both corners with a hold margin of 0.1 ns.
+0.95, on cells and nets).
+
+| Name in the figures | Liberty | Used for |
+|---|---|---|
+| ss_cold | ss_n40C_1v60 | slack_slow_ns, output arrivals |
+| ss_hot | ss_100C_1v60 | slack_slow_ns |
+| ff_cold | ff_n40C_1v95 | slack_fast_ns |
+| ff_hot | ff_100C_1v95 | slack_fast_ns, output arrivals |
+| tt | tt_025C_1v80 | output arrivals |
+
+slack_slow_ns is the worse setup or hold slack of ss_cold and ss_hot, and slack_fast_ns that
+of ff_cold and ff_hot. The script fails when a file is missing, when a net other than the
+tree's dummy loads has no parasitics, or when an endpoint is untimed.
 
 ## Constraints
 
-clk_bit is 160 MHz (6.25 ns, 50 % duty). The cycle count changes on its rising edge and every
-other register on its falling edge, so the paths from the count into the falling-edge logic have
-half a period.
+clk_bit is 160 MHz (6.25 ns, 50 % duty). The cycle count, the strobe enables and the copies
+that end the tie pulses change on its rising edge, and every other register on its falling
+edge. All arrivals count from the ideal clock edge at the pin, so the clock tree is part of
+every output delay.
 
-| Ports | Constraint |
+| Ports | Launched on | Constraint | Reason |
+|---|---|---|---|
+| c_ptr, a_ptr, b_ptr, c_clr, a_clr, b_clr, c_sft_p, c_sft_n, amp_rst, amp_en, sel_a, sel_b, smp_cal | falling edge | arrive from 0.4 to 2.8 ns after it | in place 0.3 ns before the next rising edge at ss_cold; a pointer falls no earlier than the latest decision of its strobe (0.4 ns at ff_hot) |
+| c_tie, a_tie, b_tie (start) | falling edge | as above | |
+| c_tie, a_tie, b_tie (end) | rising edge | before the next falling edge | the next pointer of the same parity rises there |
+| stb_c, stb_a, stb_b | rising edge | from 0.3 ns after it to 0.3 ns before the next | setup of the clock-gate latch in the core, and the core's clock closing it |
+| dout, dvalid, cal_busy, cal_error, raw_\* | falling edge | within a period | |
+| cmp_\* | (input) | 0.1 to 1.6 ns after the rising edge | strobe path 0.3 ns and the slowest specified decision 1.3 ns at ss_cold; a full-scale decision |
+| clk_smp | (input) | 0 to 0.1 ns after the rising edge | |
+| rst_n | (input) | one period to every register, no hold check | released asynchronously |
+
+A budget after the falling edge is an output delay of one period less the budget against the
+falling edge. The port's capture edge is ideal, so the required time is exactly the budget
+after the ideal edge that launched the data. The start and the end of a tie pulse are judged
+against two virtual clocks (tie_start, tie_end), each with a false path from the other edge,
+so a rising-edge launch never meets the start's budget and a falling-edge launch never the
+end's. The comparators are read only to record the codes and no decision is a clock.
+
+The loads come from the floorplan. The controller's die is about 240 µm on a side with the
+analog blocks in a strip beside it, so the farthest array's drivers are about 200 µm of met2
+and met3 from a pin, 28 fF at the flow's 0.14 fF/µm. A step into each input of the bit latch's
+schematic netlist at tt (a small ngspice deck, charge over the swing) gave 1.9 fF for the
+pointer, 1.4 fF for the tie force and 2.6 fF for the clear.
+
+| Ports | Load (fF) |
 |---|---|
-| c_\*, a_\*, b_\*, stb_\*, amp_rst, amp_en, sel_a, sel_b, smp_cal | arrive within 2 ns of the falling edge at the slow corner, clock tree included |
-| dout, dvalid, cal_busy, cal_error, raw_\* | one full period after the falling edge |
-| cmp_\* | 1.5 ns (at most) and 0.1 ns (at least) after the rising edge |
-| clk_smp | 0.1 ns (at most) and 0 ns (at least) after the rising edge |
-| rst_n | at most 6.25 ns to every reset pin (recovery included), no hold check |
+| pointers (a latch pair), ties (three latches), shift, amplifier, selection, smp_cal, strobe enables | 32 |
+| clears (the 12 latches of a SAR) | 60 |
+| code outputs (a register beside the macro) | 5 |
 
-The 2 ns is an output delay of 4.25 ns against the falling edge. A port has no clock tree, so its
-capture edge is ideal: the required time is the next falling edge less 4.25 ns, which is exactly
-2 ns after the ideal falling edge that launched the data. The launch side carries the propagated
-tree, so tree, flop and port buffer all count against the 2 ns. No uncertainty is set, because it
-would shorten this budget too. The derate is the margin.
+Inputs are driven by `buf_2` and clk_bit by `clkbuf_8`.
 
-rst_n is asynchronous. Its release is bounded by `set_max_delay -ignore_clock_latency` of one
-period, so the reset tree is timed against recovery at every register, and its hold check is
-dropped because a release near an edge only moves the start of calibration by a cycle (the
-bench ctrl_reset covers every reset phase).
+## Calibration datapath
 
-Inputs are driven by `buf_2`, clk_bit by `clkbuf_8`, and every output drives 5 fF (a switch
-driver's input).
+At ss_n40C_1v60 a gate of the kit takes 0.3 to 1 ns and a flop 1 ns from clock to output, so
+a bit period holds about ten gates after the tree's skew, the flop and its setup. The first
+run with the constraints above (on the new controller, with the old `sar_cal`) missed by up to
+1.14 ns inside `sar_cal`, where adders up to 24 bits wide had one cycle. `rtl/sar_cal.sv` was
+rebuilt so that no adder is wider than 12 bits, with every output in the same cycle as before.
 
-## What was changed to close timing
-
-The first run with the flow's defaults missed setup at the slow corner by 4.8 ns. Each step
-below was measured after clock tree synthesis and its repair, with placement parasitics, at the
-slow corner. The last column is the latest arrival at a switch output after the falling edge
-(2 ns is the limit).
-
-| Step | Worst setup slack (ns) | Latest switch output (ns) |
-|---|---|---|
-| flow defaults (adders mapped to the kit's full adders, no delay target for ABC) | -4.79 | 2.79 |
-| ABC given 2.5 ns as its delay target, adders left to Yosys's carry chains | -1.79 | 2.86 |
-| sink clusters of up to 50 registers within 200 µm | -1.75 | 2.87 |
-| set-type flops (`dfstp`, `dfbbn`) not used, so registers that reset to 1 are `dfrtn` with inverters | -0.97 | 2.47 |
-| RTL: multiplicand shifted, output sum a cycle ahead, one-hot cycle decode | -0.91 | 2.48 |
-| `maj3` not used | -0.47 | 2.47 |
-
-The first two rows were held by the datapath. `dout` was formed from `d1_out`, the product,
-`cal_mean` and the rounding half in one period, and the multiplier added a barrel-shifted
-multiplicand. ABC had no delay target at all, because the flow takes the period from the SDC's
-`-period` text, which here is a variable. With the kit's full adders, a 24-bit sum is a ripple
-chain of about 10 ns at the slow corner.
-
-The set-type flops take 1.16 ns from clock to output at the slow corner against 0.86 ns for
-`dfrtn_1`, and they need an inverter in their clock.
-
-In the RTL, three paths were shortened without changing any output in any cycle:
-
-- The multiplicand is shifted one place a cycle, so no barrel shifter sits in front of the
-  accumulator.
-- Every term of the output code but the product is summed a cycle ahead into `code_base`.
-- The falling-edge logic decodes a one-hot copy of the cycle count (`cycle_is`) instead of the
-  binary count. These paths from the rising edge have half a period, and the decoder in front of
-  the register enables needed 2.3 ns where 1.6 ns was left after the tree's skew, clock to output
-  and setup.
-
-The changed controller was compared with the previous one in Icarus, output by output in every
-cycle, over 6000 cycles for each of twelve seeds, with calibrations that pass and that fail and a
-reset in the middle of a sample. No output differed. ctrl_tb (24 checks) and ctrl_reset (112
-outputs) pass on it, and the planted fault `tests/faults/shift_units_exchanged.patch`, rewritten
-for the new code, still makes ctrl_tb fail.
-
-ABC built the carry chains of the calibration sums from `maj3` cells, which take 0.7 ns a stage
-at the slow corner. The 12-bit `sum_sigma` accumulator came out as five of them and an `or4`,
-6.7 ns in all, and repair_timing did not break the chain up. Without `maj3` the same sum meets
-timing and the worst path is a switch output.
-
-These were tried on the RTL row (before `maj3` was dropped) and not kept:
-
-| Attempt | Worst setup slack (ns) | Latest switch output (ns) |
-|---|---|---|
-| no port buffers, ABC target 1.5 ns | -0.81 | 2.45 |
-| synthesis against the slow Liberty, ABC target 4 ns | -0.85 | 2.47 |
-| clock tree of `clkbuf_8` in place of `clkbuf_16` | -0.95 | 2.64 |
-| repair after global routing, timed on the routed design (-0.90 and 2.41 without it) | -0.89 | 2.42 |
-
-Without port buffers most switch outputs came to 2.29 ns, but the strobe enables got slower
-(2.45 ns), because their flops then drive the pin and the SAR logic at once. A lower ABC target
-left the same `maj3` chains in the calibration sums.
-
-## The switch outputs
-
-The latest switch output is smp_cal. Its path at the slow corner after the tree is built:
-
-| Stage | ns |
+| Path before (slack at ss_cold) | Now |
 |---|---|
-| clock input (`clkbuf_8` driver) | 0.10 |
-| root, branch and leaf `clkbuf_16` | 0.30, 0.34, 0.43 |
-| `dfrtn_1` clock to Q | 0.93 |
-| inverter (the register resets to 1) | 0.16 |
-| port buffer `buf_6` | 0.23 |
-| total | 2.48 |
+| code_base from cal_mean and D1, 24 bits (-1.14 ns) | 266752 - cal_mean in three 8-bit segments, each carry a cycle later (static after calibration); D1 joins the top 11 bits when the multiply starts |
+| dout from code_base + product, 24 bits (-1.09 ns) | the accumulator starts from code_base, so dout only clamps it |
+| accumulator, 24 bits (-0.89 ns) | sigma (10 bits, signed) is the multiplier and R the addend; each partial product is registered a cycle ahead; the accumulator adds in three 8-bit segments with registered carries, and two cycles take them up |
+| cal_mean from the sum of four D1 and the product (-0.75 ns) | the accumulator starts from (sum_d1 + 2) 2^13, so cal_mean is a shift |
+| divider, 17-bit compare and subtract (-0.74 ns) | five plain shifts (trials 1 to 16 never fit a divisor of 32 to 192), then non-restoring steps with both 10-bit sums formed and the divisor's negative registered |
+| sigma and delta from dm_done through the engines' multiplexer (-0.53 ns) | codes captured first; sigma and delta a cycle later |
+| calibration sums (-0.07 ns) | added a cycle after the count; the window test of the last sample compares its delta with bounds formed from the first three, and only cal_error follows it in that cycle, the retry a cycle later |
 
-The tree alone takes 1.2 ns against the 0.7 to 1.0 ns that was estimated for it, and the flop
-with its inverter takes 1.1 ns. The 2 ns is not met. A tree of two levels (root and leaves)
-would save about 0.35 ns, which the flow's tree builder did not give with any cluster setting
-tried. With 500 µm between clock buffers (`CTS_BUF_DISTANCE`) it built the same three levels,
-and the worst slack stayed at -0.47 ns after the tree.
+The old and the new `sar_cal` were run side by side in Icarus (a scratch harness), every output
+and `r_gain` and `cal_mean` compared at every rising edge: 12 seeds of 60,000 cycles, random
+codes including wrapped deltas, calibrations that pass and that fail three times, resets in the
+middle of a sample. No difference. Each of four planted slips (sign weight, end count, first
+remainder, a carry) gave over 1,700 differences. The divider was also checked for every divisor
+from 32 to 192 against 2^15 / divisor. ctrl_tb gives failures = 0 with 30 checks, and its log
+is the same line for line with the old `sar_cal`; ctrl_reset gives 0 unknown outputs of 69.
+No multicycle exception is used.
 
 ## Routed result
 
-`signoff sim signoff/schedinterp.toml ctrl_flow` on the committed configuration printed:
+`make flow` (NUM_CORES=2) on the controller and the `sar_cal` above printed:
 
-| Figure | Value |
-|---|---|
-| route_violations | 0 |
-| slack_slow_ns (setup -0.415, hold 0.745) | -0.415 |
-| slack_fast_ns (setup 1.118, hold 0.227) | 0.227 |
-| switch_arrival_slow_ns | 2.415 |
-| cells (without tap cells) | 2618 |
-| cell_area_um2, die_area_um2 | 25840, 62076 |
+| Liberty | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| ss_n40C_1v60 | -0.286 | 0.649 |
+| ss_100C_1v60 | 0.061 | 0.642 |
+| ff_n40C_1v95 | 1.204 | 0.201 |
+| ff_100C_1v95 | 1.201 | 0.217 |
+| tt_025C_1v80 | 0.954 | 0.316 |
 
-At the slow corner 115 endpoints miss setup. All 80 switch outputs are among them, arriving up
-to 2.41 ns after the falling edge. The other 35 are inside: the fine SARs' code and array
-registers behind `cycle_is` (down to -0.40 ns) and `code_base` (-0.30 ns).
+So slack_slow_ns = -0.286 and slack_fast_ns = 0.201, with no routing violations. At ss_cold
+only the six tie outputs miss; every internal path meets, `sar_cal`'s with 0.22 ns to spare.
 
-The flow took 1416 s of CPU time and 832 s of wall time (`/usr/bin/time` around the flow's
-make, NUM_CORES=2). Other simulations were running beside it, and the one-minute load average of
-the 8-core machine rose from 1.1 to 4.7 during the run.
+Falling-edge outputs, arrival after the falling edge at the pin (ns, largest and smallest):
+
+| Group | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| pointers | 1.32, 1.06 | 2.67, 2.13 | 2.40, 1.98 | 0.91, 0.74 |
+| clears | 1.35, 1.12 | 2.73, 2.30 | 2.48, 2.07 | 0.94, 0.77 |
+| ties | 1.49, 1.21 | 3.09, 2.44 | 2.74, 2.24 | 1.02, 0.83 |
+| shift, amplifier, selection, smp_cal | 1.32, 1.09 | 2.68, 2.17 | 2.44, 2.03 | 0.92, 0.76 |
+| all (out_max, out_min) | 1.49, 1.06 | 3.09, 2.13 | | 1.02, 0.74 |
+
+The strobe enables arrive 1.21 to 1.43 ns after the rising edge at tt, 2.37 to 2.91 ns at
+ss_cold and 0.83 to 1.01 ns at ff_hot, and the ties end 1.44, 2.97 and 0.98 ns after it. The
+clock tree's latency is 0.51 to 0.67 ns at tt, 0.98 to 1.27 ns at ss_cold and 0.36 to 0.48 ns
+at ff_hot.
+
+The routed controller has 2,052 cells (21,995 µm² of cells on a 56,699 µm² die). The flow took
+461 s of wall time and 787 s of CPU time, of which detailed routing took 245 s. With other
+simulations beside it (load average 4 to 5 on the 8 cores) the same run took up to 854 s.
+
+## Open
+
+The tie outputs arrive up to 3.09 ns after the falling edge at ss_cold against 2.8, and above
+the tt and ff_hot budgets too (doc/notes/ctrl-tie-output-delay.md). Three internal paths of the
+controller have thin margins at ss_cold, each a half period from a rising-edge register: stb_c
+from smp_seen (0.03 ns), sel_b from cycle_is[11] (0.09 ns) and d1_hold from cycle_is[14]
+(0.10 ns).
+
+The clock tree is three `clkbuf_16` deep for 402 sinks. Clusters of 30 to 100 sinks, automatic
+clustering, a longer buffer distance and smaller buffers gave no shallower tree at placement.
+`buffer_ports` in this flow puts a `clkdlybuf4s15_1` at every port. Repair resizes those on
+late outputs, and the rest keep their delay where it costs nothing (0.85 ns on stb_c, which has
+3 ns to spare).
+
+Earlier settings still in `flow/config.mk`: ABC's delay target of 2.5 ns at the typical
+Liberty, adders left to Yosys's carry chains, and neither set-type flops nor `maj3`. Before the
+converter's corners were used the flow repaired at ss_100C_1v60, with a 2 ns budget for every
+switch output and 5 fF loads.
