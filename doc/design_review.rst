@@ -3,9 +3,9 @@ Design review findings
 
 The plan was reviewed once before any circuit was drawn, by reading and
 calculation. Three cases were then read from the plan and the specification
-alone, a second review of the plan followed the first working converter, and
-a third one reviewed a change to the strobe timing after the controller was
-routed. Each finding is listed with the case that fails, how serious it is,
+alone, a second review of the plan followed the first working converter, a
+third one reviewed a change to the strobe timing after the controller was
+routed, and a fourth one the bit latches that replaced that change. Each finding is listed with the case that fails, how serious it is,
 what was changed, and the test or run that now covers it. "Not covered" says
 where no run covers a finding, and why.
 
@@ -101,10 +101,10 @@ First review
      - Arrays settle in 1.6 ns, d_cosim carries the controller's output
        delay (2 ns since S2 below), and the multiply is shift and add over
        11 cycles.
-     - adc_steps at every corner with the 2 ns delay, and ctrl_slack_slow,
-       which misses: the routed switch outputs come at 2.41 ns at the cells'
-       slow corner (doc/notes/ctrl-flow-timing.md) and at 2.66 ns at ss_cold
-       (doc/notes/controller-delay-ss-cold.md).
+     - Superseded by the bit latches (fourth review): no decision passes
+       through the logic, and the controller only has to place its outputs
+       0.3 ns before the next rising edge. adc_steps at every corner with that
+       corner's controller delay, and ctrl_slack_slow.
    * - R9
      - The CPU budget had no margin.
      - minor
@@ -148,8 +148,8 @@ Cases read from the plan
      - ctrl_flow constrains clk_bit's falling edge to every switch,
        strobe-enable and amplifier output to 2 ns at the slow corner, clock
        tree included (S2 below), and adc_steps' bridges carry 2 ns.
-     - ctrl_slack_slow, missed at -0.415 ns: the routed outputs take
-       2.41 ns (doc/notes/ctrl-flow-timing.md).
+     - Superseded by the bit latches (fourth review, T5): ctrl_routed_tt,
+       _ss_cold and _ff_hot, and ctrl_slack_slow.
    * - C3
      - A plain vcm switch leaves a smaller pedestal than the bootstrapped one,
        so the gain is calibrated at another common mode.
@@ -200,10 +200,9 @@ budget.
      - serious
      - The controller's budget is 2 ns, and adc_steps' bridges carry 2 ns at
        every corner.
-     - adc_steps at tt, ss_cold and ff_hot with the 2 ns d_cosim delay, and
-       ctrl_slack_slow with the 2 ns output constraint, which misses at
-       -0.415 ns: the tree takes about 1.1 to 1.2 ns, not 0.7 to 1.0
-       (doc/notes/ctrl-flow-timing.md, and the third review below).
+     - The 2 ns budget missed (2.41 ns routed) and was replaced by the bit
+       latches of the fourth review; adc_steps now carries each corner's
+       budget (T5 below).
    * - S3
      - The fine span holds 7.3 x 64.25 mV + 15 mV with 3 sigma offsets, but
        the gain row allows up to 8.
@@ -267,7 +266,7 @@ controller at four Liberty corners. The change was then taken back
      - Severity
      - Fix
      - Covered by
-   * - T1
+   * - D1
      - At ss_cold the controller captures a decision 3.125 + 1.12 - 0.43 ns
        after clk_bit rises and its input path takes 2.16 ns, so a decision
        must be ready by 1.66 to 2.02 ns. With the chain the comparators give
@@ -277,17 +276,16 @@ controller at four Liberty corners. The change was then taken back
      - serious
      - Change taken back. A strobe path near 0.8 ns in all, ended by
        clk_buf's own edge, would leave about 0.2 ns on both sides.
-     - Not covered: a run of adc_steps whose input bridges carry the on-chip
-       capture time, and ctrl_flow with per-corner comparator input delays.
-       Listed in signoff/pending (ctrl_timing_ss_cold).
-   * - T2
+     - Superseded: decisions no longer pass through the logic (fourth review,
+       T1 and T4). Where the routed controller reads the comparators is V1.
+   * - D2
      - One comparator input delay (3.2 ns) at every corner made the fast
        corner's setup slack -0.40 ns on the routed netlist, where the core
        delivers a decision about 1.0 ns after the edge.
      - serious
      - Change taken back; the input delay is 1.5 ns at both corners again.
      - ctrl_slack_fast in CI.
-   * - T3
+   * - D3
      - At ff the fastest strobe enable changes 0.66 ns after the falling
        edge, 0.10 ns after the delayed strobe ends (-0.02 ns with high
        passives), so a runt strobe could kick the plates as they sample.
@@ -295,16 +293,151 @@ controller at four Liberty corners. The change was then taken back
      - Change taken back. A strobe gated by clk_buf and its delayed copy
        would end on clk_buf's edge.
      - Not covered, since no delay chain remains.
-   * - T4
+   * - D4
      - At ss_cold with the chain the largest fine fraction grew from 0.72 to
        1.21 coarse LSB although the arrays had more time.
      - minor
      - Cause not found; change taken back.
      - Not covered.
-   * - T5
+   * - D5
      - 2.8 ns in the bridges at ff_hot leaves the arrays 0.99 ns, where the
        chip gives them about 2.9 ns; line error rose from 0.86 to 1.74 LSB.
      - minor
      - Change taken back; a later change should give each corner its routed
        delay.
-     - adc_steps at ff_hot in CI, with 2 ns again.
+     - adc_steps at ff_hot carries the ff_hot budget (fourth review, T5).
+
+Fourth review
+-------------
+
+The strobe-delay change of the third review was replaced by plan v4: every
+decision sets a bit latch beside its array's drivers, armed by a pointer from
+a synchronous controller, so no logic lies between a decision and its switch.
+One reviewer who had no part in it read the plan with the specification, the
+earlier findings and the routed controller, by reading and calculation, before
+it was built (T1 to T9). Once built, a second reviewer who had no part in the
+build read the departures from the plan (three tie lines, the comparators'
+output stage, twelve latches a fine SAR, the bench's controller delay) and ran
+small decks of the comparators, the bit latch and the bench's clock chain, and
+OpenSTA on the routed controller (V1 and V2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Registers clocked by the comparators' ready signals race their own
+       data at ss_cold, so every bit that differs from the one before is
+       captured wrong.
+     - serious
+     - No clock is derived from a decision. A decision sets a bit latch
+       (design/bitlatch.sch), armed by its pointer and set by the
+       comparator's rail dp or dn, which return low in every reset.
+     - adc_steps at tt, ss_cold and ff_hot with each corner's controller
+       delay (line_typ, line_corners, line_mismatch); the bitlatch bench
+       (bitlatch_delay, bitlatch_false_sets, bitlatch_missed_sets,
+       bitlatch_clear_failures); ctrl_tb's pointer checks in every cycle
+       (coarse_pointers, fine_pointers).
+   * - T2
+     - The decision path did not close in 6.25 ns at ss_cold with logic on
+       it.
+     - serious
+     - Decision, bit latch and driver input, array settling and margin, with
+       no logic between.
+     - bitlatch_delay (0.27 ns at ss_cold against 0.4 ns), cmp_decision_coarse
+       and cmp_decision_fine, adc_steps at ss_cold.
+   * - T3
+     - With two writers on one switch register, a late decision and the tie
+       fallback can move the two halves of a bit opposite ways.
+     - serious
+     - One latch a direction with one registered clear; a latch whose partner
+       has set ignores its own rail and force; a tied bit's pointer stays high
+       one more cycle so that force and pointer overlap. Built with three tie
+       lines a SAR (bit index mod 3), because one line would also force the
+       next bit, whose pointer is high in that cycle, and two lines needed a
+       half-cycle pulse whose XOR missed the budget
+       (doc/notes/ctrl-tie-output-delay.md).
+     - ctrl_tb with decisions early, 50 ps before the falling edge and never
+       (decision_timing, coarse_ties, fine_ties); the bitlatch bench's
+       inhibit and other-line cases; adc_steps' noiseless calibration, which
+       holds exact ties, at every corner.
+   * - T4
+     - Decisions used as clocks make the flow delay every comparator input.
+     - serious
+     - The comparators are read only for the codes, as inputs against
+       clk_bit's rising edge (0.1 to 1.6 ns) captured on the falling edge.
+     - ctrl_slack_slow (the worse of ss_n40C_1v60 and ss_100C_1v60) and
+       ctrl_slack_fast (the worse of ff_n40C_1v95 and ff_100C_1v95).
+   * - T5
+     - One d_cosim delay for every corner makes one corner optimistic.
+     - serious
+     - The co-simulated controller is clocked from clk_bit through a chain of
+       the kit's standard cells, so its delay follows the corner. The budget
+       at each corner (1.45, 2.8 and 1.0 ns at tt, ss_cold and ff_hot) is a
+       constant of the configuration.
+     - ctrl_routed_tt, ctrl_routed_ss_cold, ctrl_routed_ff_hot (ctrl_flow's
+       latest output at the corner's Liberty at most the budget) and
+       ctrl_bench_delay_tt, _ss_cold, _ff_hot (adc_steps' measured delay at
+       least the budget).
+   * - T6
+     - A strobe enable launched on the falling edge reaches the clock-gate
+       latch with 0.14 ns to spare at ss_n40C_1v60.
+     - minor
+     - Enables are launched on the rising edge and held by a latch in the
+       core that is transparent only while clk_buf is low.
+     - strobes_missing and strobes_extra at every corner (adc_steps counts
+       every enabled cycle's strobe); ctrl_slack_slow, which times the
+       enables to the next rising edge less 0.3 ns.
+   * - T7
+     - A tie was called harmless because the residue is near zero, but the
+       force still moves a whole half weight.
+     - minor
+     - Reason corrected: the later decisions keep a margin of their own
+       weight.
+     - adc_steps' calibration conversions, which hold the ties.
+   * - T8
+     - The model-moving fault reran all nine model samples, and CI took
+       43 minutes.
+     - minor
+     - The fault is aimed at the project row dnl_nominal, one model run at
+       tt without mismatch.
+     - CI's own time, stated in the README.
+   * - T9
+     - The SDC loaded every output with 5 fF.
+     - minor
+     - 32 fF on pointers, ties, enables and sequence outputs (200 um of
+       met2/met3 and the latch inputs), 60 fF on the clears.
+     - ctrl_routed_* and ctrl_slack_slow.
+   * - V1
+     - Routed, the input path from cmp_* to its flop is longer than the clock
+       tree, so the controller reads the comparators before clk_bit falls
+       (0.17 to 0.26 ns before at ff_100C_1v95, 0.85 to 1.08 ns at
+       ss_n40C_1v60), while adc_steps reads them at its chain's clock, after
+       the edge. A decision landing in between sets its latch while the
+       controller records a tie and a 0, so the code is one weight below the
+       array. At ss_cold that takes an input near 0.1 nV on sacmp_p, and at
+       ff_hot it cannot happen.
+     - minor
+     - None yet. Recording each code bit from the up latch a cycle later
+       would make code and array agree by construction.
+     - Not covered: no bench samples the comparators at the routed deadline.
+       Listed in signoff/pending (cmp_read_deadline).
+   * - V2
+     - The earliest-output bound of 0.4 ns was taken from the latest rising
+       rail. The next bit's pointer rises on the falling edge that ends a
+       strobe, and at ff_hot the loaded rails fall through half the supply
+       only 0.55 ns (coarse) and 0.68 ns (fine) after it, so a pointer routed
+       at 0.4 to 0.62 ns would set the next bit from the last decision. The
+       routed controller's earliest output was 0.74 ns.
+     - serious
+     - The bound is 0.7 ns, in the SDC (every falling-edge output at least
+       0.7 ns after the edge) and in the project row.
+     - ctrl_routed_early_ff_hot (ctrl_flow's earliest output at
+       ff_100C_1v95 at least 0.7 ns), rail_reset_ff_hot (adc_steps' latest
+       rail falling through half the supply after the edge, at most 0.7 ns),
+       ctrl_slack_fast.
