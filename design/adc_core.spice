@@ -16,6 +16,8 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn
 * Strobe enable held while the bit clock is high. It is launched on a rising edge and
 * passes only after the strobe has ended (clk_late falls two inverters after clk), so
 * a strobe is whole or absent and the enable has the rest of the cycle to arrive.
+* It also closes two inverters after the rising edge, which no enable can reach: the
+* earliest comes at least 0.7 ns after that edge.
 .subckt core_clock_gate en clk clk_late clk_late_b strobe vdd vss
 * transparent while clk_late is low
 xin_n held clk_late_b en vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1

@@ -225,36 +225,31 @@ def strobe_counts(waves, vdd):
     return enabled, missing, extra
 
 
-def latest_rail(waves, vdd):
-    """Latest rising crossing of any comparator rail after the falling edge of its strobe's cycle, in s."""
+def _latest_rail_crossing(waves, vdd, rising):
+    """Latest crossing of half the supply by any comparator rail, from the falling edge of its cycle, in s."""
     cycles = np.array(clock_edges(waves, vdd))
     latest = -math.inf
     for rail in RAILS:
-        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, True)
+        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, rising)
         cycle = np.searchsorted(cycles[:, 0], when, side="right") - 1
         inside = (cycle >= 0) & (when < cycles[np.maximum(cycle, 0), 2])
         if inside.any():
             latest = max(latest, float(np.max(when[inside] - cycles[cycle[inside], 1])))
     if latest == -math.inf:
-        raise RunError("no comparator rail rose in the waveform file")
+        raise RunError(f"no comparator rail {'rose' if rising else 'fell'} in the waveform file")
     return latest
+
+
+def latest_rail(waves, vdd):
+    """Latest rising rail after the falling edge of its strobe's cycle, in s."""
+    return _latest_rail_crossing(waves, vdd, True)
 
 
 def latest_rail_reset(waves, vdd):
-    """Latest falling crossing of any comparator rail after the falling edge of its cycle, in s.
+    """Latest falling rail after the falling edge of its cycle, in s.
 
     The next bit's pointer rises on that edge, so it must not arrive before the rails are low."""
-    cycles = np.array(clock_edges(waves, vdd))
-    latest = -math.inf
-    for rail in RAILS:
-        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, False)
-        cycle = np.searchsorted(cycles[:, 0], when, side="right") - 1
-        inside = (cycle >= 0) & (when < cycles[np.maximum(cycle, 0), 2])
-        if inside.any():
-            latest = max(latest, float(np.max(when[inside] - cycles[cycle[inside], 1])))
-    if latest == -math.inf:
-        raise RunError("no comparator rail fell in the waveform file")
-    return latest
+    return _latest_rail_crossing(waves, vdd, False)
 
 
 def controller_delay(measures):

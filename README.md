@@ -33,43 +33,60 @@ CORNER`. The amplifier dynamp is drawn and extracted, and every bench that holds
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with
 estimated wire loads in `design/adc_core.spice` where the core joins them. The model's rows come
 from the real-number model (doc/model.md), whose parameters the model bench measures with block
-decks at the same corner and mismatch seed. The limits are the specification's. The rows from
+decks at the same corner and mismatch seed. The limits are the specification's. dnl_nominal and the rows from
 amp_gain_max on are the project's own. The datasheet (doc/datasheet.md) has the same figures
 with the converter's ports, timing and area.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| line_typ, line_corners: worst distance from the best-fit line (LSB) | 1.5 at tt, 3 at every corner | 0.59 | 0.48 | 0.86 | adc_steps | extracted amplifier, rest schematic |
-| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.84, 0.59, 0.59 | | | adc_steps | extracted amplifier, rest schematic |
-| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.049 | 1.987 | adc_steps | extracted amplifier, rest schematic |
-| power (mW) | 0.6 at tt | 0.298 | 0.265 | 0.357 | adc_steps | extracted amplifier, rest schematic |
+| line_typ, line_corners: worst distance from the best-fit line (LSB) | 1.5 at tt, 3 at every corner | 0.59 | 0.37 | 0.77 | adc_steps | extracted amplifier, rest schematic |
+| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.74, 0.59, 0.48 | | | adc_steps | extracted amplifier, rest schematic |
+| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.048 | 1.987 | adc_steps | extracted amplifier, rest schematic |
+| power (mW) | 0.6 at tt | 0.417 | 0.354 | 0.515 | adc_steps | extracted amplifier, rest schematic |
 | amp_gain | 4 to 8 | 5.39 | 6.99 | 4.56 | amp_gain | extracted amplifier, cdac7 schematic |
-| noise, estimate at 85 °C (µV rms) | 450 | 236 | 216 | 258 | noise | extracted amplifier, rest schematic |
+| noise, estimate at 85 °C (µV rms) | 450 | 235 | 215 | 257 | noise | extracted amplifier, rest schematic |
 | boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup | schematic |
-| sndr: 4.9 MHz, -0.5 dBFS, three mismatch seeds (dB) | at least 50 (53 stretch) | 54.43 to 54.58 | 54.57 to 54.61 | 52.64 to 54.31 | model | model |
-| dnl, three mismatch seeds (LSB) | 0.8 | 0.20 to 0.28 | 0.13 to 0.20 | 0.25 to 0.62 | model | model |
-| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.14 to 0.49 | 0.03 to 0.38 | 0.26 to 0.69 | model | model |
+| sndr: 4.9 MHz, -0.5 dBFS, three mismatch seeds (dB) | at least 50 (53 stretch) | 54.49 to 54.66 | 54.38 to 54.69 | 53.30 to 54.29 | model | model |
+| dnl, three mismatch seeds (LSB) | 0.8 | 0.19 to 0.24 | 0.19 to 0.25 | 0.23 to 0.56 | model | model |
+| dnl_nominal: tt without mismatch (LSB) | 0.8 | 0.29 | | | model | model |
+| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.34 to 0.94 (missed at seed 3) | 0.15 to 0.38 | 0.22 to 0.49 | model | model |
 | model_agreement: 12 stepped inputs (LSB) | 1 at tt | 1 | | | model_agree | model against extracted amplifier, rest schematic |
-| ctrl_bench, ctrl_bench_checks: failures, checks | 0, at least 16 | 0, 24 | | | ctrl_tb | Icarus |
-| ctrl_reset, ctrl_reset_checked: unknown outputs, bits watched | 0, at least 10 | 0, 112 | | | ctrl_reset | Icarus |
-| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (ns) | 0, at least 0, at least 0 | 0, -0.415 (missed), 0.227 | | | ctrl_flow | routed, sky130hd |
+| ctrl_bench, ctrl_bench_checks: failures, checks | 0, at least 16 | 0, 30 | | | ctrl_tb | Icarus |
+| ctrl_reset, ctrl_reset_checked: unknown outputs, bits watched | 0, at least 10 | 0, 72 | | | ctrl_reset | Icarus |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (ns) | 0, at least 0, at least 0 | 0, 0.074, 0.014 | | | ctrl_flow | routed, sky130hd |
 | amp_gain_max; at ss, -40 °C, 1.98 V (amp_gain_max_supply) | 7.3 | 5.39 | 6.99; 7.27 | 4.56 | amp_gain | extracted amplifier |
 | amp_compression: gain at ±45 mV over gain at ±5 mV | 0.97 to 1.03 | 1.012 | 0.993 | 1.009 | amp_gain | extracted amplifier |
-| dp_minus_dm: mean Dp - Dm | 16 to 32 | 22.6 | 27.8 | 20.5 | adc_steps | extracted amplifier, rest schematic |
-| strobe_after_sample (ns) | at least 1 | 3.24 | 3.32 | 3.22 | adc_steps | extracted amplifier, rest schematic |
-| plate_cm_shift: coarse plate common mode, conversions less calibration (mV) | ±10 | -1.3 | -0.8 | -2.1 | adc_steps | extracted amplifier, rest schematic |
+| dp_minus_dm: mean Dp - Dm | 16 to 32 | 22.6 | 27.9 | 20.1 | adc_steps | extracted amplifier, rest schematic |
+| strobe_after_sample (ns) | at least 1 | 3.25 | 3.33 | 3.23 | adc_steps | extracted amplifier, rest schematic |
+| plate_cm_shift: coarse plate common mode, conversions less calibration (mV) | ±10 | -1.3 | -1.0 | -2.0 | adc_steps | extracted amplifier, rest schematic |
 | sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 28 | 144 | 64 | boot_track | schematic |
 | boot_device_voltage: largest \|Vgs\|, \|Vgd\|, \|Vgb\|, \|Vds\| in bootsw (V) | 1.98 | 1.933 | 1.929; 2.139 at 1.98 V | 2.139, missed | boot_startup | schematic |
-| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.35, 0.46 | 0.67, 0.93 | | sacmp_decision | schematic |
+| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.43, 0.59 | 0.61, 0.97 | 0.33, 0.47 | sacmp_decision | schematic |
+| bitlatch_delay: comparator rail to switch driver input (ns) | 0.4 | 0.18 | 0.27 | 0.14 | bitlatch | schematic |
+| bitlatch_false_sets, _missed_sets, _clear_failures | 0 | 0 | 0 | 0 | bitlatch | schematic |
+| strobes_missing, strobes_extra (461 enabled strobes) | 0 | 0, 0 | 0, 0 | 0, 0 | adc_steps | schematic |
+| ctrl_bench_delay_*: controller delay that adc_steps carries (ns) | at least 1.45, 2.8, 1.0 | 1.89 | 2.82 | 1.50 | adc_steps | kit's standard cells |
+| ctrl_routed_*: latest routed controller output at the corner's Liberty (ns) | at most 1.45, 2.8, 1.0 | 1.34 | 2.70 | 0.93 | ctrl_flow | routed, sky130hd |
+| ctrl_routed_early_ff_hot; rail_reset_ff_hot: earliest routed output; latest rail fall after the edge (ns) | at least 0.7; at most 0.7 | | | 0.74; 0.67 | ctrl_flow; adc_steps | routed; schematic |
+| late_decision_ff_hot: latest rail rise after clk_bit falls (ns) | 0.25 | | | -2.51 | adc_steps | schematic |
 
 In adc_steps the converter calibrates with -0.92 V at its pins, then converts 12 DC steps from
--0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). The
-controller's outputs reach the core 2 ns after the falling edge of clk_bit, the budget that the
-plan gives its clock tree, flops and port buffers at the slow corner (the routed controller takes
-longer, see below). At tt the codes are 23, 71, 124, 177,
-220, 256, 300, 340, 383, 411, 454 and 494. Power counts every reference as a load, whether its
-source supplies or sinks current. The noise figure is an estimate from `.noise` at representative
-bias points plus kT/C, doubled for what `.noise` cannot see (see `bench/noise.sp`).
+-0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). At tt the
+codes are 23, 71, 124, 177, 220, 256, 300, 340, 383, 411, 454 and 494. Power counts every
+reference as a load, whether its source supplies or sinks current. The noise figure is an
+estimate from `.noise` at representative bias points plus kT/C, doubled for what `.noise` cannot
+see (see `bench/noise.sp`).
+
+Every comparator decision sets a bit latch beside its array's switch drivers (design/bitlatch.sch,
+12 for the coarse arrays and 12 for each fine SAR), so no logic lies between a decision and its
+switch. The controller only arms a latch with its bit pointer a cycle ahead, clears the latches,
+and forces the 0 side of a bit whose comparator has not decided by the falling edge, all from
+clock edges. In adc_steps the co-simulated controller is clocked from clk_bit through a chain of
+the kit's standard cells, so its outputs reach the core later at ss_cold than at tt, as the routed
+logic does. The project holds the controller to an output budget at each corner (1.45 ns at tt,
+2.8 ns at ss_cold, 1.0 ns at ff_hot, after clk_bit falls at the pin): ctrl_flow's routed arrivals
+at the corner's Liberty must be at most the budget, and the delay that adc_steps carries at least
+the budget, so the bench is never more optimistic than the logic about a late output.
 
 The drawn amplifier, in its own configuration `signoff/dynamp.toml`, passes DRC (the kit's
 KLayout deck and Magic's full rules) and LVS, and covers 3020 µm² (`dynamp.area_um2`, 42.8 by
@@ -86,45 +103,51 @@ The real-number model (`model/`, described in doc/model.md) is the controller's 
 Icarus with every analog block replaced by its equation. The model bench measures the
 parameters at each corner and seed with short block decks (array weights by charge, the coarse
 stage's residues, the amplifier's nine-point curve at two common modes, comparator trip points
-by a slow ramp, the sampler's error on boot_track's sine, and noise from `.noise`, which makes
-the model's noise an estimate). It then prints the SNDR of a 4.9 MHz sine, the DNL from all 511
-transition levels, and the SNDR change with the gain at 0.7 and 1.3 times its value. The 30-seed
-sweep and the SNDR over frequency (`make model-sweep`) are in the datasheet: the SNDR stays
-above 50 dB on all 90 seeds (lowest 52.36 dB at ff_hot) and the DNL below 0.8 LSB (largest
-0.65), while the gain spread misses its 0.7 dB stretch row on 11 of the 90.
+by a slow ramp, the comparators' decision delay, each array's step response with its drivers,
+the sampler's error on boot_track's sine, and noise from `.noise`, which makes the model's noise
+an estimate). Each bit latch of the model sets after the measured decision delay, and each array
+carries the settling error left at the next strobe. It then prints the SNDR of a 4.9 MHz sine,
+the DNL from all 511 transition levels, and the SNDR change with the gain at 0.7 and 1.3 times
+its value. The 30-seed sweep and the SNDR over frequency (`make model-sweep`, run once with the
+model before the bit latches) are in the datasheet: the SNDR stayed above 50 dB on all 90 seeds
+(lowest 52.36 dB at ff_hot) and the DNL below 0.8 LSB (largest 0.65), while the gain spread
+missed its 0.7 dB stretch row on 11 of the 90.
 
 The controller's self-checking bench (ctrl_tb) runs it around the model through every reset
 phase, gains from 4 to 8, 15 mV offsets, signals at the pins during calibration, clipped and
 stuck calibrations and equal comparator outputs, and checks the reciprocal and the offset that
-the calibration forms from the conversions it really made. Routed by the stock flow, the
-controller meets routing and the fast corner, but its switch outputs take 2.41 ns at the slow
-corner against the 2 ns that the arrays allow (doc/notes/ctrl-flow-timing.md). At the
-converter's own ss_cold corner they take 2.66 ns, and adc_steps with that delay misses
-line_corners, so this is the converter's main open fault (doc/notes/controller-delay-ss-cold.md).
+the calibration forms from the conversions it really made. It also checks the pointers, clears
+and tie forces in every cycle, with decisions that arrive early, 50 ps before the falling edge
+and never. Routed by the stock flow (doc/notes/ctrl-flow-timing.md) and timed at the converter's
+own Liberty corners, the controller meets routing and both slack rows, and its latest output
+arrives 1.34 ns, 2.70 ns and 0.93 ns after clk_bit falls at tt_025C_1v80, ss_n40C_1v60 and
+ff_100C_1v95.
 
 ### Run time of adc_steps
 
-One adc_steps run is the longest simulation in CI, which runs it six times. CPU time is the
-ngspice process's user time from `/usr/bin/time`, at tt.
+One adc_steps run is the longest simulation in CI, which runs it seven times (three corners,
+three mismatch seeds and once inside model_agree). Time is ngspice's own count in the run's log.
 
-| Deck | Alone on this 8-core machine | Beside four to seven other runs | Accepted / rejected time points |
+| Deck | Alone on this 8-core machine | Beside other runs | Accepted / rejected time points at tt |
 |---|---|---|---|
 | gear, 100 ps step ceiling, 1 ns controller delay | 776 s | 834 s | 44,584 / 8,225 |
-| trapezoidal, device bypass, 200 ps step ceiling, 2 ns delay | 523 s | 428 s (1 ns delay) | 28,786 / 4,729 |
+| trapezoidal, device bypass, 200 ps step ceiling, 2 ns delay | 523 s | 600 to 625 s (six runs) | 28,786 / 4,729 |
+| the same with the bit latches and the controller's clock chain | not timed | 1,660 to 1,750 s (three runs and up to five other jobs) | 37,576 / 10,249 |
 
-The six runs of the final deck side by side (three corners and three seeds, as in CI) each took
-600 to 625 s by ngspice's own `rusage`. The aim of 6 minutes a run alone is not reached and is
-listed in `signoff/pending`. Where the time goes is in `doc/notes/adc-steps-run-time.md`.
+The bit latches double the core's device count and the rejected time points
+(doc/notes/adc-steps-bit-latch-cost.md). The aim of 6 minutes a run alone is not reached and is
+listed in `signoff/pending`.
 
 ### Run time of CI
 
-The whole `.ci/run` on a fresh clone on this 8-core machine, with ../shared beside it and an
-empty HOME, took 2,599 s (43 minutes, wall time; 10,165 s of user CPU time), measured with
-`/usr/bin/time`. For its first five minutes the last three runs of the model sweep shared the
-machine. Of that, signoff's spec group of schedinterp took 1,526 s and its fault check 977 s,
-because the model-moving fault reruns the model bench's nine samples (three corners, three
-seeds) two at a time. The earlier CI, without the model and the controller's benches, took
-927 s. CI is above the 30 minutes it aims at, which is listed in `signoff/pending`.
+The whole `.ci/run` on a fresh clone of commit 607d1bf on this 8-core machine, with ../shared
+beside it and an empty HOME, took 3,863 s (64 minutes, wall time; 17,834 s of user CPU time),
+measured with `/usr/bin/time`, and ended with both configurations SIGNOFF OPEN and exit 0. For
+about 20 of those minutes two other adc_steps runs shared the machine. Of that, signoff's spec
+group of schedinterp took 3,531 s and its fault check 241 s (the cdac6 fault now reruns one model
+sample instead of nine). The spec group's long path is adc_steps: its six runs (three corners,
+three seeds) took 2,014 to 2,147 s each side by side, and model_agree's own adc_steps run only
+started after them. CI is above the 30 minutes it aims at, which is listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -141,14 +164,16 @@ Four faults are planted, each a patch that the fault check applies to a copy:
 | Fault | Configuration | Must fail |
 |---|---|---|
 | the gates of the fine comparator's input pair exchanged in `sacmp_p` | schedinterp | cmp_wrong_decisions (sacmp_decision) |
-| the shift capacitor of `cdac6` drawn as two units, a circuit slip that moves a figure of the model | schedinterp | dnl (the model bench) |
+| the shift capacitor of `cdac6` drawn as two units, a circuit slip that moves a figure of the model | schedinterp | dnl_nominal (the model bench at tt without mismatch) |
 | the two shift units exchanged in `rtl/sar_ctrl.sv` | schedinterp | ctrl_bench (ctrl_tb) |
 | one drain column of the amplifier's input pair landed on the other side's drain in `layout/dynamp.tcl` | dynamp | LVS |
 
-With the shift capacitor fault applied, CI's fault check gave a DNL of 1.07 to 1.35 LSB over the
-model bench's nine samples, against 0.13 to 0.62 LSB without it. The sacmp_p fault replaces an earlier one on dynamp's
-schematic (fine array b wired with its outputs exchanged), which no longer moved amp_gain once the
-extracted amplifier stood in.
+With the shift capacitor fault applied, the model bench at tt without mismatch gave a DNL of
+1.10 LSB against 0.29 LSB without it (`signoff sim signoff/schedinterp.toml model --corner tt
+--samples 0` on a patched copy). The fault is aimed at that one run rather than at the nine
+samples of the dnl row, which it also moves (1.07 to 1.35 LSB in an earlier CI run). The
+sacmp_p fault replaces an earlier one on dynamp's schematic (fine array b wired with its outputs
+exchanged), which no longer moved amp_gain once the extracted amplifier stood in.
 
 ## Getting started
 

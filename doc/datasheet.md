@@ -50,10 +50,31 @@ edge never passes through the logic.
 | 15 | spare | reset | pong SAR, 7 decisions |
 
 The code of a sample appears on dout 212.6 ns after its sampling edge (two sample periods and
-12.6 ns, in the controller's own time, to which its output delay adds), when dvalid rises. dvalid stays high for three cycles and dout holds until the next
-code. The controller reads the comparators on the falling edge of clk_bit and moves every switch
-from there, so the outputs of the logic must reach the arrays within 2 ns of that edge at the slow
-corner. The routed controller does not meet that yet (see Open rows).
+12.6 ns, in the controller's own time, to which its output delay adds), when dvalid rises.
+dvalid stays high for three cycles and dout holds until the next code.
+
+Each comparator is strobed on a rising edge of clk_bit, and its decision sets one of two bit
+latches beside the array's switch drivers, so the array settles from the decision until the next
+strobe with no logic in the way. The controller arms the latch pair of a bit with its pointer from
+the falling edge before the strobe to the falling edge after it, clears the latches when an array
+returns to its reset state, and reads the comparators on the falling edge only to record the
+codes. A comparator that has not decided by then is recorded as a 0, its bit's pointer stays up
+one more cycle, and a tie force sets the bit's 0 side. Each SAR has three tie lines, for the bits
+whose index modulo 3 is 0, 1 and 2, so that a force can never reach the next bit, whose pointer is
+already up. The strobe enables leave the controller on rising edges and are held by a latch in
+the core that is transparent only while the bit clock is low, so a strobe is never cut short.
+
+Every output of the controller must arrive between 0.7 ns and its corner's budget after clk_bit
+falls: the budget puts pointers, clears and forces in place 0.3 ns before the next strobe at
+ss_cold, and the lower bound keeps the next bit's pointer down until the comparators' rails have
+fallen after a strobe.
+
+| Controller output | Launched on | Budget after clk_bit falls (tt / ss_cold / ff_hot) | Routed, latest (ctrl_flow) |
+|---|---|---|---|
+| c_ptr[5:0], a_ptr[6:1], b_ptr[6:1] | falling edge | 1.45 / 2.8 / 1.0 ns | 1.34 / 2.70 / 0.93 ns |
+| c_clr, a_clr, b_clr, c_tie[2:0], a_tie[2:0], b_tie[2:0] | falling edge | the same | the same |
+| c_sft_p, c_sft_n, amp_rst, amp_en, sel_a, sel_b, smp_cal | falling edge | the same | the same |
+| stb_c, stb_a, stb_b | rising edge | before the next rising edge less 0.3 ns | 2.97 ns at ss_cold |
 
 | Parameter | Value |
 |---|---|
@@ -97,8 +118,8 @@ For example, at tt the amplifier gain is 5.39, so Dp - Dm is about 22 and R is 1
 ## Results
 
 Every figure comes from the CI run (`.ci/run`, whose `signoff run signoff/schedinterp.toml` and
-`signoff/dynamp.toml` make them) of commit 161c537, unless a row names another run. The commits
-after it changed only documents, plots and the project's own rows of `signoff/pending`. "Extracted" means the drawn amplifier's extracted netlist
+`signoff/dynamp.toml` make them) of commit 607d1bf, unless a row names another run. The commits
+after it changed only documents. "Extracted" means the drawn amplifier's extracted netlist
 (capacitance only) with every other block from its schematic, "schematic" means xschem netlists
 with junction areas and estimated wire loads, and "model" means the real-number model with its
 parameters from block simulations at the same corner and mismatch seed. The limits are the
@@ -108,20 +129,25 @@ specification's; the rows below the line are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| line_typ, line_corners: 12 stepped inputs, worst distance from the best-fit line (LSB) | 1.5 at tt, 3 | 0.59 | 0.48 | 0.86 | extracted |
-| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.84, 0.59, 0.59 | | | extracted |
-| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.049 | 1.987 | extracted |
-| power from vdd and every reference (mW) | 0.6 at tt | 0.298 | 0.265 | 0.357 | extracted |
+| line_typ, line_corners: 12 stepped inputs, worst distance from the best-fit line (LSB) | 1.5 at tt, 3 | 0.59 | 0.37 | 0.77 | extracted |
+| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.74, 0.59, 0.48 | | | extracted |
+| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.048 | 1.987 | extracted |
+| power from vdd and every reference (mW) | 0.6 at tt | 0.417 | 0.354 | 0.515 | extracted |
 | amp_gain, loaded by a cdac7 pair | 4 to 8 | 5.39 | 6.99 | 4.56 | extracted |
-| noise, input-referred at 85 °C, estimate (µV rms) | 450 | 236 | 216 | 258 | extracted |
+| noise, input-referred at 85 °C, estimate (µV rms) | 450 | 235 | 215 | 257 | extracted |
 | boot_startup: first track phase's gate drive over the steady one | at least 0.95 | 1.000 | 1.000 | 1.000 | schematic |
 | amp_gain_max; at ss, -40 °C, 1.98 V | 7.3 | 5.39 | 6.99; 7.27 | 4.56 | extracted |
 | amp_compression: gain at ±45 mV over gain at ±5 mV | 0.97 to 1.03 | 1.012 | 0.993 | 1.009 | extracted |
-| dp_minus_dm: mean Dp - Dm of the stepped conversions | 16 to 32 | 22.6 | 27.8 | 20.5 | extracted |
-| strobe_after_sample: switch opening to first coarse strobe (ns) | at least 1 | 3.24 | 3.32 | 3.22 | extracted |
-| plate_cm_shift: coarse plates' common mode, conversions less calibration (mV) | ±10 | -1.3 | -0.8 | -2.1 | extracted |
+| dp_minus_dm: mean Dp - Dm of the stepped conversions | 16 to 32 | 22.6 | 27.9 | 20.1 | extracted |
+| strobe_after_sample: switch opening to first coarse strobe (ns) | at least 1 | 3.25 | 3.33 | 3.23 | extracted |
+| plate_cm_shift: coarse plates' common mode, conversions less calibration (mV) | ±10 | -1.3 | -1.0 | -2.0 | extracted |
 | sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 28 | 144 | 64 | schematic |
-| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.46, 0.58 | 0.67, 0.93 | 0.35, 0.46 | schematic |
+| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.43, 0.59 | 0.61, 0.97 | 0.33, 0.47 | schematic |
+| bitlatch_delay: comparator rail to switch driver input (ns) | 0.4 | 0.18 | 0.27 | 0.14 | schematic |
+| bitlatch_false_sets, _missed_sets, _clear_failures | 0 | 0 | 0 | 0 | schematic |
+| strobes_missing, strobes_extra, of 461 enabled strobes | 0 | 0, 0 | 0, 0 | 0, 0 | extracted |
+| ctrl_bench_delay: controller delay that adc_steps carries (ns) | at least the budget (1.45, 2.8, 1.0) | 1.89 | 2.82 | 1.50 | kit's standard cells |
+| rail_reset_ff_hot: latest comparator rail falling through half the supply after clk_bit falls (ns) | 0.7 | | | 0.67 | extracted |
 | cmp_wrong_decisions at 0.5 mV | 0 | 0 | 0 | 0 | schematic |
 | boot_device_voltage: largest device voltage in bootsw (V) | 1.98 | 1.933 | 1.929; 2.139 at 1.98 V, missed | 2.139, missed | schematic |
 
@@ -139,18 +165,25 @@ decks' `.noise` estimates, doubled for what `.noise` cannot see, so the SNDR is 
 
 | Row | Limit | tt, seeds 1 / 2 / 3 | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sndr: 4.9 MHz, -0.5 dBFS (dB) | at least 50 | 54.50 / 54.58 / 54.43 | 54.58 / 54.61 / 54.57 | 54.31 / 54.28 / 52.64 |
-| dnl: largest magnitude (LSB) | 0.8 | 0.23 / 0.20 / 0.28 | 0.13 / 0.20 / 0.13 | 0.25 / 0.26 / 0.62 |
-| sndr_stretch (dB) | at least 53, stretch | 54.50 / 54.58 / 54.43 | 54.58 / 54.61 / 54.57 | 54.31 / 54.28 / 52.64, missed |
-| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.49 / 0.14 / 0.27 | 0.03 / 0.38 / 0.25 | 0.26 / 0.43 / 0.69 |
+| sndr: 4.9 MHz, -0.5 dBFS (dB) | at least 50 | 54.49 / 54.66 / 54.61 | 54.69 / 54.38 / 54.56 | 54.29 / 53.66 / 53.30 |
+| dnl: largest magnitude (LSB) | 0.8 | 0.24 / 0.21 / 0.19 | 0.19 / 0.25 / 0.19 | 0.27 / 0.56 / 0.23 |
+| sndr_stretch (dB) | at least 53, stretch | 54.49 / 54.66 / 54.61 | 54.69 / 54.38 / 54.56 | 54.29 / 53.66 / 53.30 |
+| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.34 / 0.42 / 0.94, missed | 0.15 / 0.38 / 0.20 | 0.24 / 0.22 / 0.49 |
 | model_agreement: codes of the 12 stepped inputs against the transistors (LSB) | 1 at tt | 1 | | |
+| dnl_nominal: DNL at tt without mismatch (LSB) | 0.8 | 0.29 | | |
 
-At tt the model's codes of the stepped inputs are 23, 71, 125, 177, 221, 256, 299, 339, 382,
-410, 453 and 494, against the transistors' codes above. The largest INL is 0.39 LSB at tt
-(seed 1) and 0.97 LSB at ff_hot (seed 3).
+The model now sets each bit latch after the comparator's measured decision delay and carries the
+settling error that each array's measured step response leaves at the next strobe (bench/model
+decks decision.sp and settling.sp); at tt that error is below 10^-7 of an array LSB. Each seed
+draws its own noise, where the earlier model drew seed 1's noise for every seed, so the seeds'
+figures moved. At tt the model's codes of the stepped inputs are 23, 71, 125, 177, 221, 256, 299,
+339, 382, 410, 453 and 494 (the model's parameters of the tt run without mismatch, outside CI),
+against the transistors' codes above. The largest INL is 0.37 LSB at tt (seed 1) and 0.80 LSB at
+ff_hot (seed 3).
 
 `make model-sweep` runs the same bench over 30 mismatch seeds at each corner and over input
-frequency (run once, 3,336 s of wall time with five runs side by side; 136 to 192 s of CPU
+frequency. It was run once with the model as it was before the bit latches and the per-seed noise
+draws, and has not been run again since (3,336 s of wall time with five runs side by side; 136 to 192 s of CPU
 time a sample). Its results, misses included:
 
 | Figure over 30 seeds | tt | ss_cold | ff_hot | Limit |
@@ -185,17 +218,19 @@ the SNDR and DNL rows hold on every seed.
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | ctrl_bench: failures of the self-checking bench | 0 | 0 | ctrl_tb (Icarus, around the model) |
-| ctrl_bench_checks: distinct checks made | at least 16 | 24 | ctrl_tb |
+| ctrl_bench_checks: distinct checks made | at least 16 | 30 | ctrl_tb |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | ctrl_reset (Icarus) |
-| ctrl_reset_checked: output bits watched | at least 10 | 112 | ctrl_reset |
+| ctrl_reset_checked: output bits watched | at least 10 | 72 | ctrl_reset |
 | ctrl_route: routing violations | 0 | 0 | ctrl_flow (stock flow, sky130hd) |
-| ctrl_slack_slow: worst slack at ss_100C_1v60, 5 % derate (ns) | at least 0 | -0.415, missed | ctrl_flow |
-| ctrl_slack_fast: worst slack at ff_n40C_1v95, 5 % derate (ns) | at least 0 | 0.227 | ctrl_flow |
+| ctrl_slack_slow: worse of ss_n40C_1v60 and ss_100C_1v60, 5 % derate (ns) | at least 0 | 0.074 | ctrl_flow |
+| ctrl_slack_fast: worse of ff_n40C_1v95 and ff_100C_1v95, 5 % derate (ns) | at least 0 | 0.014 | ctrl_flow |
+| ctrl_routed_tt, _ss_cold, _ff_hot: latest output at the corner's Liberty (ns) | 1.45, 2.8, 1.0 | 1.34, 2.70, 0.93 | ctrl_flow |
+| ctrl_routed_early_ff_hot: earliest output at ff_100C_1v95 (ns) | at least 0.7 | 0.74 | ctrl_flow |
 
-The routed controller has 2,618 cells (25,840 µm² of cells on a 62,076 µm² die). Its switch
-outputs arrive 2.41 ns after clk_bit falls at ss_100C_1v60, 2.66 ns at ss_n40C_1v60 (the
-converter's ss_cold corner, printed by ctrl_flow and judged by nothing), 1.31 ns at tt and
-0.91 ns at ff_100C_1v95 (the last two timed once on the same routed netlist, outside CI).
+The routed controller has 2,032 cells (21,798 µm² of cells on a 56,615 µm² die). Its clock tree
+takes 0.50 to 0.66 ns at tt_025C_1v80, 0.96 to 1.24 ns at ss_n40C_1v60 and 0.36 to 0.47 ns at
+ff_100C_1v95. The slow slack is set by the pointers at ss_n40C_1v60, the fast one by the 0.7 ns
+lower bound at ff_n40C_1v95.
 
 ## Area
 
@@ -210,13 +245,14 @@ cell. The controller's area is the die of its routed flow.
 | cdac7 | 4 | 1,744 | 6,976 | estimate |
 | bootsw | 2 | 2,068 | 4,136 | estimate |
 | cdac6 | 2 | 1,904 | 3,808 | estimate |
-| sacmp_p | 2 | 702 | 1,404 | estimate |
-| sacmp | 1 | 452 | 452 | estimate |
-| analog blocks | | | 19,796 | |
-| sar_ctrl | 1 | 62,076 | 62,076 | die of the routed controller (ctrl_flow) |
-| total, before top-level wiring | | | 81,872 | about 0.08 mm² |
+| bitlatch | 36 | 115 | 4,140 | estimate |
+| sacmp_p | 2 | 736 | 1,472 | estimate |
+| sacmp | 1 | 483 | 483 | estimate |
+| analog blocks | | | 24,035 | |
+| sar_ctrl | 1 | 56,615 | 56,615 | die of the routed controller (ctrl_flow) |
+| total, before top-level wiring | | | 80,650 | about 0.08 mm² |
 
-The controller is three quarters of the area. Its cells take 42 % of its die, so a tighter
+The controller is two thirds of the area. Its cells take 39 % of its die, so a tighter
 floorplan would shrink it.
 
 ## Plots
@@ -236,19 +272,18 @@ records of the tt run without mismatch (`make datasheet-plots`).
 
 These are listed in `signoff/pending` and stay open:
 
-- The routed controller moves its switch outputs 2.41 ns after clk_bit falls at the cells' slow
-  corner, against 2 ns (ctrl_slack_slow, -0.415 ns). At the converter's ss_cold corner it takes
-  2.66 ns, and one adc_steps run at ss_cold with 2.7 ns in its bridges gave a line error of
-  3.74 LSB against the 3 LSB of line_corners. CI's adc_steps carries 2 ns, so its ss_cold
-  figure is optimistic. A strobe delay in the core was tried, reviewed and taken back
-  (doc/notes/controller-delay-ss-cold.md).
+- The routed controller reads the comparators 0.17 to 0.26 ns before clk_bit falls at
+  ff_100C_1v95 and 0.85 to 1.08 ns before it at ss_n40C_1v60, because its input path is longer
+  than its clock tree, while adc_steps reads them after the edge. A decision that lands in
+  between would set its bit latch while the controller records a 0. It needs an input near
+  0.1 nV at ss_cold and cannot happen at ff_hot, but no bench shows it (cmp_read_deadline).
 - bootsw's devices see up to 2.139 V at ff_hot and at ss, -40 °C, 1.98 V, above the 1.98 V
   of the project's boot_device_voltage rows, because its logic nodes ring past the rails.
 - bootsw still kicks its input by 10 to 30 mV when it opens; the plate common mode moves by
-  only -0.8 to -2.1 mV between calibration and conversion (plate_cm_shift).
+  only -1.0 to -2.0 mV between calibration and conversion (plate_cm_shift).
 - cdac7 is not drawn, so the amplifier's amp_gain row in its own configuration is judged on a
   partly schematic netlist.
-- One adc_steps run takes about 9 minutes of CPU time against an aim of 6, and one sample of
-  the model bench took 169 to 191 s in CI against an aim of 3 minutes.
-- The stretch rows: sndr_stretch misses at ff_hot with seed 3 (52.64 dB), and gain_spread
-  misses on 11 of the 90 seeds of the sweep, as explained above.
+- One adc_steps run takes about 28 minutes of CPU time beside other runs against an aim of 6
+  minutes alone, one sample of the model bench about 3 minutes, and the whole CI run more than
+  the 30 minutes it aims at.
+- The stretch rows sndr_stretch and gain_spread, where a seed misses them (see Model).

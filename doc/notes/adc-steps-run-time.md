@@ -87,3 +87,11 @@ and relative tolerances move the codes.
 | xtrtol 10 | 705 s | 26,328 | 0.86 | 6 of 12 one or two higher |
 | reltol 2e-3 | 615 s | 24,155 | 3.23 | 8 of 12 moved, up to 4 |
 | vntol 1e-5, abstol 1e-11, xtrtol 10 | 682 s | 26,294 | 1.16 | 6 of 12 moved by one |
+
+## With the bit latches
+
+The bit latches, the comparators' output stages and the standard-cell chain on the controller's
+clock made a run about three times longer (doc/notes/adc-steps-bit-latch-cost.md). The three
+corners side by side, with other simulations and a flow on the 8-core machine, took 1,743, 1,660
+and 1,748 s of ngspice's elapsed time at tt, ss_cold and ff_hot. A run alone was not timed. The
+aim of 6 minutes a run alone stays open in signoff/pending (adc_steps_cpu_time).

@@ -42,7 +42,12 @@ edge, per-corner comparator input delays in the flow, the cold Liberty judged, a
 that carry each corner's routed delay. A shallower clock tree or a faster input path to the
 SAR registers would widen that window.
 
-## Open
+## Closed
 
-ctrl_slack_slow stays missed, and the converter's timing at ss_cold with the routed controller
-is listed in signoff/pending as ctrl_timing_ss_cold.
+The decisions no longer pass through the controller. Each one sets a bit latch beside its
+array's drivers (doc/notes/bitlatch-design.md), and the controller only arms, clears and forces
+those latches from clock edges, which must be in place 0.3 ns before the next strobe. Routed at
+the converter's own corners (doc/notes/ctrl-flow-timing.md), the latest output arrives 2.70 ns
+after clk_bit falls at ss_n40C_1v60, inside the 2.8 ns budget, and adc_steps at ss_cold, with the
+controller clocked through the kit's standard cells so that it arrives 2.82 ns after the edge,
+gave a line error of 0.37 LSB (schematic, `signoff sim` outside CI).
