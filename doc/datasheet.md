@@ -119,7 +119,8 @@ For example, at tt the amplifier gain is 5.39, so Dp - Dm is about 22 and R is 1
 
 Every figure comes from the CI run (`.ci/run`, whose `signoff run signoff/schedinterp.toml` and
 `signoff/dynamp.toml` make them) of commit 607d1bf, unless a row names another run. The commits
-after it changed only documents. "Extracted" means the drawn amplifier's extracted netlist
+after it changed documents, a comment and the form of one measurement function, whose tests and
+figures on CI's own waveforms are unchanged. "Extracted" means the drawn amplifier's extracted netlist
 (capacitance only) with every other block from its schematic, "schematic" means xschem netlists
 with junction areas and estimated wire loads, and "model" means the real-number model with its
 parameters from block simulations at the same corner and mismatch seed. The limits are the
