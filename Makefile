@@ -50,10 +50,15 @@ build/.python-deps: requirements.txt
 test: build/.python-deps rtl
 	python3 -m pytest -q tests
 
-# the whole converter at tt: prints the figures, then every output code
-RUN_TT := build/signoff/schedinterp.sim.adc_steps/spec/adc_steps/tt
+# The whole converter at tt: its figures, then every output code with the raw codes
+# behind it. signoff sim also judges rows, some of which hold other corners, so its
+# verdict is not this target's: the target fails when the simulation or the post
+# script does, which the post script's own reading of the run's files shows.
+RUN_TT := build/signoff/schedinterp.sim.adc_steps/spec/adc_steps/tt/adc_steps
 converter-tt: build/.python-deps all
-	signoff sim signoff/schedinterp.toml adc_steps --corner tt --samples 0
+	-signoff sim signoff/schedinterp.toml adc_steps --corner tt --samples 0
+	@echo "== adc_steps at tt, schematic with the extracted amplifier =="
+	SIGNOFF_DIR=$(RUN_TT) python3 bench/adc_steps_post.py
 	@echo "time_ns dout d1 dp dm cal_busy cal_error"
 	@grep '^code' $(RUN_TT)/ctrl_trace.txt | cut -d' ' -f2-
 

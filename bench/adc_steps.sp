@@ -47,25 +47,24 @@ xcore inp inn vcm vrefp vrefn vrefa clk_bit clk_smp
 + a_ptr6 a_ptr5 a_ptr4 a_ptr3 a_ptr2 a_ptr1 a_clr a_tie2 a_tie1 a_tie0
 + b_ptr6 b_ptr5 b_ptr4 b_ptr3 b_ptr2 b_ptr1 b_clr b_tie2 b_tie1 b_tie0
 + amp_rst amp_en sel_a sel_b stb_c stb_a stb_b smp_cal
-+ cmp_c_p cmp_c_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n
++ cmp_a_p cmp_a_n cmp_b_p cmp_b_n
++ c_rd5 c_rd4 c_rd3 c_rd2 c_rd1 c_rd0 a_rd6 a_rd5 a_rd4 a_rd3 a_rd2 a_rd1
++ b_rd6 b_rd5 b_rd4 b_rd3 b_rd2 b_rd1
 + vdd 0 adc_core
 
-* controller clock: the pin's clk_bit through the kit's cells, standing for the
-* routed clock tree, the flop with its output inverter and the port buffer, so the
-* controller's output delay follows the corner. The chain has a supply of its own,
-* as the logic does, so the analog power leaves it out.
+* controller clock: the pin's clk_bit through the kit's cells, so that the controller's
+* output delay follows process, supply and temperature (1.5 ns at tt and 2.6 ns at ss_cold
+* after the falling edge). One delay buffer and two inverters slowed by their loads make six
+* stages; twelve fast stages had cost a quarter of the run's iterations
+* (doc/notes/adc-steps-run-time.md). The chain has a supply of its own, as the logic does,
+* so the analog power leaves it out.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vvdd_logic vdd_logic 0 {vdd}
-xtree clk_bit 0 0 vdd_logic vdd_logic tree sky130_fd_sc_hd__clkbuf_4
-xflop1 tree 0 0 vdd_logic vdd_logic flop1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xflop2 flop1 0 0 vdd_logic vdd_logic flop2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xflop3 flop2 0 0 vdd_logic vdd_logic flop3 sky130_fd_sc_hd__clkdlybuf4s25_1
-xport flop3 0 0 vdd_logic vdd_logic clk_ctrl sky130_fd_sc_hd__buf_2
-* the tree's fan-out, the flop's own loads and the bridge's input wire
-cw_tree tree 0 100f
-cw_flop1 flop1 0 10f
-cw_flop2 flop2 0 15f
-cw_flop3 flop3 0 10f
+xdly clk_bit 0 0 vdd_logic vdd_logic dly sky130_fd_sc_hd__clkdlybuf4s50_1
+xinv1 dly 0 0 vdd_logic vdd_logic clk_ctrl_b sky130_fd_sc_hd__inv_1
+xinv2 clk_ctrl_b 0 0 vdd_logic vdd_logic clk_ctrl sky130_fd_sc_hd__inv_1
+cw_dly dly 0 60f
+cw_ctrl_b clk_ctrl_b 0 60f
 cw_ctrl clk_ctrl 0 10f
 
 * controller under d_cosim
@@ -76,11 +75,19 @@ cw_ctrl clk_ctrl 0 10f
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
-ain [clk_ctrl clk_smp rst_n cmp_c_p cmp_c_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n]
-+ [d_clk_bit d_clk_smp d_rst_n d_cmp_c_p d_cmp_c_n d_cmp_a_p d_cmp_a_n d_cmp_b_p d_cmp_b_n] to_logic
+* one input vector, most significant bit first: clocks, reset, the fine comparators'
+* outputs, then the up latches' rd taps
+ain [clk_ctrl clk_smp rst_n cmp_a_p cmp_a_n cmp_b_p cmp_b_n
++ c_rd5 c_rd4 c_rd3 c_rd2 c_rd1 c_rd0 a_rd6 a_rd5 a_rd4 a_rd3 a_rd2 a_rd1
++ b_rd6 b_rd5 b_rd4 b_rd3 b_rd2 b_rd1]
++ [d_clk_bit d_clk_smp d_rst_n d_cmp_a_p d_cmp_a_n d_cmp_b_p d_cmp_b_n
++ d_c_rd5 d_c_rd4 d_c_rd3 d_c_rd2 d_c_rd1 d_c_rd0 d_a_rd6 d_a_rd5 d_a_rd4 d_a_rd3 d_a_rd2 d_a_rd1
++ d_b_rd6 d_b_rd5 d_b_rd4 d_b_rd3 d_b_rd2 d_b_rd1] to_logic
 
 * The wrapper's three output vectors fill one node list, most significant bit first.
-actrl [d_clk_bit d_clk_smp d_rst_n d_cmp_c_p d_cmp_c_n d_cmp_a_p d_cmp_a_n d_cmp_b_p d_cmp_b_n]
+actrl [d_clk_bit d_clk_smp d_rst_n d_cmp_a_p d_cmp_a_n d_cmp_b_p d_cmp_b_n
++ d_c_rd5 d_c_rd4 d_c_rd3 d_c_rd2 d_c_rd1 d_c_rd0 d_a_rd6 d_a_rd5 d_a_rd4 d_a_rd3 d_a_rd2 d_a_rd1
++ d_b_rd6 d_b_rd5 d_b_rd4 d_b_rd3 d_b_rd2 d_b_rd1]
 + [d_c_ptr5 d_c_ptr4 d_c_ptr3 d_c_ptr2 d_c_ptr1 d_c_ptr0 d_c_clr d_c_tie2 d_c_tie1 d_c_tie0 d_c_sft_p d_c_sft_n
 +  d_a_ptr6 d_a_ptr5 d_a_ptr4 d_a_ptr3 d_a_ptr2 d_a_ptr1 d_a_clr d_a_tie2 d_a_tie1 d_a_tie0
 +  d_b_ptr6 d_b_ptr5 d_b_ptr4 d_b_ptr3 d_b_ptr2 d_b_ptr1 d_b_clr d_b_tie2 d_b_tie1 d_b_tie0

@@ -27,25 +27,24 @@ xcnn inn_n vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcpp inp_p vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcpn inn_p vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 
-xcmp_n inp_n inn_n clk outp_n outn_n dp_n dn_n vddn vss sacmp
+xcmp_n inp_n inn_n clk dp_n dn_n vddn vss sacmp
 xcmp_p inp_p inn_p clk outp_p outn_p dp_p dn_p vddp vss sacmp_p
 * rails: twelve bit latch inputs (about 19 fF) and 25 fF of wire, as in adc_core
 crail1 dp_n vss 45f
 crail2 dn_n vss 45f
 crail3 dp_p vss 45f
 crail4 dn_p vss 45f
-xload1 outp_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
-xload2 outn_n vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload3 outp_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload4 outn_p vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 
 .control
 set num_threads=1
-save clk diff vddn outp_n outn_n outp_p outn_p
+save clk diff vddn dp_n dn_n outp_p outn_p
 tran 20p 630n
 
-* Each strobe is read 2.5 ns after its rising edge. The trip point is midway
-* between the last strobe that decided low and the first that decided high.
+* Each strobe is read 2.5 ns after its rising edge, the coarse comparator on its dp
+* rail and the fine one on its output stage. The trip point is midway between the
+* last strobe that decided low and the first that decided high.
 let vmid = v(vddn)[0] / 2
 let step_v = 2 * 25m / 100
 let low_n = 0
@@ -59,7 +58,7 @@ while k < 100
   let tread = 2n + k * 6.25n + 2.5n
   let on = -1
   let op = -1
-  meas tran on find v(outp_n) at=$&tread
+  meas tran on find v(dp_n) at=$&tread
   meas tran op find v(outp_p) at=$&tread
   let high_n = on gt vmid
   let high_p = op gt vmid

@@ -7,7 +7,10 @@ module ctrl_check (
     input  logic               clk_smp,
     input  logic               rst_n,
     input  logic [3:0]         cycle,
-    input  logic               cmp_c_p, cmp_c_n, cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n,
+    // comparator rails at the bit latches, and the fine output stages as the
+    // controller reads them
+    input  logic               rail_c_p, rail_c_n, rail_a_p, rail_a_n, rail_b_p, rail_b_n,
+    input  logic               cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n,
     input  logic [5:0]         c_ptr,
     input  logic               c_clr, c_sft_p, c_sft_n,
     input  logic [2:0]         c_tie, a_tie, b_tie,
@@ -26,7 +29,7 @@ module ctrl_check (
 );
 
     // check names
-    localparam int CHECKS = 30;
+    localparam int CHECKS = 31;
     string       names [0:CHECKS-1];
     int unsigned made [0:CHECKS-1];
     int unsigned missed [0:CHECKS-1];
@@ -63,6 +66,7 @@ module ctrl_check (
         names[27] = "equal_outputs";
         names[28] = "fine_span";
         names[29] = "decision_timing";
+        names[30] = "late_decisions";
         for (int i = 0; i < CHECKS; i++) begin
             made[i] = 0;
             missed[i] = 0;
@@ -108,13 +112,36 @@ module ctrl_check (
     logic [5:0]  d1      [0:7];
     logic [6:0]  dp      [0:7];
     logic [6:0]  dm      [0:7];
-    int unsigned equal_reads = 0;   // decisions read from equal latch outputs
+    int unsigned equal_reads = 0;   // decisions with equal rails or outputs
+    // bits whose strobe the bench timed to decide after the routed read deadline
+    logic        window_on = 1'b0;
+    logic [5:0]  window_d1 [0:7];
+    logic [6:0]  window_dp [0:7];
+    logic [6:0]  window_dm [0:7];
+    // late array decisions seen up and seen 0, for the coarse, a and b bits
+    int unsigned window_ones  [0:2][1:6];
+    int unsigned window_zeros [0:2][1:6];
+
+    initial
+        for (int i = 0; i < 3; i++)
+            for (int k = 1; k <= 6; k++) begin
+                window_ones[i][k]  = 0;
+                window_zeros[i][k] = 0;
+            end
+
+    // every array bit of every SAR decided late both ways since the counts were cleared
+    function automatic bit window_covered();
+        for (int i = 0; i < 3; i++)
+            for (int k = 1; k <= 6; k++)
+                if (window_ones[i][k] == 0 || window_zeros[i][k] == 0) return 1'b0;
+        return 1'b1;
+    endfunction
 
     function automatic int slot(input int unsigned n);
         return n % 8;
     endfunction
 
-    // decision as the controller must read it: equal latch outputs are a 0
+    // decision as the latches and the controller take it: equal rails or outputs are a 0
     function automatic logic decision(input logic p, input logic n);
         if (p === n) equal_reads++;
         return p & ~n;
@@ -223,9 +250,11 @@ module ctrl_check (
     endfunction
 
     // ------------------------------------------------------------------
-    // decisions, read on the falling edge as the controller reads them, and
-    // what the controller must drive from that edge. Bit latches are mirrored
-    // from the decisions: up holds a 1, down a 0 or a tie. Fine arrays are
+    // Decisions are taken from the rails at the falling edge after their
+    // strobe, and what the controller must drive from that edge. Bit latches
+    // are mirrored from the decisions: up holds a 1, down a 0 or a tie. The
+    // expected codes come from the latches a cycle later, and the seventh fine
+    // decision from the output stage as the controller sees it. Fine arrays are
     // indexed 0 for a, 1 for b.
     logic [5:0] mirror_c_up = '0, mirror_c_down = '0;
     logic [6:1] mirror_up [0:1];
@@ -237,7 +266,7 @@ module ctrl_check (
     logic [2:0] expect_tie [0:1];
     logic       expect_clr [0:1];
     logic       checkable = 1'b0;       // no run of a sample out of step with the bench is left
-    int unsigned tie_reads = 0;         // reads that must force a latch
+    int unsigned tie_reads = 0;         // bits that the force must set
 
     initial
         for (int i = 0; i < 3; i++) mirror_valid[i] = 1'b0;
@@ -253,7 +282,7 @@ module ctrl_check (
     always @(negedge clk_bit) begin
         int unsigned n, previous;
         int          sn, sp, at, j, k, array, start;
-        logic        tie, d, p, m;
+        logic        tie, d, p, m, up, down;
         n = sample;
         previous = sample - 1;
         sn = slot(n);
@@ -263,22 +292,31 @@ module ctrl_check (
         if (cycle == 0) aligned[sn] = rst_n;
         checkable = aligned[sn] && (cycle > 8 || aligned[sp]);
 
-        // coarse: bit k armed in cycle 7 - k, read in 8 - k
+        // coarse: bit k armed in cycle 7 - k, forced in 8 - k, read in 9 - k
         expect_c_ptr = '0;
         expect_c_tie = '0;
         if (cycle >= 2 && cycle <= 7)
             expect_c_ptr[7 - cycle] = 1'b1;
         if (cycle >= 3 && cycle <= 8) begin
             k   = 8 - cycle;
-            tie = cmp_c_p === cmp_c_n;
-            d   = decision(cmp_c_p, cmp_c_n);
-            d1[sn][k] = d;
+            tie = rail_c_p === rail_c_n;
+            d   = decision(rail_c_p, rail_c_n);
             mirror_c_up[k]   = d;
             mirror_c_down[k] = !d;
-            if (tie) begin
-                expect_c_ptr[k]     = 1'b1;
-                expect_c_tie[k % 3] = 1'b1;
-                tie_reads++;
+            expect_c_ptr[k]     = 1'b1;
+            expect_c_tie[k % 3] = 1'b1;
+            window_d1[sn][k]    = window_on;
+            if (tie) tie_reads++;
+        end
+        if (cycle >= 4 && cycle <= 9) begin
+            k = 9 - cycle;
+            d1[sn][k] = c_up[k];
+            if (window_d1[sn][k] && mirror_valid[0]) begin
+                if (c_up[k]) window_ones[0][k + 1]++;
+                else         window_zeros[0][k + 1]++;
+                if (record("late_decisions", c_up[k] === mirror_c_up[k] && c_down[k] === !mirror_c_up[k]))
+                    $display("coarse bit %0d: latches up %b down %b, decision %b", k, c_up[k], c_down[k],
+                             mirror_c_up[k]);
             end
         end
         if (cycle == 14 || cycle == 2) begin
@@ -287,8 +325,10 @@ module ctrl_check (
             mirror_valid[0] = aligned[sn];
         end
 
-        // fine: ping starts at 11 and reads 12 to 15, 0 to 2; pong starts at
-        // 14 and reads 15, 0 to 5. Step j reads bit 7 - j and arms bit 6 - j.
+        // fine: ping starts at 11 and forces 12 to 15, 0, 1; pong starts at
+        // 14 and forces 15, 0 to 4. Step j arms bit 6 - j, forces bit 7 - j
+        // and reads the latch of bit 8 - j; step 7 also reads the seventh
+        // decision.
         for (int i = 0; i < 2; i++) begin
             expect_ptr[i] = '0;
             expect_tie[i] = '0;
@@ -306,23 +346,42 @@ module ctrl_check (
                 array = fine_array(role, at);
                 if (j <= 5)
                     expect_ptr[array][6 - j] = 1'b1;
-                if (j >= 1) begin
+                if (j >= 1 && j <= 6) begin
                     k   = 7 - j;
-                    p   = array == 0 ? cmp_a_p : cmp_b_p;
-                    m   = array == 0 ? cmp_a_n : cmp_b_n;
+                    p   = array == 0 ? rail_a_p : rail_b_p;
+                    m   = array == 0 ? rail_a_n : rail_b_n;
                     tie = p === m;
                     d   = decision(p, m);
-                    if (role == 0) dp[at][k] = d;
-                    else           dm[at][k] = d;
-                    if (k >= 1 && aligned[at]) begin
+                    expect_ptr[array][k]     = 1'b1;
+                    expect_tie[array][k % 3] = 1'b1;
+                    if (role == 0) window_dp[at][k] = window_on;
+                    else           window_dm[at][k] = window_on;
+                    if (aligned[at]) begin
                         mirror_up[array][k]   = d;
                         mirror_down[array][k] = !d;
-                        if (tie) begin
-                            expect_ptr[array][k]     = 1'b1;
-                            expect_tie[array][k % 3] = 1'b1;
-                            tie_reads++;
-                        end
+                        if (tie) tie_reads++;
                     end
+                end
+                if (j >= 2) begin
+                    k    = 8 - j;
+                    up   = array == 0 ? a_up[k] : b_up[k];
+                    down = array == 0 ? a_down[k] : b_down[k];
+                    if (role == 0) dp[at][k] = up;
+                    else           dm[at][k] = up;
+                    if ((role == 0 ? window_dp[at][k] : window_dm[at][k]) && mirror_valid[1 + array]) begin
+                        if (up) window_ones[1 + array][k]++;
+                        else    window_zeros[1 + array][k]++;
+                        if (record("late_decisions", up === mirror_up[array][k] && down === !mirror_up[array][k]))
+                            $display("array %s bit %0d: latches up %b down %b, decision %b", array == 0 ? "a" : "b",
+                                     k, up, down, mirror_up[array][k]);
+                    end
+                end
+                if (j == 7) begin
+                    p = array == 0 ? cmp_a_p : cmp_b_p;
+                    m = array == 0 ? cmp_a_n : cmp_b_n;
+                    d = decision(p, m);
+                    if (role == 0) begin dp[at][0] = d; window_dp[at][0] = window_on; end
+                    else           begin dm[at][0] = d; window_dm[at][0] = window_on; end
                 end
             end
         end
@@ -354,6 +413,24 @@ module ctrl_check (
             take_calibration(previous);
     end
 
+    // A raised tie line must find exactly one pointer high among its bits, so
+    // that it never reaches the bit before or after, and no line stays high
+    // across two falling edges, so that its uses are a whole cycle apart.
+    logic [2:0] tie_before [0:2];
+
+    function automatic logic [5:0] coarse_line(input int line);
+        return 6'b001001 << line;
+    endfunction
+
+    function automatic logic [6:1] fine_line(input int line);
+        // bit k is on line k mod 3
+        return line == 0 ? 6'b100100 : line == 1 ? 6'b001001 : 6'b010010;
+    endfunction
+
+    function automatic bit reaches_one(input logic tie, input logic [6:0] pointers);
+        return tie !== 1'b1 || $countones(pointers) == 1;
+    endfunction
+
     // pointers, clears and tie forces just after the falling edge
     always @(negedge clk_bit) begin
         #0.001;
@@ -370,11 +447,25 @@ module ctrl_check (
             if (record("fine_ties", a_tie === expect_tie[0] && b_tie === expect_tie[1]))
                 $display("cycle %0d: a_tie %b b_tie %b, expected %b %b", cycle, a_tie, b_tie,
                          expect_tie[0], expect_tie[1]);
+            for (int line = 0; line < 3; line++) begin
+                if (record("coarse_ties", reaches_one(c_tie[line], c_ptr & coarse_line(line))
+                                          && !(c_tie[line] && tie_before[0][line])))
+                    $display("cycle %0d: c_tie %b reaches c_ptr %b or follows itself", cycle, c_tie, c_ptr);
+                if (record("fine_ties", reaches_one(a_tie[line], a_ptr & fine_line(line))
+                                        && reaches_one(b_tie[line], b_ptr & fine_line(line))
+                                        && !(a_tie[line] && tie_before[1][line])
+                                        && !(b_tie[line] && tie_before[2][line])))
+                    $display("cycle %0d: a_tie %b b_tie %b reach a_ptr %b b_ptr %b or follow themselves",
+                             cycle, a_tie, b_tie, a_ptr, b_ptr);
+            end
             if (record("fine_clear", (a_clr === expect_clr[0] || expect_clr[0] === 1'bx)
                                      && (b_clr === expect_clr[1] || expect_clr[1] === 1'bx)))
                 $display("cycle %0d: a_clr %b b_clr %b, expected %b %b", cycle, a_clr, b_clr,
                          expect_clr[0], expect_clr[1]);
         end
+        tie_before[0] = c_tie;
+        tie_before[1] = a_tie;
+        tie_before[2] = b_tie;
     end
 
     // ------------------------------------------------------------------
@@ -510,8 +601,25 @@ module ctrl_check (
             if (cycle == 7)
                 if (record("raw_codes", raw_d1 === d1[sp] && raw_dp === dp[sp]
                                         && raw_dm === dm[sp]))
-                    $display("raw %0d %0d %0d, decisions gave %0d %0d %0d", raw_d1, raw_dp, raw_dm,
+                    $display("raw %0d %0d %0d, latches gave %0d %0d %0d", raw_d1, raw_dp, raw_dm,
                              d1[sp], dp[sp], dm[sp]);
+
+            // each late decision on its own: the code bit is the latch's, or
+            // for the seventh the output stage's as read
+            if (cycle == 7) begin
+                for (int k = 0; k < 6; k++)
+                    if (window_d1[sp][k])
+                        if (record("late_decisions", raw_d1[k] === d1[sp][k]))
+                            $display("D1 bit %0d: code %b, latch %b", k, raw_d1[k], d1[sp][k]);
+                for (int k = 0; k < 7; k++) begin
+                    if (window_dp[sp][k])
+                        if (record("late_decisions", raw_dp[k] === dp[sp][k]))
+                            $display("Dp bit %0d: code %b, latch %b", k, raw_dp[k], dp[sp][k]);
+                    if (window_dm[sp][k])
+                        if (record("late_decisions", raw_dm[k] === dm[sp][k]))
+                            $display("Dm bit %0d: code %b, latch %b", k, raw_dm[k], dm[sp][k]);
+                end
+            end
         end
 
         // one code for each conversion, raised at the fall of cycle 4 two samples on

@@ -7,7 +7,9 @@ module ctrl_reset;
     logic       clk_bit = 1'b0;
     logic       clk_smp = 1'b0;
     logic       rst_n;
-    logic       cmp_c_p, cmp_c_n, cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n;
+    logic       cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n;
+    logic [5:0] c_rd;
+    logic [6:1] a_rd, b_rd;
 
     logic [5:0] c_ptr;
     logic       c_clr, c_sft_p, c_sft_n;
@@ -43,14 +45,15 @@ module ctrl_reset;
         end
     end
 
-    // comparators: unknown while in reset, then random decisions, equal outputs included
+    // comparators and latch taps: unknown while in reset, then random, equal
+    // outputs included
     integer seed = 20261220;
 
     always @(posedge clk_bit or negedge rst_n)
         if (!rst_n)
-            {cmp_c_p, cmp_c_n, cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n} <= 6'bx;
+            {cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n, c_rd, a_rd, b_rd} <= 22'bx;
         else
-            {cmp_c_p, cmp_c_n, cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n} <= 6'($random(seed));
+            {cmp_a_p, cmp_a_n, cmp_b_p, cmp_b_n, c_rd, a_rd, b_rd} <= 22'($random(seed));
 
     // watch every output bit
     logic         armed = 1'b0;

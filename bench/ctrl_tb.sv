@@ -17,7 +17,9 @@ module ctrl_tb;
 
     ctrl_check check (
         .clk_bit, .clk_smp, .rst_n, .cycle,
-        .cmp_c_p (dut.ctrl.cmp_c_p), .cmp_c_n (dut.ctrl.cmp_c_n),
+        .rail_c_p (dut.rail_c_p), .rail_c_n (dut.rail_c_n),
+        .rail_a_p (dut.rail_a_p), .rail_a_n (dut.rail_a_n),
+        .rail_b_p (dut.rail_b_p), .rail_b_n (dut.rail_b_n),
         .cmp_a_p (dut.ctrl.cmp_a_p), .cmp_a_n (dut.ctrl.cmp_a_n),
         .cmp_b_p (dut.ctrl.cmp_b_p), .cmp_b_n (dut.ctrl.cmp_b_n),
         .c_ptr (dut.ctrl.c_ptr), .c_clr (dut.ctrl.c_clr), .c_tie (dut.ctrl.c_tie),
@@ -62,6 +64,11 @@ module ctrl_tb;
     // controller output delay at the core: the budgets of tt, ss_cold and ff_hot
     real ctrl_delay_tt = 1.45e-9;
 
+    // Late decisions land up to 1.08 ns before clk_bit falls, the earliest
+    // that a routed controller has sampled its comparator inputs at
+    // ss_n40C_1v60.
+    real read_deadline = 1.08e-9;
+
     // ------------------------------------------------------------------
     // model settings: a linear amplifier with the same gain in calibration and
     // conversion, and the noise draws off, so that cases can be compared code for code
@@ -79,6 +86,7 @@ module ctrl_tb;
         dut.cmp_c_noise    = 0.0;
         dut.cmp_f_noise    = 0.0;
         dut.ctrl_delay     = ctrl_delay_tt;
+        dut.cmp_read_ahead = 0.0;
     endtask
 
     // ------------------------------------------------------------------
@@ -226,11 +234,13 @@ module ctrl_tb;
     // ------------------------------------------------------------------
     // decision timing of the model's comparators, chosen before each strobe:
     // the measured law of the parameter file (early), every decision 50 ps
-    // before clk_bit falls (late), or none at all, which leaves both latch
-    // outputs high and no rail (a tie). Fine comparators a and b share one
-    // setting.
-    localparam int EARLY = 0, LATE = 1, NEVER = 2;
-    localparam int TIMING_OFF = 0, TIMING_EQUAL = 1, TIMING_RANDOM = 2, TIMING_STUCK = 3;
+    // before clk_bit falls (late), at a seeded time between the routed read
+    // deadline and the falling edge (window), or none at all, which raises no
+    // rail and leaves a fine output stage's outputs both high (a tie). Fine
+    // comparators a and b share one setting.
+    localparam int EARLY = 0, LATE = 1, NEVER = 2, WINDOW = 3;
+    localparam int TIMING_OFF = 0, TIMING_EQUAL = 1, TIMING_RANDOM = 2, TIMING_STUCK = 3,
+                   TIMING_WINDOW = 4, TIMING_WINDOW_NEVER = 5;
     int          timing_mode = TIMING_OFF;
     int          coarse_timing = EARLY, fine_timing = EARLY;
     int unsigned strobes_timed [0:2];
@@ -238,8 +248,16 @@ module ctrl_tb;
     logic        law_saved = 1'b0;
     integer      timing_seed = 7;
 
+    // a decision time in the window, 20 ps clear of either end
+    function automatic real window_time();
+        real ahead;
+        ahead = 20e-12 + (read_deadline - 40e-12) * ($urandom(timing_seed) % 1000) / 999.0;
+        timing_seed = timing_seed + 1;
+        return 3.125e-9 - dut.strobe_delay - ahead;
+    endfunction
+
     task automatic time_decisions(input int coarse, input int fine);
-        real late;
+        real late, window;
         if (!law_saved) begin
             law[0] = dut.cmp_c_delay;
             law[1] = dut.cmp_c_regen;
@@ -252,11 +270,19 @@ module ctrl_tb;
         late = 3.125e-9 - dut.strobe_delay - 50e-12;
         case (coarse)
             LATE:    begin dut.cmp_c_delay = late; dut.cmp_c_regen = 0.0; dut.cmp_c_delay_min = late; end
+            WINDOW:  begin
+                window = window_time();
+                dut.cmp_c_delay = window; dut.cmp_c_regen = 0.0; dut.cmp_c_delay_min = window;
+            end
             NEVER:   begin dut.cmp_c_delay = 1.0; dut.cmp_c_regen = 0.0; dut.cmp_c_delay_min = 1.0; end
             default: begin dut.cmp_c_delay = law[0]; dut.cmp_c_regen = law[1]; dut.cmp_c_delay_min = law[2]; end
         endcase
         case (fine)
             LATE:    begin dut.cmp_f_delay = late; dut.cmp_f_regen = 0.0; dut.cmp_f_delay_min = late; end
+            WINDOW:  begin
+                window = window_time();
+                dut.cmp_f_delay = window; dut.cmp_f_regen = 0.0; dut.cmp_f_delay_min = window;
+            end
             NEVER:   begin dut.cmp_f_delay = 1.0; dut.cmp_f_regen = 0.0; dut.cmp_f_delay_min = 1.0; end
             default: begin dut.cmp_f_delay = law[3]; dut.cmp_f_regen = law[4]; dut.cmp_f_delay_min = law[5]; end
         endcase
@@ -271,12 +297,19 @@ module ctrl_tb;
         return draw < 50 ? EARLY : draw < 85 ? LATE : NEVER;
     endfunction
 
+    function automatic int window_or_never();
+        int draw;
+        draw = $urandom(timing_seed) % 4;
+        timing_seed = timing_seed + 1;
+        return draw == 0 ? NEVER : WINDOW;
+    endfunction
+
     // Equal outputs: the coarse MSB, the last decisions of both fine SARs and
     // the fourth of pong, strobed with the ping's last, never come; in a
     // calibration conversion each of them reads 0 anyway. Random: each strobe
     // early, late or never. Stuck: no comparator ever decides, and fine b's
-    // latch outputs are held both low at the controller, so that equal outputs
-    // of either level are seen.
+    // output stage is held both low at the controller, so that equal outputs
+    // of either level are seen. Window: see the late cases below.
     always @(negedge clk_bit) begin
         logic [3:0] next;
         #0.5;
@@ -285,6 +318,8 @@ module ctrl_tb;
             TIMING_EQUAL:  time_decisions(next == 3 ? NEVER : EARLY, next == 2 || next == 5 ? NEVER : EARLY);
             TIMING_RANDOM: time_decisions(random_timing(), random_timing());
             TIMING_STUCK:  time_decisions(NEVER, NEVER);
+            TIMING_WINDOW: time_decisions(WINDOW, WINDOW);
+            TIMING_WINDOW_NEVER: time_decisions(window_or_never(), window_or_never());
             default:       if (coarse_timing != EARLY || fine_timing != EARLY) time_decisions(EARLY, EARLY);
         endcase
     end
@@ -389,7 +424,7 @@ module ctrl_tb;
         run_case("all offsets at 4.0", 0, 1.0, CAL_AT_ZERO, 0.0);
         compare_near("offset_spread");
 
-        // equal latch outputs while calibrating, R2
+        // undecided comparators while calibrating, R2
         set_model(5.7, 0.0, 0.0, 0.0, 0.0);
         equal_before = check.equal_reads;
         fork
@@ -406,7 +441,7 @@ module ctrl_tb;
             $display("only %0d equal reads", check.equal_reads - equal_before);
         compare_near("equal_outputs");
 
-        // latch outputs equal through a whole calibration: every decision reads
+        // no decision through a whole calibration: every bit is forced or read
         // as 0, Dp - Dm is 0, and the calibration must give up with known outputs
         set_model(5.7, 0.0, 0.0, 0.0, 0.0);
         fork
@@ -452,6 +487,37 @@ module ctrl_tb;
                          strobes_timed[EARLY] - timed_before[EARLY], strobes_timed[LATE] - timed_before[LATE],
                          strobes_timed[NEVER] - timed_before[NEVER], check.tie_reads - ties_before);
         end
+
+        // Once calibrated, every decision between the routed read deadline
+        // and the falling edge, then a quarter of them never: every array
+        // bit's code must be its latch's, up for a late 1 and forced for a
+        // late 0 or none. The seventh fine decisions are read as the routed
+        // controller reads them, so a late one reads as 0.
+        for (int mix = 0; mix < 2; mix++) begin
+            set_model(5.7, 0.0, 0.0, 0.0, 0.0);
+            dut.cmp_read_ahead = read_deadline;
+            for (int i = 0; i < 3; i++)
+                for (int k = 1; k <= 6; k++) begin
+                    check.window_ones[i][k]  = 0;
+                    check.window_zeros[i][k] = 0;
+                end
+            fork
+                run_case(mix == 0 ? "late window" : "late window or never", 10, 1.0, CAL_AT_ZERO, 0.0);
+                begin
+                    wait (rst_n === 1'b0);
+                    wait ((cal_busy === 1'b0 && rst_n === 1'b1) || case_done);
+                    timing_mode = mix == 0 ? TIMING_WINDOW : TIMING_WINDOW_NEVER;
+                    check.window_on = 1'b1;
+                    wait (case_done);
+                    timing_mode = TIMING_OFF;
+                    check.window_on = 1'b0;
+                end
+            join
+            if (check.record("late_decisions", finished && check.window_covered()))
+                $display("not every array bit decided late both ways");
+            if (mix == 0) compare_near("late_decisions");
+        end
+        dut.cmp_read_ahead = 0.0;
 
         // clipped denominator: both fine codes at full scale, R5
         set_model(5.7, 0.2, 0.0, 0.0, 0.0);

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches model and model_agree: block decks at the run's corner and sample, then the model."""
+"""Command benches adc_steps and model: the whole converter, or block decks at the run's corner and sample, then the model."""
 
 import argparse
 import os
@@ -43,7 +43,7 @@ BLOCK_DECKS = {
     "boot_track": "bench/boot_track.sp",
     "noise": "bench/model/noise.sp",
 }
-POST = {"boot_track": "bench/boot_track_post.py"}
+POST = {"boot_track": "bench/boot_track_post.py", "adc_steps": "bench/adc_steps_post.py"}
 
 
 class BenchError(Exception):
@@ -62,7 +62,7 @@ def environment():
 def compose(deck, header, netlist):
     """The deck with the corner's header and cells after its title line."""
     lines = (ROOT / deck).read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
@@ -115,12 +115,15 @@ def block_figures(header, netlist, folder):
     return figures
 
 
-def parameters(figures, folder):
+def parameters(figures, folder, ctrl_delay=None):
+    """The model's parameters; ctrl_delay (s), where given, replaces the corner's budget."""
     seed = os.environ.get("SIGNOFF_SEED") or "1"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     params = model_params.model_params(figures["weights"], figures["coarse_stage"], figures["amp_curve"],
                                        figures["cmp_trip"], figures["boot_track"], figures["noise"],
                                        figures["decision"], figures["settling"], corner, seed)
+    if ctrl_delay is not None:
+        params["ctrl_delay"] = ctrl_delay
     path = folder / "model.params"
     model_params.write_params(path, params, f"model parameters from the block decks at {corner}, "
                               f"mismatch seed {os.environ.get('SIGNOFF_SEED') or 'none'}; noise is an estimate")
@@ -200,9 +203,8 @@ def bench_model(header, netlist, folder):
     print_figure("cal_errors", sum(result["cal_error"] for result in [calibration] + sine_runs))
 
 
-def transistor_codes(header, netlist, folder):
-    """Codes of the 12 stepped inputs from adc_steps itself, in step order."""
-    run_ngspice("adc_steps", "bench/adc_steps.sp", folder, header, netlist)
+def transistor_codes(folder):
+    """Codes of the 12 stepped inputs from a finished adc_steps run, with their inputs, in step order."""
     try:
         codes = read_trace(folder / "ctrl_trace.txt")
         measures = read_measures(folder / "adc_steps.meas")
@@ -212,26 +214,49 @@ def transistor_codes(header, netlist, folder):
         raise BenchError(f"adc_steps: {error}") from None
     if samples != [FIRST_STEP_SAMPLE + k for k in range(STEPS)]:
         raise BenchError(f"adc_steps sampled its steps in samples {samples}, not 11 to 22")
-    return [code.dout for code in chosen], [measures.inputs[sample] for sample in samples]
+    return chosen, [measures.inputs[sample] for sample in samples]
 
 
-def bench_agree(header, netlist, folder):
+def model_step_codes(header, netlist, folder, ctrl_delay):
     figures = block_figures(header, netlist, folder / "blocks")
-    _, params_path = parameters(figures, folder)
-    core_codes, inputs = transistor_codes(header, netlist, folder / "adc_steps")
-
+    _, params_path = parameters(figures, folder, ctrl_delay)
     run_model(folder / "steps", params_path, "steps")
     rows = (folder / "steps" / "steps.txt").read_text().split("\n")
-    model_codes = []
+    codes = []
     for row in rows:
         if row.strip():
             words = row.split()
             if len(words) != 5:
                 raise BenchError(f"model steps record has a garbled line: {row!r}")
-            model_codes.append(int(words[1]))
-    if len(model_codes) != STEPS:
-        raise BenchError(f"model steps record holds {len(model_codes)} codes, not {STEPS}")
+            codes.append(int(words[1]))
+    if len(codes) != STEPS:
+        raise BenchError(f"model steps record holds {len(codes)} codes, not {STEPS}")
+    return codes
 
+
+def bench_steps(header, netlist, folder):
+    """The whole converter, and at tt without a mismatch sample the model on the same inputs."""
+    start = child_cpu_seconds()
+    run = folder / "adc_steps"
+    run_ngspice("adc_steps", "bench/adc_steps.sp", run, header, netlist)
+    log_cpu(folder, "adc_steps", start)
+    post = run_post("adc_steps", run)
+    print(post, end="")
+
+    chosen, inputs = transistor_codes(run)
+    for k, code in enumerate(chosen):
+        print(f"step {k}: {inputs[k]:+.6f} V, code {code.dout}, d1 {code.d1}, dp {code.dp}, dm {code.dm}")
+
+    if os.environ.get("SIGNOFF_CORNER") != "tt" or os.environ.get("SIGNOFF_SEED"):
+        return
+    # The model's controller lags its edges by this run's measured delay, not by
+    # the corner's budget, so that both see the same controller.
+    ctrl_delay = model_params.parse_figures(post).get("ctrl_delay_ns")
+    if ctrl_delay is None:
+        raise BenchError("adc_steps' post script printed no ctrl_delay_ns")
+    core_codes = [code.dout for code in chosen]
+    model_codes = model_step_codes(header, netlist, folder / "model", ctrl_delay * 1e-9)
+    print_figure("model_ctrl_delay_ns", ctrl_delay)
     differences = [model - core for model, core in zip(model_codes, core_codes)]
     worst = max(range(STEPS), key=lambda k: abs(differences[k]))
     for k in range(STEPS):
@@ -255,14 +280,14 @@ def bench_frequency(header, netlist, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("model", "agree", "frequency"))
+    parser.add_argument("bench", choices=("steps", "model", "frequency"))
     arguments = parser.parse_args()
     try:
         header, netlist, folder = environment()
-        if arguments.bench == "model":
+        if arguments.bench == "steps":
+            bench_steps(header, netlist, folder)
+        elif arguments.bench == "model":
             bench_model(header, netlist, folder)
-        elif arguments.bench == "agree":
-            bench_agree(header, netlist, folder)
         else:
             bench_frequency(header, netlist, folder)
     except (BenchError, model_params.ParameterError, records.RecordError) as error:

@@ -5,9 +5,11 @@ The plan was reviewed once before any circuit was drawn, by reading and
 calculation. Three cases were then read from the plan and the specification
 alone, a second review of the plan followed the first working converter, a
 third one reviewed a change to the strobe timing after the controller was
-routed, and a fourth one the bit latches that replaced that change. Each finding is listed with the case that fails, how serious it is,
-what was changed, and the test or run that now covers it. "Not covered" says
-where no run covers a finding, and why.
+routed, a fourth one the bit latches that replaced that change, and a fifth
+one the codes read from those latches and CI's CPU time. Each finding is
+listed with the case that fails, how serious it is, what was changed, and
+the test or run that now covers it. "Not covered" says where no run covers a
+finding, and why.
 
 First review
 ------------
@@ -423,10 +425,9 @@ OpenSTA on the routed controller (V1 and V2).
        array. At ss_cold that takes an input near 0.1 nV on sacmp_p, and at
        ff_hot it cannot happen.
      - minor
-     - None yet. Recording each code bit from the up latch a cycle later
-       would make code and array agree by construction.
-     - Not covered: no bench samples the comparators at the routed deadline.
-       Listed in signoff/pending (cmp_read_deadline).
+     - Taken up as W1 of the fifth review: each code bit is read from its up
+       latch after its tie force.
+     - ctrl_tb's late_decisions check (fifth review, W1).
    * - V2
      - The earliest-output bound of 0.4 ns was taken from the latest rising
        rail. The next bit's pointer rises on the falling edge that ends a
@@ -441,3 +442,151 @@ OpenSTA on the routed controller (V1 and V2).
        ff_100C_1v95 at least 0.7 ns), rail_reset_ff_hot (adc_steps' latest
        rail falling through half the supply after the edge, at most 0.7 ns),
        ctrl_slack_fast.
+
+Fifth review
+------------
+
+The timing landing met every binding row with the routed controller. Its review
+read the core, the bit latch, the controller, the SDC, the benches, the pending
+list and a fresh-clone CI run (W1 to W3). Plan v5 took them up, and one reviewer
+who had no part in it read the specification, the draft and the as-built files,
+by reading and calculation, and found W4 to W6 in the draft itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Routed, the controller samples cmp_* 0.85 to 1.08 ns before clk_bit
+       falls at ss_n40C_1v60. A decision landing in that window sets its
+       latch, so the array moves, while the code records a tie: an error of
+       that bit's whole weight, up to half the full scale. This was V1 of the
+       fourth review, now judged serious for the sparkle rate a wireline
+       receiver sees.
+     - serious
+     - Every array-moving code bit is read from its up latch (c_rd, a_rd,
+       b_rd, buffered in the bit latch cell with a matching dummy on qb) at a
+       falling edge at least one cycle after its tie force and before the
+       clear. Only the fine SARs' seventh decisions come from a comparator.
+     - ctrl_tb's late_decisions check: every decision at a seeded time
+       between the routed read deadline (1.08 ns before the falling edge) and
+       the edge, with the controller's view of cmp_* delayed by 1.08 ns, and
+       again with a quarter of the decisions never coming; each code bit must
+       equal its latch at every bit of every SAR (ctrl_bench, failures 0).
+       ctrl_flow prints how long before its reading edge a latch tap must be
+       at the pin (rd_ahead_*).
+   * - W2
+     - CI took 64 minutes and 17,834 s of CPU time on 8 cores, about 2.5 hours
+       on a 2-core machine against the 120-minute limit. Seven whole-converter
+       runs were most of it, and model_agree's own started last.
+     - serious
+     - model_agreement comes from the tt run of adc_steps itself, which is now
+       a command bench that also runs the model's block decks and the model on
+       the same 12 inputs at tt without a sample. The whole-converter run was
+       cut (W5). CI is held to a CPU budget.
+     - CI's CPU time from ``/usr/bin/time``, stated in the README;
+       ngspice's rusage of each lever, side by side, in
+       doc/notes/adc-steps-run-time.md.
+   * - W3
+     - rail_reset_ff_hot was 0.67 ns against the 0.7 ns of the earliest routed
+       output, and a change that widened sacmp_p's rail reset was neither
+       committed nor run.
+     - serious
+     - sacmp_p's rail drivers are NAND gates of the latch nodes and the
+       strobe, so a rail falls two stages after the strobe instead of four,
+       with wider rail NMOS (doc/notes/rail-reset-race.md).
+     - rail_reset_ff_hot and rail_off_ff_hot; see W6.
+   * - W4
+     - Reading only the up latches leaves no way to tell a 0 from a tie, so a
+       conditional tie force is never raised: in the noiseless calibration at
+       tt no coarse latch sets and the offset is about 250 LSB wrong.
+     - serious
+     - The tie force acts on every array-moving bit at the falling edge after
+       its strobe, whatever the comparator did. The partner's inhibit leaves a
+       set latch alone, and each pointer stays high until its bit's force has
+       acted.
+     - adc_steps' noiseless calibration at tt, which holds exact ties (line_typ,
+       model_agreement); ctrl_tb with decisions early, 50 ps before the edge,
+       late and never.
+   * - W5
+     - The levers named for CI's CPU time (the clock chain, a shared
+       other-rail inverter, nrd and nrs) gave about 27 %, not the 40 % a
+       whole-converter run needed.
+     - serious
+     - Each lever was measured side by side on the same window: the
+       controller's clock chain of one delay buffer and two loaded inverters,
+       which still tracks the corners, a bit latch of fewer devices with its
+       tap, the coarse comparator's output stage gone, and nrd = nrs = 0.
+     - adc_steps_cpu_time and ci_time in the README and signoff/pending.
+   * - W6
+     - No bench saw the rail race: adc_steps at ff_hot carries at least 1.0 ns
+       of controller delay, so no pointer rises at the routed 0.7 ns. At the
+       latch's thresholds the fine rails fell through 0.3 V at 0.76 ns while
+       the earliest routed output reached half the supply at 0.74 ns.
+     - serious
+     - The race is stated at the latch's own thresholds: every rail below
+       0.3 V at least 0.15 ns before the earliest pointer passes 0.4 V. A
+       later earliest output (0.85 ns) cannot be routed within the ss_cold
+       budget (doc/notes/ctrl-fall-hold.md), so the rails reset faster (W3).
+     - bitlatch: a rail falling at ff_hot's measured slope against a pointer
+       rising through half the supply 0.70 ns after the edge, counted in
+       bitlatch_false_sets at every corner; rail_reset_ff_hot (adc_steps,
+       every rail below 0.3 V at most 0.52 ns after the edge) and
+       rail_off_ff_hot (the bit latch bench's own sacmp_p).
+
+Once built, a second reviewer who had no part in the build read the
+departures from the plan (the 15-device bit latch with its own-rail device on
+the other rail, sacmp_p's NAND rail drivers, sacmp without its output stage,
+the controller's read edges and setup fixes, the SDC, the bench's clock chain
+and model_agreement from adc_steps) and ran small decks of sacmp_p with its
+rail load (X1 and X2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The routed controller of the first cut missed hold at
+       ff_n40C_1v95 (slack_fast_ns -0.0001, then -0.016 on b_tie[0], which
+       reached the pin 0.683 ns after the edge against the 0.70 ns of
+       fall_hold), so ctrl_slack_fast failed and the rail race, stated against
+       0.70 ns at ff_100C_1v95, did not hold at the cold fast corner.
+     - serious
+     - The falling-edge decodes read a falling-edge copy of the next cycle
+       (cycle_ahead), the multiply takes two bits a cycle, and the kit's delay
+       cells are kept out of synthesis; the routed controller then meets hold
+       with 0.025 ns at ff_n40C_1v95 and 0.049 ns at ff_100C_1v95
+       (doc/notes/ctrl-setup-misses.md, doc/notes/ctrl-fall-hold.md). The
+       margin comes from the placement, not from a hold repair.
+     - ctrl_slack_fast (the worse of both fast corners, so every output is at
+       least 0.70 ns after the edge at both), ctrl_routed_early_ff_hot.
+   * - X2
+     - model_agreement gave the model the tt budget of 1.45 ns as its
+       controller delay, while the adc_steps run it is compared with carries
+       1.84 ns, so a fine array's window from its selection to its first
+       strobe differed by about 0.4 ns between the two.
+     - minor
+     - The model of the agreement run takes the controller delay that the same
+       adc_steps run measured (model_ctrl_delay_ns). The 12 codes of the model
+       were the same with either delay.
+     - model_agreement (adc_steps at tt).
+
+What holds, by the reviewer's reading and decks: the charge a setting latch
+dumps into the other rail (0.38 V at ff_hot) cannot set another latch, since
+that rail stays a threshold below the rising one and no latch sets on a
+falling rail; the bump leaves sacmp_p's output stage below its threshold; no
+rail or output glitches in reset or at the strobe's rising edge; every read
+edge falls after its bit's force and before its clear (coarse LSB forced at
+falling edge 8, read at 9, cleared at 14; ping's bit 1 forced at 1, read at 2;
+pong's forced at 4, read at 5); the 0.52 ns bound's arithmetic; and the bench's
+controller delay is never earlier than the routed one at any corner.

@@ -37,6 +37,13 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The delay cells are kept out of synthesis and repair. Neither netlist used
+# one, but without this list the mapped netlist placed so that b_tie[0] missed
+# hold at ff_n40C_1v95 by 16 ps, and with it the routed controller met hold by
+# 25 ps. The resizer inserted no hold buffer in either run, so this margin
+# comes from the placement, not from a repair.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+    sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 

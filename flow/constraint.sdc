@@ -10,10 +10,13 @@ set half_period [expr {$bit_period / 2}]
 set fall_budget 2.8
 # No output may move before the comparators have reset: the next bit's
 # pointer rises on the falling edge that ends a strobe, and a rail still high
-# then would set that bit's latch too. At ff_hot the loaded rails fall through
-# half the supply 0.55 ns (coarse) and 0.68 ns (fine) after the edge, so every
-# output arrives 0.7 ns after it at the earliest. That also keeps a pointer up
-# until the latest decision (0.25 ns) has set its latch.
+# then would copy the decision into that bit's latch. At ff_hot the rails fall
+# through 0.3 V, where the latch's set device turns off, 0.66 ns (coarse) and
+# 0.76 ns (fine) after the edge. The routed controller cannot hold its outputs
+# later than about 0.7 ns at ff together with fall_budget: every output's
+# latest arrival at ss_n40C_1v60 is 3.3 to 3.7 times its earliest at
+# ff_n40C_1v95, derate included, and 2.8 / 0.85 is only 3.29. The margin to
+# the rails must therefore come from the rails.
 set fall_hold   0.7
 # Clock-gate latch in the core ahead of the strobe gates: its setup, and the
 # core's clock path that closes it (0.3 ns at ss_cold, the longest).
@@ -41,6 +44,12 @@ set code_outputs   [get_ports {dout* dvalid cal_busy cal_error raw_*}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk_bit]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk_smp rst_n cmp_*}]
 
+# The bit latches' read taps: a small buffer in each latch cell and about
+# 200 um of wire to the controller.
+set latch_reads [get_ports {c_rd* a_rd* b_rd*}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X $latch_reads
+set_load 0.030 $latch_reads
+
 # Loads, estimated from the floorplan. The controller's die is about 240 um
 # on a side and the analog blocks lie in a strip beside it, so the farthest
 # array's drivers are about 200 um of met2 and met3 from a pin, 28 fF at the
@@ -54,12 +63,23 @@ set_load 0.060 $clears
 # code outputs: a register beside the macro
 set_load 0.005 $code_outputs
 
-# The comparators are strobed by clk_bit through the core's buffer and gate
-# (0.3 ns at ss_cold) and take up to 1.3 ns for the smallest specified input;
-# a full-scale decision can come 0.1 ns after the edge. Their latch outputs
-# are read on the falling edge only to record the codes.
-set_input_delay -clock clk_bit -max 1.6 [get_ports cmp_*]
-set_input_delay -clock clk_bit -min 0.1 [get_ports cmp_*]
+# The fine comparators' output stages carry only the seventh decisions, read
+# on the falling edge. They are strobed by clk_bit through the core's buffer
+# and gate (0.3 ns at ss_cold) and take up to 1.3 ns for the smallest
+# specified input; a full-scale decision can come 0.1 ns after the edge.
+set decision_max 1.6
+set decision_min 0.1
+set_input_delay -clock clk_bit -max $decision_max [get_ports cmp_*]
+set_input_delay -clock clk_bit -min $decision_min [get_ports cmp_*]
+
+# An up latch is read at least a falling edge after its bit's tie force. It
+# can only be set by a rail before its strobe ends (0.3 ns after the falling
+# edge at ss_cold), then 0.4 ns through the latch and its read buffer, so we
+# launch it 1.5 ns after the falling edge before the read, with margin. It
+# changes next at its clear, a controller output of at least fall_hold.
+set latch_read_max 1.5
+set_input_delay -clock clk_bit -clock_fall -max $latch_read_max $latch_reads
+set_input_delay -clock clk_bit -clock_fall -min $fall_hold $latch_reads
 
 # clk_smp moves with the rising edge of clk_bit (100 ps edge)
 set_input_delay -clock clk_bit -max 0.1 [get_ports clk_smp]

@@ -110,7 +110,7 @@ for corner in "${corners[@]}"; do
 done
 # arrivals after clk_bit's edge at the pin, clock tree included
 for corner in tt ss_cold ff_hot; do
-    for name in out_max out_min stb_max stb_min clock_latency_max clock_latency_min; do
+    for name in out_max out_min stb_max stb_min rd_ahead cmp_ahead clock_latency_max clock_latency_min; do
         show ${name}_${corner}_ns
     done
 done

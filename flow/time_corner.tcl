@@ -56,6 +56,11 @@ figure out_min [expr {$fall_hold + [worst min -fall_from [get_clocks clk_bit] -t
 figure stb_max [expr {$bit_period - $enable_setup - [worst max -to $strobe_enables]}]
 figure stb_min [expr {$enable_hold + [worst min -to $strobe_enables]}]
 
+# How long before the falling edge that reads them the latch taps and the
+# seventh decisions must be at the pin
+figure rd_ahead [expr {$bit_period - $latch_read_max - [worst max -from $latch_reads]}]
+figure cmp_ahead [expr {$half_period - $decision_max - [worst max -from [get_ports cmp_*]]}]
+
 # clock latency at the register clock pins
 set latencies {}
 foreach pin [all_registers -clock_pins] {

@@ -3,8 +3,9 @@
 // a kT/C draw, each array is its unit weights over its plate capacitance and
 // settles after each step, each comparator is its trip point plus a noise draw
 // and decides after a delay that grows as its input shrinks, each bit latch is
-// set by its comparator's rail while its pointer is high, and the amplifier is
-// its measured transfer curve. Parameters are read from a `name value` file
+// set by its comparator's rail while its pointer is high or forced to its 0 side,
+// and the controller reads the codes from the up latches. The amplifier is its
+// measured transfer curve. Parameters are read from a `name value` file
 // given by +params=FILE and can be overridden by hierarchical assignment once
 // params_loaded is set.
 
@@ -89,6 +90,11 @@ module adc_model (
     real latch_delay;
     real ctrl_delay;
 
+    // How long before clk_bit falls the routed controller samples the fine
+    // output stages (s). The parameter file does not set it, and 0 reads them
+    // at the edge.
+    real cmp_read_ahead = 0.0;
+
     // array settling from a driver input (s): dead time, then exponential
     real c6_settle_delay;
     real c6_settle_tau;
@@ -108,11 +114,31 @@ module adc_model (
     logic [6:1] a_ptr, b_ptr;
     logic       a_clr, b_clr;
     logic       amp_rst, amp_en, sel_a, sel_b, stb_c, stb_a, stb_b, smp_cal;
-    logic       cmp_c_p = 1'b0, cmp_c_n = 1'b0;
     logic       cmp_a_p = 1'b0, cmp_a_n = 1'b0;
     logic       cmp_b_p = 1'b0, cmp_b_n = 1'b0;
+    logic       cmp_a_p_read = 1'b0, cmp_a_n_read = 1'b0;
+    logic       cmp_b_p_read = 1'b0, cmp_b_n_read = 1'b0;
+    logic [5:0] c_rd;
+    logic [6:1] a_rd, b_rd;
 
-    sar_ctrl ctrl (.*);
+    sar_ctrl ctrl (
+        .clk_bit, .clk_smp, .rst_n,
+        .cmp_a_p (cmp_a_p_read), .cmp_a_n (cmp_a_n_read),
+        .cmp_b_p (cmp_b_p_read), .cmp_b_n (cmp_b_n_read),
+        .c_rd, .a_rd, .b_rd,
+        .c_ptr, .c_clr, .c_tie, .c_sft_p, .c_sft_n,
+        .a_ptr, .a_clr, .a_tie, .b_ptr, .b_clr, .b_tie,
+        .amp_rst, .amp_en, .sel_a, .sel_b, .stb_c, .stb_a, .stb_b, .smp_cal,
+        .dout, .dvalid, .cal_busy, .cal_error, .raw_d1, .raw_dp, .raw_dm
+    );
+
+    // the fine output stages as the controller's registers see them
+    always @(cmp_a_p or cmp_a_n or cmp_b_p or cmp_b_n) begin
+        cmp_a_p_read <= #(cmp_read_ahead * 1e9) cmp_a_p;
+        cmp_a_n_read <= #(cmp_read_ahead * 1e9) cmp_a_n;
+        cmp_b_p_read <= #(cmp_read_ahead * 1e9) cmp_b_p;
+        cmp_b_n_read <= #(cmp_read_ahead * 1e9) cmp_b_n;
+    end
 
     // ------------------------------------------------------------------
     // parameter file
@@ -434,7 +460,8 @@ module adc_model (
     // bit latches: a pair a bit, up set by dp and down by dn or the tie force
     // of its line, each only while the bit's pointer is high and its partner
     // is not set; the clear holds both at 0. Bit k takes the force tie[k % 3],
-    // so the replications start from the top bit's line.
+    // so the replications start from the top bit's line. The controller forces
+    // every bit, so the force sets the down latch only where no rail has.
     logic [5:0] c_up = '0, c_down = '0;
     logic [6:1] a_up = '0, a_down = '0, b_up = '0, b_down = '0;
 
@@ -465,9 +492,14 @@ module adc_model (
             b_down = b_down | (b_ptr_core & ({6{rail_b_n & !rail_b_p}} | {2{b_tie_core[0], b_tie_core[2], b_tie_core[1]}}) & ~b_up);
         end
 
-    // latch outputs at the switch drivers
+    // latch outputs at the switch drivers; the controller reads the up latches
+    // through the cell's buffered copy, taken as late as the drivers
     logic [5:0] c_up_drv = '0, c_down_drv = '0;
     logic [6:1] a_up_drv = '0, a_down_drv = '0, b_up_drv = '0, b_down_drv = '0;
+
+    assign c_rd = c_up_drv;
+    assign a_rd = a_up_drv;
+    assign b_rd = b_up_drv;
 
     always @(c_up or c_down) begin
         c_up_drv   <= #(latch_delay * 1e9) c_up;
@@ -610,8 +642,10 @@ module adc_model (
     // comparators
     // The decision takes delay + regen ln(0.5 mV / |v|), at least delay_min,
     // from the strobe; an input of exactly 0 never decides. A comparator that
-    // has not decided when its strobe ends leaves both latch outputs high
-    // (equal, so the controller reads a tie) and raises no rail.
+    // has not decided when its strobe ends raises no rail, so the tie force
+    // sets its bit's 0 side, and a fine comparator's output stage stays with
+    // both outputs high (the controller reads a 0). The coarse comparator has
+    // rails only.
     localparam real DELAY_INPUT = 0.5e-3;
 
     function real decision_ns(input real v, input bit coarse);
@@ -659,10 +693,7 @@ module adc_model (
             v = coarse_residue() - cmp_c_offset - cmp_c_noise * unit_normal();
             t = decision_ns(v, 1'b1);
             up = v > 0.0;
-            {cmp_c_p, cmp_c_n} = 2'b11;
             if (t < half_period) begin
-                cmp_c_p  <= #(t) up;
-                cmp_c_n  <= #(t) !up;
                 rail_c_p <= #(t) up;
                 rail_c_n <= #(t) !up;
             end

@@ -85,60 +85,79 @@ module sar_cal (
         end
 
     // ------------------------------------------------------------------
-    // multiplier: init + m R, one bit of m a cycle
-    // m is signed (sigma, or the sum of four), and its bit 9 weighs -2^9. Each
-    // partial product is formed a cycle ahead, and the accumulator adds in
-    // three 8-bit segments, each segment's carry a cycle later. Two cycles after
-    // the last partial product take up the carries still on their way, so the
-    // product is complete twelve cycles after the load.
+    // multiplier: init + m R, two bits of m a cycle
+    // m is signed (sigma, or the sum of four), and its bit 9 weighs -2^9. The
+    // two partial products of a cycle are formed a cycle ahead and merged with
+    // the accumulator by one carry-save stage, and the accumulator adds in six
+    // 4-bit segments, each segment's carry a cycle later. The five pairs are
+    // added at counts 0 to 4 and the carries have settled after count 9, so
+    // the product is complete twelve cycles after the load as before. With
+    // 8-bit segments and one bit a cycle the segment adder missed at
+    // ss_n40C_1v60.
     logic               mul_load;         // set by the state machine below
     logic signed [9:0]  mul_load_m;
     logic        [10:0] mul_load_r;
     logic        [23:0] mul_load_init;
     logic               mul_busy, mul_done;
-    logic        [3:0]  mul_count;        // partial product added next
-    logic        [8:0]  mul_rest;         // bits of m still to form, next at 0
-    logic        [23:0] mul_addend;       // R at the weight of the next bit
-    logic        [23:0] mul_operand;      // partial product of this cycle
-    logic               mul_negate;       // operand is the complement: add 1
+    logic        [3:0]  mul_count;        // pair added next
+    logic        [7:0]  mul_rest;         // bits of m still to form, next at 1:0
+    logic        [23:0] mul_addend;       // R at the weight of the next even bit
+    logic        [23:0] mul_even;         // partial products of this cycle
+    logic        [23:0] mul_odd;
+    logic               mul_negate;       // mul_odd is the complement: add 1
     logic        [23:0] mul_acc;
-    logic        [1:0]  mul_carry;        // out of the low and middle segment
+    logic        [4:0]  mul_carry;        // into segments 1 to 5
 
-    wire [8:0] mul_low  = {1'b0, mul_acc[7:0]} + {1'b0, mul_operand[7:0]} + 9'(mul_negate);
-    wire [8:0] mul_mid  = {1'b0, mul_acc[15:8]} + {1'b0, mul_operand[15:8]} + 9'(mul_carry[0]);
-    wire [7:0] mul_high = mul_acc[23:16] + mul_operand[23:16] + 8'(mul_carry[1]);
-    wire       mul_sign = mul_count == 4'd8 && mul_rest[0];
+    // carry-save stage
+    wire [23:0] mul_save  = mul_acc ^ mul_even ^ mul_odd;
+    wire [23:0] mul_twice = {(mul_acc[22:0] & mul_even[22:0]) | (mul_acc[22:0] & mul_odd[22:0])
+                             | (mul_even[22:0] & mul_odd[22:0]), 1'b0};
+
+    // segment sums
+    wire [5:0] mul_carry_in = {mul_carry, mul_negate};
+    logic [23:0] mul_sum;
+    logic [5:0]  mul_carry_out;
+
+    always_comb
+        for (int i = 0; i < 6; i++)
+            {mul_carry_out[i], mul_sum[4*i +: 4]} =
+                {1'b0, mul_save[4*i +: 4]} + {1'b0, mul_twice[4*i +: 4]} + 5'(mul_carry_in[i]);
+
+    wire mul_sign = mul_count == 4'd3 && mul_rest[1];
 
     always_ff @(negedge clk_bit or negedge rst_n)
         if (!rst_n) begin
-            mul_busy    <= 1'b0;
-            mul_done    <= 1'b0;
-            mul_count   <= '0;
-            mul_rest    <= '0;
-            mul_addend  <= '0;
-            mul_operand <= '0;
-            mul_negate  <= 1'b0;
-            mul_acc     <= '0;
-            mul_carry   <= '0;
+            mul_busy   <= 1'b0;
+            mul_done   <= 1'b0;
+            mul_count  <= '0;
+            mul_rest   <= '0;
+            mul_addend <= '0;
+            mul_even   <= '0;
+            mul_odd    <= '0;
+            mul_negate <= 1'b0;
+            mul_acc    <= '0;
+            mul_carry  <= '0;
         end else begin
             mul_done <= 1'b0;
             if (mul_load) begin
-                mul_busy    <= 1'b1;
-                mul_count   <= '0;
-                mul_rest    <= mul_load_m[9:1];
-                mul_addend  <= 24'(mul_load_r) << 1;
-                mul_operand <= mul_load_m[0] ? 24'(mul_load_r) : 24'd0;
-                mul_negate  <= 1'b0;
-                mul_acc     <= mul_load_init;
-                mul_carry   <= '0;
+                mul_busy   <= 1'b1;
+                mul_count  <= '0;
+                mul_rest   <= mul_load_m[9:2];
+                mul_addend <= 24'(mul_load_r) << 2;
+                mul_even   <= mul_load_m[0] ? 24'(mul_load_r) : 24'd0;
+                mul_odd    <= mul_load_m[1] ? 24'(mul_load_r) << 1 : 24'd0;
+                mul_negate <= 1'b0;
+                mul_acc    <= mul_load_init;
+                mul_carry  <= '0;
             end else if (mul_busy) begin
-                mul_acc     <= {mul_high, mul_mid[7:0], mul_low[7:0]};
-                mul_carry   <= {mul_mid[8], mul_low[8]};
-                mul_operand <= !mul_rest[0] ? 24'd0 : mul_sign ? ~mul_addend : mul_addend;
-                mul_negate  <= mul_sign;
-                mul_addend  <= mul_addend << 1;
-                mul_rest    <= mul_rest >> 1;
-                mul_count   <= mul_count + 4'd1;
+                mul_acc    <= mul_sum;
+                mul_carry  <= mul_carry_out[4:0];
+                mul_even   <= mul_rest[0] ? mul_addend : 24'd0;
+                mul_odd    <= !mul_rest[1] ? 24'd0 : mul_sign ? ~(mul_addend << 1) : mul_addend << 1;
+                mul_negate <= mul_sign;
+                mul_addend <= mul_addend << 2;
+                mul_rest   <= mul_rest >> 2;
+                mul_count  <= mul_count + 4'd1;
                 if (mul_count == 4'd11) begin
                     mul_busy <= 1'b0;
                     mul_done <= 1'b1;
@@ -165,7 +184,7 @@ module sar_cal (
     logic signed [23:0] cal_mean;      // mean code of the calibration, 2^-10 LSB
     logic               window_fail;
     logic               div_first;
-    logic               div_fit;       // the last trial fitted: div_rem is the remainder
+    logic [9:0]         div_addend;    // minus the divisor after a trial that fitted, else the divisor
     logic [8:0]         div_rem;       // less the divisor when the last trial did not fit
     logic [10:0]        div_quot;
     logic [4:0]         div_bit;
@@ -221,7 +240,9 @@ module sar_cal (
     // being added and its negative formed. After that the remainder is not
     // restored when a trial does not fit; the next step adds the divisor
     // instead of subtracting it, and the quotient bits are those of a
-    // restoring divider. Both sums are formed and the last sign picks one.
+    // restoring divider. The last sign picks the next step's addend into a
+    // register, so that no select lies in front of the adder (it missed at
+    // ss_n40C_1v60 with the select from div_fit).
     // The partial remainder fits 9 bits and the quotient 11.
     logic [9:0] div_negative;
 
@@ -230,9 +251,7 @@ module sar_cal (
         else        div_negative <= -sum_delta;
 
     wire        div_shift = div_bit > 5'd11;
-    wire [9:0]  div_less  = {div_rem, 1'b0} + div_negative;
-    wire [9:0]  div_more  = {div_rem, 1'b0} + sum_delta;
-    wire [9:0]  div_next  = div_fit ? div_less : div_more;
+    wire [9:0]  div_next  = {div_rem, 1'b0} + div_addend;
     wire [10:0] r_divided = 11'((12'(div_quot) + 12'd1) >> 1);
 
     // multiplier start: the calibration's product, or a conversion's
@@ -260,7 +279,7 @@ module sar_cal (
             cal_mean  <= MEAN_DEFAULT;
             window_fail <= 1'b0;
             div_first <= 1'b0;
-            div_fit   <= 1'b0;
+            div_addend <= '0;
             div_rem   <= '0;
             div_quot  <= '0;
             div_bit   <= '0;
@@ -303,11 +322,11 @@ module sar_cal (
                     if (div_bit != 0) begin
                         if (div_shift) begin
                             div_rem  <= div_first ? 9'd1 : {div_rem[7:0], 1'b0};
-                            div_fit  <= 1'b1;
+                            div_addend <= div_negative;
                             div_quot <= {div_quot[9:0], 1'b0};
                         end else begin
                             div_rem  <= div_next[8:0];
-                            div_fit  <= !div_next[9];
+                            div_addend <= div_next[9] ? sum_delta : div_negative;
                             div_quot <= {div_quot[9:0], !div_next[9]};
                         end
                         div_bit <= div_bit - 5'd1;

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module sar_ctrl_cosim (
-    input  logic [8:0]  din,
+    input  logic [24:0] din,
     output logic [11:0] q_coarse,
     output logic [19:0] q_fine,
     output logic [19:0] q_misc
@@ -23,10 +23,10 @@ module sar_ctrl_cosim (
     logic [6:0] raw_dp, raw_dm;
 
     sar_ctrl ctrl (
-        .clk_bit (din[8]), .clk_smp (din[7]), .rst_n (din[6]),
-        .cmp_c_p (din[5]), .cmp_c_n (din[4]),
-        .cmp_a_p (din[3]), .cmp_a_n (din[2]),
-        .cmp_b_p (din[1]), .cmp_b_n (din[0]),
+        .clk_bit (din[24]), .clk_smp (din[23]), .rst_n (din[22]),
+        .cmp_a_p (din[21]), .cmp_a_n (din[20]),
+        .cmp_b_p (din[19]), .cmp_b_n (din[18]),
+        .c_rd (din[17:12]), .a_rd (din[11:6]), .b_rd (din[5:0]),
         .*
     );
 

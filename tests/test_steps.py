@@ -98,8 +98,9 @@ def test_figures_of_an_ideal_run():
     assert (result["strobes_enabled"], result["strobes_missing"], result["strobes_extra"]) == (9, 0, 0)
     # every rail rises 1 ns before its cycle's falling edge
     assert result["latest_rail_after_fall_ns"] == pytest.approx(-1.0, abs=0.01)
-    # and falls 0.5 ns after it
-    assert result["latest_rail_reset_ns"] == pytest.approx(0.5, abs=0.01)
+    # and falls 0.5 ns after it; the clock is at half the supply 0.05 ns into its edge
+    # and the rail at 0.3 V 0.083 ns into its own
+    assert result["latest_rail_reset_ns"] == pytest.approx(0.5 + 0.1 * (1 - 0.3 / VDD) - 0.05, abs=0.001)
 
 
 def test_cut_strobe_and_runt_are_counted():
@@ -116,8 +117,53 @@ def test_rail_reset_takes_the_latest_fall():
     # the rail rises early in one run and late in the other; its fall is the same
     early = make_waves(rail_after_fall=-2.0e-9, rail_reset=0.7e-9)
     late = make_waves(rail_after_fall=0.2e-9, rail_reset=0.3e-9)
-    assert latest_rail_reset(early, VDD) * 1e9 == pytest.approx(0.7, abs=0.01)
-    assert latest_rail_reset(late, VDD) * 1e9 == pytest.approx(0.3, abs=0.01)
+    assert latest_rail_reset(early, VDD) * 1e9 == pytest.approx(0.7333, abs=0.001)
+    assert latest_rail_reset(late, VDD) * 1e9 == pytest.approx(0.3333, abs=0.001)
+
+
+def test_rail_reset_at_half_the_supply():
+    waves = make_waves(rail_reset=0.5e-9)
+    assert latest_rail_reset(waves, VDD, level=VDD / 2) * 1e9 == pytest.approx(0.5, abs=0.001)
+
+
+def two_rails(first, second):
+    """dp_c resets first ns and dn_b second ns after each falling edge."""
+    waves = make_waves(rail_reset=first)
+    waves.columns["v(xcore.dn_b)"] = make_waves(rail_reset=second).columns["v(xcore.dp_c)"]
+    return waves
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-9, 0.6e-9), (0.6e-9, 0.4e-9)])
+def test_rail_reset_takes_the_slower_rail(first, second):
+    assert latest_rail_reset(two_rails(first, second), VDD) * 1e9 == pytest.approx(0.6333, abs=0.001)
+
+
+@pytest.mark.parametrize("slow_cycle", [2, 4])
+def test_rail_reset_takes_the_slower_cycle(slow_cycle):
+    waves = make_waves(rail_reset=0.4e-9)
+    slow = make_waves(rail_reset=0.65e-9).columns["v(xcore.dp_c)"]
+    start = slow_cycle * PERIOD
+    inside = (waves.time_s >= start) & (waves.time_s < start + PERIOD)
+    waves.columns["v(xcore.dp_c)"] = np.where(inside, slow, waves.columns["v(xcore.dp_c)"])
+    assert latest_rail_reset(waves, VDD) * 1e9 == pytest.approx(0.6833, abs=0.001)
+
+
+def test_rail_left_above_the_threshold_fails():
+    # cycle 3's rail falls only to 0.5 V, where the set device still conducts
+    waves = make_waves()
+    rail = waves.columns["v(xcore.dp_c)"]
+    start = 3 * PERIOD + PERIOD / 2
+    stuck = (waves.time_s > start) & (waves.time_s < 4 * PERIOD + 1e-9)
+    waves.columns["v(xcore.dp_c)"] = np.where(stuck, np.maximum(rail, 0.5), rail)
+    with pytest.raises(RunError, match="was not below 0.3 V"):
+        latest_rail_reset(waves, VDD)
+
+
+def test_rail_reset_without_a_rail_fails():
+    waves = make_waves()
+    del waves.columns["v(xcore.dn_a)"]
+    with pytest.raises(RunError, match="no waveform of v\\(xcore.dn_a\\)"):
+        latest_rail_reset(waves, VDD)
 
 
 def test_rails_that_never_fall_fail():

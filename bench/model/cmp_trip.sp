@@ -34,7 +34,7 @@ xcan in_an vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcbp in_bp vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcbn in_bn vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 
-xcmp_c in_cp in_cn clk out_cp out_cn dp_c dn_c vddn vss sacmp
+xcmp_c in_cp in_cn clk dp_c dn_c vddn vss sacmp
 xcmp_a in_ap in_an clk out_ap out_an dp_a dn_a vddp vss sacmp_p
 xcmp_b in_bp in_bn clk out_bp out_bn dp_b dn_b vddp vss sacmp_p
 * rails: twelve bit latch inputs and 25 fF of wire, as in adc_core
@@ -44,8 +44,6 @@ crail_pa dp_a vss 45f
 crail_na dn_a vss 45f
 crail_pb dp_b vss 45f
 crail_nb dn_b vss 45f
-xload_cp out_cp vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
-xload_cn out_cn vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload_ap out_ap vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload_an out_an vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 xload_bp out_bp vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
@@ -53,8 +51,11 @@ xload_bn out_bn vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 
 .control
 set num_threads=1
-save clk diff vddn out_cp out_ap out_bp
+save clk diff vddn dp_c out_ap out_bp
 tran 20p 630n
+
+* the coarse comparator has no output stage and is read on its dp rail
+let out_cp = v(dp_c)
 
 * Each strobe is read 2.5 ns after its rising edge. The trip point is taken
 * from the count of low decisions, midway between low and high for a clean

@@ -74,7 +74,7 @@ xarr_n top_n n_hi5 n_hi4 n_hi3 n_hi2 n_hi1 n_lo5 n_lo4 n_lo3 n_lo2 n_lo1 n_lsb s
 * comparator in reset, amplifier in reset with its output switches open; the
 * fine arrays sit behind those switches, so a capacitor stands for each
 vstrobe strobe 0 0
-xcmp_c top_p top_n strobe occ_p occ_n ocd_p ocd_n vdd 0 sacmp
+xcmp_c top_p top_n strobe ocd_p ocd_n vdd 0 sacmp
 ven en 0 0
 vrst rst 0 {vdd}
 vsel sel 0 0

@@ -48,21 +48,19 @@ xccn in_cn vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcfp in_fp vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 xcfn in_fn vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1 m=1
 
-* comparators, latch outputs on their wiring load
-xcmp_c in_cp in_cn strobe_c out_cp out_cn dp_c dn_c vdd vss sacmp
+* comparators, the fine one's latch outputs on their wiring load
+xcmp_c in_cp in_cn strobe_c dp_c dn_c vdd vss sacmp
 xcmp_f in_fp in_fn strobe_f out_fp out_fn dp_f dn_f vdd vss sacmp_p
-cw_ocp out_cp vss 5f
-cw_ocn out_cn vss 5f
 cw_ofp out_fp vss 5f
 cw_ofn out_fn vss 5f
 
 * bit latches on the rails: six up and six down a comparator, cleared; m
 * stands for the six, which load a rail alike
 vclr clr 0 {vdd}
-xup_c 0 dp_c dn_c 0 down_cb clr up_c up_cb vdd vss bitlatch m=6
-xdown_c 0 dn_c dp_c 0 up_cb clr down_c down_cb vdd vss bitlatch m=6
-xup_f 0 dp_f dn_f 0 down_fb clr up_f up_fb vdd vss bitlatch m=6
-xdown_f 0 dn_f dp_f 0 up_fb clr down_f down_fb vdd vss bitlatch m=6
+xup_c 0 dp_c dn_c 0 down_cb clr up_c up_cb up_crd vdd vss bitlatch m=6
+xdown_c 0 dn_c dp_c 0 up_cb clr down_c down_cb down_crd vdd vss bitlatch m=6
+xup_f 0 dp_f dn_f 0 down_fb clr up_f up_fb up_frd vdd vss bitlatch m=6
+xdown_f 0 dn_f dp_f 0 up_fb clr down_f down_fb down_frd vdd vss bitlatch m=6
 cw_dp_c dp_c vss 25f
 cw_dn_c dn_c vss 25f
 cw_dp_f dp_f vss 25f

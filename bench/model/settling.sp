@@ -27,10 +27,10 @@ vdn dn 0 0
 
 * bit latches of the coarse MSB and the fine MSB, with the core's wire
 * estimate on their outputs
-xc6_up ptr dp dn 0 c6_down_qb clr c6_up_q c6_up_qb vdd 0 bitlatch
-xc6_down ptr dn dp tie c6_up_qb clr c6_down_q c6_down_qb vdd 0 bitlatch
-xc7_up ptr dp dn 0 c7_down_qb clr c7_up_q c7_up_qb vdd 0 bitlatch
-xc7_down ptr dn dp tie c7_up_qb clr c7_down_q c7_down_qb vdd 0 bitlatch
+xc6_up ptr dp dn 0 c6_down_qb clr c6_up_q c6_up_qb c6_up_rd vdd 0 bitlatch
+xc6_down ptr dn dp tie c6_up_qb clr c6_down_q c6_down_qb c6_down_rd vdd 0 bitlatch
+xc7_up ptr dp dn 0 c7_down_qb clr c7_up_q c7_up_qb c7_up_rd vdd 0 bitlatch
+xc7_down ptr dn dp tie c7_up_qb clr c7_down_q c7_down_qb c7_down_rd vdd 0 bitlatch
 cw_c6_up_q c6_up_q 0 10f
 cw_c6_up_qb c6_up_qb 0 10f
 cw_c6_down_q c6_down_q 0 10f
@@ -55,7 +55,7 @@ vcal cal 0 0
 xbs_p in_p top_p vcm smp cal vdd 0 bootsw
 xbs_n in_n top_n vcm smp cal vdd 0 bootsw
 vstrobe strobe 0 0
-xcmp_c top_p top_n strobe occ_p occ_n ocd_p ocd_n vdd 0 sacmp
+xcmp_c top_p top_n strobe ocd_p ocd_n vdd 0 sacmp
 cw_top_p top_p 0 40f
 cw_top_n top_n 0 40f
 

@@ -85,7 +85,7 @@ xarr_n top_n c6_hi5 c6_hi4 c6_hi3 c6_hi2 c6_hi1 c6_lo5 c6_lo4 c6_lo3 c6_lo2 c6_l
 
 * comparators in reset, amplifier in reset with its output switches open
 vstrobe strobe 0 0
-xcmp_c top_p top_n strobe occ_p occ_n ocd_p ocd_n vdd 0 sacmp
+xcmp_c top_p top_n strobe ocd_p ocd_n vdd 0 sacmp
 xcmp_a fa_p fa_n strobe oca_p oca_n oad_p oad_n vdd 0 sacmp_p
 xcmp_b fb_p fb_n strobe ocb_p ocb_n obd_p obd_n vdd 0 sacmp_p
 ven en 0 0

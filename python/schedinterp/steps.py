@@ -27,6 +27,9 @@ RAILS = ["v(xcore.dp_c)", "v(xcore.dn_c)", "v(xcore.dp_a)", "v(xcore.dn_a)",
 # high for this share of the clock's high time to count as whole.
 ENABLE_READ_NS = 0.3
 WHOLE_STROBE = 0.8
+# A bit latch's lvt set device is off below this rail level: it passes 0.1 uA W/L at
+# 0.36 V at ff_hot, and we keep 0.06 V below that.
+RAIL_OFF_V = 0.3
 
 
 class RunError(Exception):
@@ -225,31 +228,45 @@ def strobe_counts(waves, vdd):
     return enabled, missing, extra
 
 
-def _latest_rail_crossing(waves, vdd, rising):
-    """Latest crossing of half the supply by any comparator rail, from the falling edge of its cycle, in s."""
+def latest_rail(waves, vdd):
+    """Latest rising rail after the falling edge of its strobe's cycle, in s."""
     cycles = np.array(clock_edges(waves, vdd))
     latest = -math.inf
     for rail in RAILS:
-        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, rising)
+        when = crossings(waves.time_s, waves.columns[rail], vdd / 2, True)
         cycle = np.searchsorted(cycles[:, 0], when, side="right") - 1
         inside = (cycle >= 0) & (when < cycles[np.maximum(cycle, 0), 2])
         if inside.any():
             latest = max(latest, float(np.max(when[inside] - cycles[cycle[inside], 1])))
     if latest == -math.inf:
-        raise RunError(f"no comparator rail {'rose' if rising else 'fell'} in the waveform file")
+        raise RunError("no comparator rail rose in the waveform file")
     return latest
 
 
-def latest_rail(waves, vdd):
-    """Latest rising rail after the falling edge of its strobe's cycle, in s."""
-    return _latest_rail_crossing(waves, vdd, True)
+def latest_rail_reset(waves, vdd, level=RAIL_OFF_V):
+    """Latest fall of a rail below the bit latch's set threshold, from the falling edge of the cycle it rose in, in s.
 
-
-def latest_rail_reset(waves, vdd):
-    """Latest falling rail after the falling edge of its cycle, in s.
-
-    The next bit's pointer rises on that edge, so it must not arrive before the rails are low."""
-    return _latest_rail_crossing(waves, vdd, False)
+    The next bit's pointer rises on that edge, and its latch's set device conducts until the rail is below level."""
+    missing = [rail for rail in RAILS if rail not in waves.columns]
+    if missing:
+        raise RunError(f"no waveform of {', '.join(missing)}")
+    cycles = np.array(clock_edges(waves, vdd))
+    latest = -math.inf
+    for rail in RAILS:
+        volts = waves.columns[rail]
+        falls = crossings(waves.time_s, volts, level, False)
+        for rise in crossings(waves.time_s, volts, vdd / 2, True):
+            cycle = np.searchsorted(cycles[:, 0], rise, side="right") - 1
+            if cycle < 0 or rise >= cycles[cycle, 2]:
+                continue
+            later = falls[falls > rise]
+            if len(later) == 0 or later[0] >= cycles[cycle, 2]:
+                raise RunError(f"{rail} rose at {rise * 1e9:.3f} ns and was not below {level} V "
+                               f"by the next rising edge of clk_bit")
+            latest = max(latest, float(later[0] - cycles[cycle, 1]))
+    if latest == -math.inf:
+        raise RunError("no comparator rail fell in the waveform file")
+    return latest
 
 
 def controller_delay(measures):

@@ -79,14 +79,27 @@ see (see `bench/noise.sp`).
 
 Every comparator decision sets a bit latch beside its array's switch drivers (design/bitlatch.sch,
 12 for the coarse arrays and 12 for each fine SAR), so no logic lies between a decision and its
-switch. The controller only arms a latch with its bit pointer a cycle ahead, clears the latches,
-and forces the 0 side of a bit whose comparator has not decided by the falling edge, all from
-clock edges. In adc_steps the co-simulated controller is clocked from clk_bit through a chain of
-the kit's standard cells, so its outputs reach the core later at ss_cold than at tt, as the routed
-logic does. The project holds the controller to an output budget at each corner (1.45 ns at tt,
-2.8 ns at ss_cold, 1.0 ns at ff_hot, after clk_bit falls at the pin): ctrl_flow's routed arrivals
-at the corner's Liberty must be at most the budget, and the delay that adc_steps carries at least
-the budget, so the bench is never more optimistic than the logic about a late output.
+switch. The controller arms a latch with its bit pointer a cycle ahead, and at the falling edge
+after each strobe it forces that bit's 0 side, whatever the comparator did. A latch already set
+blocks its partner, so the force acts only where no rail has risen and every bit ends with
+exactly one latch set. The controller then reads the code from the up latch of every bit that
+moves an array, through a buffered tap in the latch cell, a cycle after the force and before the
+clear, so code and array agree by construction. Only each fine SAR's seventh decision, which
+moves nothing, is read from its comparator's output stage, and the coarse comparator has none.
+Everything the controller drives moves on a clock edge. In adc_steps the co-simulated controller
+is clocked from clk_bit through a short chain of the kit's standard cells, so its outputs reach
+the core later at ss_cold than at tt, as the routed logic does. The project holds the controller
+to an output budget at each corner (1.45 ns at tt, 2.8 ns at ss_cold, 1.0 ns at ff_hot, after
+clk_bit falls at the pin): ctrl_flow's routed arrivals at the corner's Liberty must be at most
+the budget, and the delay that adc_steps carries at least the budget, so the bench is never more
+optimistic than the logic about a late output.
+
+When clk_bit falls, each comparator's rails reset while the next bit's pointer rises. The
+earliest routed output may come 0.70 ns after the edge at ff_hot, so every rail must be below
+0.3 V, where the latch's set device is off, by 0.52 ns: 0.15 ns before that pointer passes the
+latch's 0.4 V. The comparators' rail drivers are sized for it (doc/notes/rail-reset-race.md),
+adc_steps measures every rail at ff_hot (rail_reset_ff_hot), and the bit latch bench runs the race
+itself with a rail falling at ff_hot's measured slope against a pointer at 0.70 ns.
 
 The drawn amplifier, in its own configuration `signoff/dynamp.toml`, passes DRC (the kit's
 KLayout deck and Magic's full rules) and LVS, and covers 3020 µm² (`dynamp.area_um2`, 42.8 by

@@ -11,9 +11,9 @@ levels, and the SNDR change when the amplifier gain moves by ±30 %.
 
 All voltages are differential unless a side is named. The controller's pointers, clears and
 tie forces reach the core ctrl_delay after their clock edge, the comparators' rails set the
-bit latches, and the latches switch the arrays. The controller's comparator inputs (the
-set-reset latch outputs) are driven by the model. Times in the model are measured from
-clk_bit's edge at the pin.
+bit latches, and the latches switch the arrays. The controller reads the array bits from the
+up latches and the seventh fine decisions from the fine comparators' output stages, both
+driven by the model. Times in the model are measured from clk_bit's edge at the pin.
 
 | Block | Model | Parameters |
 |---|---|---|
@@ -22,8 +22,8 @@ clk_bit's edge at the pin.
 | amplifier (dynamp) | on every rising edge of clk_bit while amp_en is high, out = y0 + amp_gain_scale·(curve(x + amp_offset) − y0), clipped at ±amp_swing, x the coarse residue plus amp_noise·n, y0 = curve(0); the curve is the calibration one for a sample tracked while smp_cal was high, else the conversion one; out is held on the selected fine array (sel_a, sel_b) | amp_cal_in0..8, amp_cal_out0..8, amp_conv_in0..8, amp_conv_out0..8, amp_gain_scale, amp_offset, amp_noise, amp_swing |
 | fine arrays (cdac7 a, b) | plate difference = held output + the same sum over hi6..hi1, lo6..lo1 about the reset state (hi = 1, lo = 0), each side with its own weights; less what has not settled | c7ap_*, c7an_*, c7bp_*, c7bn_* |
 | settling | every change of an array's controls at time t_s is a step Δ of its plate difference; at time t what is left of it is Δ until t_s + settle_delay, then Δ·exp(−(t − t_s − settle_delay)/settle_tau); a plate that the sampler or the amplifier writes keeps nothing of its earlier steps | c6_settle_delay, c6_settle_tau, c7_settle_delay, c7_settle_tau |
-| comparators (sacmp, sacmp_p) | strobed strobe_delay after a rising edge of clk_bit whose enable was high; v = input − trip − noise·n at that instant; both latch outputs go high, and after t_d = max(delay + regen·ln(0.5 mV/\|v\|), delay_min) the outputs show the decision and the rail of its sign rises; v = 0 never decides; a decision not made within the half period leaves the outputs equal and no rail; the rails fall strobe_delay after clk_bit falls | cmp_c_offset, cmp_a_offset, cmp_b_offset, cmp_c_noise, cmp_f_noise, cmp_c_delay, cmp_c_regen, cmp_c_delay_min, cmp_f_delay, cmp_f_regen, cmp_f_delay_min, strobe_delay |
-| bit latches | a pair a decision; up is set while its pointer is high, dp is high and dn low, and down is not set; down is set while its pointer is high and dn is high and dp low, or the tie force of its bit's parity is high, and up is not set; the clear holds both at 0; the arrays see a change latch_delay later | latch_delay, ctrl_delay |
+| comparators (sacmp, sacmp_p) | strobed strobe_delay after a rising edge of clk_bit whose enable was high; v = input − trip − noise·n at that instant; after t_d = max(delay + regen·ln(0.5 mV/\|v\|), delay_min) the rail of its sign rises; v = 0 never decides; a decision not made within the half period raises no rail; the rails fall strobe_delay after clk_bit falls. The fine comparators' output stages go both high at the strobe and show the decision with the rail, and the controller sees them cmp_read_ahead later (0 unless a testbench sets it) | cmp_c_offset, cmp_a_offset, cmp_b_offset, cmp_c_noise, cmp_f_noise, cmp_c_delay, cmp_c_regen, cmp_c_delay_min, cmp_f_delay, cmp_f_regen, cmp_f_delay_min, strobe_delay |
+| bit latches | a pair a decision; up is set while its pointer is high, dp is high and dn low, and down is not set; down is set while its pointer is high and dn is high and dp low, or the tie force of its bit's line (index mod 3) is high, and up is not set; the controller raises the force on every bit, so it sets down only where no rail has; the clear holds both at 0; the arrays and the controller's read of the up latch see a change latch_delay later | latch_delay, ctrl_delay |
 
 n is a unit normal draw from `$dist_normal` with the seed `noise_seed`. The curve is
 piecewise linear between its nine points and is extended by its end segments. The fine
@@ -39,10 +39,10 @@ the fine span; a fine one is not. As an example, time constants of 3 ns (coarse)
 (fine) in `model/default.params` take the sine's SNDR from 54.96 to 53.04 dB. A tie is a
 decision of exactly zero input, which in a noiseless run happens where a calibration
 conversion lands on a threshold; its latch is forced to the 0 side ctrl_delay +
-latch_delay after the falling edge. A strobe ends strobe_delay after the controller reads
-its comparator, so a decision inside that window would set its latch while the controller
-records a tie, as it would in the core; with the measured delays it needs an input far
-below any noise (about 1e-70 V at tt).
+latch_delay after the falling edge. The code of an array bit is the state of its up latch,
+read a cycle after the force, so a decision that lands late still counts in the code exactly
+as it moved the array. Only the seventh fine decision is read from a comparator, and a late
+one reads as 0, an error of one fine LSB.
 
 `amp_gain_scale` multiplies the curve about its zero-input output, so the gain moves and the
 offset and the shape of the compression stay. It is 1 in every parameter file and is set

@@ -27,6 +27,9 @@ Five variants of the first 250 ns at tt, three at a time on the same machine, sh
 
 The chain's sharp internal edges, not the bridge on its output, cause half the rejected time points: with the chain in the deck but unused the rejections stay. Sharing the other-rail inverter across the six latches of a rail saves 7 % and changes the cell's ports, so it was not taken. A chain of delay cells alone saves little.
 
-## Still open
+## Fix
 
-The aim of 6 minutes a run is out of reach with a transistor-level bit latch beside every switch. What remains to try is a chain of fewer, slower cells that still tracks the corners, and a coarser step ceiling once the amplifier's integration is checked against it (doc/notes/adc-steps-run-time.md).
+The clock chain is now one delay buffer and two loaded inverters, six stages instead of twelve,
+with the same delay at each corner. The bit latch lost its other-rail inverter and one stack
+transistor (15 devices with the rd tap, against 18 for the first cell with one), and the coarse
+comparator lost its output stage. The measurements are in doc/notes/adc-steps-run-time.md.
