@@ -27,9 +27,8 @@ SARs, calibrates the denominator at start-up and forms the output code.
 
 ## Results
 
-Every figure comes from CI's `signoff run signoff/schedinterp.toml` (or `signoff/dynamp.toml`
-where it says so), and each agrees with `signoff sim signoff/schedinterp.toml BENCH --corner
-CORNER`. The amplifier dynamp is drawn and extracted, and every bench that holds it simulates its
+Every figure comes from `.ci/run` on a fresh clone of commit 90cf54e, through its `signoff run
+signoff/schedinterp.toml` (or `signoff/dynamp.toml` where it says so). The amplifier dynamp is drawn and extracted, and every bench that holds it simulates its
 extracted netlist (capacitance only). Every other block is simulated from its schematic, with
 estimated wire loads in `design/adc_core.spice` where the core joins them. The model's rows come
 from the real-number model (doc/model.md), whose parameters the model bench measures with block
@@ -39,40 +38,41 @@ with the converter's ports, timing and area.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| line_typ, line_corners: worst distance from the best-fit line (LSB) | 1.5 at tt, 3 at every corner | 0.59 | 0.37 | 0.77 | adc_steps | extracted amplifier, rest schematic |
-| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.74, 0.59, 0.48 | | | adc_steps | extracted amplifier, rest schematic |
-| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.048 | 1.987 | adc_steps | extracted amplifier, rest schematic |
-| power (mW) | 0.6 at tt | 0.417 | 0.354 | 0.515 | adc_steps | extracted amplifier, rest schematic |
+| line_typ, line_corners: worst distance from the best-fit line (LSB) | 1.5 at tt, 3 at every corner | 0.74 | 0.40 | 0.86 | adc_steps | extracted amplifier, rest schematic |
+| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.74, 0.65, 0.98 | | | adc_steps | extracted amplifier, rest schematic |
+| full_scale (Vpp) | 1.9 to 2.1 | 2.018 | 2.046 | 1.987 | adc_steps | extracted amplifier, rest schematic |
+| power (mW) | 0.6 at tt | 0.418 | 0.355 | 0.513 | adc_steps | extracted amplifier, rest schematic |
 | amp_gain | 4 to 8 | 5.39 | 6.99 | 4.56 | amp_gain | extracted amplifier, cdac7 schematic |
-| noise, estimate at 85 °C (µV rms) | 450 | 235 | 215 | 257 | noise | extracted amplifier, rest schematic |
+| noise, estimate at 85 °C (µV rms) | 450 | 237 | 217 | 259 | noise | extracted amplifier, rest schematic |
 | boot_startup | at least 0.95 | 1.000 | 1.000 | 1.000 | boot_startup | schematic |
-| sndr: 4.9 MHz, -0.5 dBFS, three mismatch seeds (dB) | at least 50 (53 stretch) | 54.49 to 54.66 | 54.38 to 54.69 | 53.30 to 54.29 | model | model |
-| dnl, three mismatch seeds (LSB) | 0.8 | 0.19 to 0.24 | 0.19 to 0.25 | 0.23 to 0.56 | model | model |
+| sndr: 4.9 MHz, -0.5 dBFS, three mismatch seeds (dB) | at least 50 (53 stretch) | 53.75 to 54.42 | 54.33 to 54.51 | 53.66 to 54.41 | model | model |
+| dnl, three mismatch seeds (LSB) | 0.8 | 0.23 to 0.53 | 0.13 to 0.26 | 0.20 to 0.58 | model | model |
 | dnl_nominal: tt without mismatch (LSB) | 0.8 | 0.29 | | | model | model |
-| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.34 to 0.94 (missed at seed 3) | 0.15 to 0.38 | 0.22 to 0.49 | model | model |
-| model_agreement: 12 stepped inputs (LSB) | 1 at tt | 1 | | | model_agree | model against extracted amplifier, rest schematic |
-| ctrl_bench, ctrl_bench_checks: failures, checks | 0, at least 16 | 0, 30 | | | ctrl_tb | Icarus |
+| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.25 to 0.90 (missed at seed 1) | 0.14 to 0.43 | 0.22 to 0.80 (missed at seed 3) | model | model |
+| model_agreement: 12 stepped inputs of the same run (LSB) | 1 at tt | 1 | | | adc_steps | model against extracted amplifier, rest schematic |
+| ctrl_bench, ctrl_bench_checks: failures, checks | 0, at least 16 | 0, 31 | | | ctrl_tb | Icarus |
 | ctrl_reset, ctrl_reset_checked: unknown outputs, bits watched | 0, at least 10 | 0, 72 | | | ctrl_reset | Icarus |
-| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (ns) | 0, at least 0, at least 0 | 0, 0.074, 0.014 | | | ctrl_flow | routed, sky130hd |
+| ctrl_route, ctrl_slack_slow, ctrl_slack_fast (ns) | 0, at least 0, at least 0 | 0, 0.065, 0.025 | | | ctrl_flow | routed, sky130hd |
 | amp_gain_max; at ss, -40 °C, 1.98 V (amp_gain_max_supply) | 7.3 | 5.39 | 6.99; 7.27 | 4.56 | amp_gain | extracted amplifier |
 | amp_compression: gain at ±45 mV over gain at ±5 mV | 0.97 to 1.03 | 1.012 | 0.993 | 1.009 | amp_gain | extracted amplifier |
-| dp_minus_dm: mean Dp - Dm | 16 to 32 | 22.6 | 27.9 | 20.1 | adc_steps | extracted amplifier, rest schematic |
-| strobe_after_sample (ns) | at least 1 | 3.25 | 3.33 | 3.23 | adc_steps | extracted amplifier, rest schematic |
-| plate_cm_shift: coarse plate common mode, conversions less calibration (mV) | ±10 | -1.3 | -1.0 | -2.0 | adc_steps | extracted amplifier, rest schematic |
-| sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 28 | 144 | 64 | boot_track | schematic |
-| boot_device_voltage: largest \|Vgs\|, \|Vgd\|, \|Vgb\|, \|Vds\| in bootsw (V) | 1.98 | 1.933 | 1.929; 2.139 at 1.98 V | 2.139, missed | boot_startup | schematic |
-| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.43, 0.59 | 0.61, 0.97 | 0.33, 0.47 | sacmp_decision | schematic |
-| bitlatch_delay: comparator rail to switch driver input (ns) | 0.4 | 0.18 | 0.27 | 0.14 | bitlatch | schematic |
-| bitlatch_false_sets, _missed_sets, _clear_failures | 0 | 0 | 0 | 0 | bitlatch | schematic |
+| dp_minus_dm: mean Dp - Dm | 16 to 32 | 22.9 | 28.3 | 20.1 | adc_steps | extracted amplifier, rest schematic |
+| strobe_after_sample (ns) | at least 1 | 3.23 | 3.31 | 3.21 | adc_steps | extracted amplifier, rest schematic |
+| plate_cm_shift: coarse plate common mode, conversions less calibration (mV) | ±10 | -1.3 | -0.8 | -2.3 | adc_steps | extracted amplifier, rest schematic |
+| sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 31 | 47 | 25 | boot_track | schematic |
+| boot_device_voltage: largest \|Vgs\|, \|Vgd\|, \|Vgb\|, \|Vds\| in bootsw (V) | 1.98 | 1.935 | 1.948; 2.142 at 1.98 V | 2.134, missed | boot_startup | schematic |
+| cmp_decision_coarse, _fine: 0.5 mV input, to the rising rail (coarse) and the output stage (fine) (ns) | 1.5 | 0.30, 0.54 | 0.40, 0.89 | 0.24, 0.43 | sacmp_decision | schematic |
+| bitlatch_delay: comparator rail to switch driver input (ns) | 0.4 | 0.22 | 0.32 | 0.17 | bitlatch | schematic |
+| bitlatch_false_sets (with the rail race), _missed_sets, _clear_failures | 0 | 0 | 0 | 0 | bitlatch | schematic |
 | strobes_missing, strobes_extra (461 enabled strobes) | 0 | 0, 0 | 0, 0 | 0, 0 | adc_steps | schematic |
-| ctrl_bench_delay_*: controller delay that adc_steps carries (ns) | at least 1.45, 2.8, 1.0 | 1.89 | 2.82 | 1.50 | adc_steps | kit's standard cells |
-| ctrl_routed_*: latest routed controller output at the corner's Liberty (ns) | at most 1.45, 2.8, 1.0 | 1.34 | 2.70 | 0.93 | ctrl_flow | routed, sky130hd |
-| ctrl_routed_early_ff_hot; rail_reset_ff_hot: earliest routed output; latest rail fall after the edge (ns) | at least 0.7; at most 0.7 | | | 0.74; 0.67 | ctrl_flow; adc_steps | routed; schematic |
-| late_decision_ff_hot: latest rail rise after clk_bit falls (ns) | 0.25 | | | -2.51 | adc_steps | schematic |
+| ctrl_bench_delay_*: controller delay that adc_steps carries (ns) | at least 1.45, 2.8, 1.0 | 1.84 | 2.90 | 1.45 | adc_steps | kit's standard cells |
+| ctrl_routed_*: latest routed controller output at the corner's Liberty (ns) | at most 1.45, 2.8, 1.0 | 1.38 | 2.73 | 0.97 | ctrl_flow | routed, sky130hd |
+| ctrl_routed_early_ff_hot: earliest routed output (ns) | at least 0.7 | | | 0.75 | ctrl_flow | routed, sky130hd |
+| rail_reset_ff_hot; rail_off_ff_hot: latest rail below 0.3 V after the edge, in adc_steps; in the bit latch bench (ns) | at most 0.52 | | | 0.48; 0.36 | adc_steps; bitlatch | schematic |
+| late_decision_ff_hot: latest rail rise after clk_bit falls (ns) | 0.25 | | | -2.58 | adc_steps | schematic |
 
 In adc_steps the converter calibrates with -0.92 V at its pins, then converts 12 DC steps from
 -0.92 to 0.94 V, among them a coarse boundary (0.5 V) and a bin centre (0.171875 V). At tt the
-codes are 23, 71, 124, 177, 220, 256, 300, 340, 383, 411, 454 and 494. Power counts every
+codes are 23, 71, 124, 176, 220, 256, 300, 340, 383, 411, 454 and 494. Power counts every
 reference as a load, whether its source supplies or sinks current. The noise figure is an
 estimate from `.noise` at representative bias points plus kT/C, doubled for what `.noise` cannot
 see (see `bench/noise.sp`).
@@ -131,36 +131,45 @@ phase, gains from 4 to 8, 15 mV offsets, signals at the pins during calibration,
 stuck calibrations and equal comparator outputs, and checks the reciprocal and the offset that
 the calibration forms from the conversions it really made. It also checks the pointers, clears
 and tie forces in every cycle, with decisions that arrive early, 50 ps before the falling edge
-and never. Routed by the stock flow (doc/notes/ctrl-flow-timing.md) and timed at the converter's
-own Liberty corners, the controller meets routing and both slack rows, and its latest output
-arrives 1.34 ns, 2.70 ns and 0.93 ns after clk_bit falls at tt_025C_1v80, ss_n40C_1v60 and
-ff_100C_1v95.
+and never. Its late_decisions check lands every decision between the routed controller's read
+deadline for a comparator (1.08 ns before the falling edge at ss_n40C_1v60) and the edge, at
+every bit of every SAR, with the controller's view of the comparators delayed by that much, and
+requires each code bit to equal its latch. Routed by the stock flow
+(doc/notes/ctrl-flow-timing.md) and timed at the converter's own Liberty corners, the controller
+meets routing and both slack rows (0.065 ns of setup slack at ss_n40C_1v60, 0.025 ns of hold
+slack at ff_n40C_1v95, a thin margin that comes from the placement, see
+doc/notes/ctrl-fall-hold.md), and its latest output arrives 1.38 ns, 2.73 ns and 0.97 ns after
+clk_bit falls at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95.
 
 ### Run time of adc_steps
 
-One adc_steps run is the longest simulation in CI, which runs it seven times (three corners,
-three mismatch seeds and once inside model_agree). Time is ngspice's own count in the run's log.
+One adc_steps run is the longest simulation in CI, which runs it six times (three corners and
+three mismatch seeds at tt). The run at tt without a seed also runs the model's block decks and
+the model on the same 12 inputs for model_agreement (109 s of CPU time in CI). CPU time is the
+user and system time of ngspice, from the bench's `cpu.txt` or `/usr/bin/time`.
 
-| Deck | Alone on this 8-core machine | Beside other runs | Accepted / rejected time points at tt |
+| Deck | CPU time, its only run on this 8-core machine | CPU time beside other runs | Accepted / rejected time points at tt |
 |---|---|---|---|
-| gear, 100 ps step ceiling, 1 ns controller delay | 776 s | 834 s | 44,584 / 8,225 |
-| trapezoidal, device bypass, 200 ps step ceiling, 2 ns delay | 523 s | 600 to 625 s (six runs) | 28,786 / 4,729 |
-| the same with the bit latches and the controller's clock chain | not timed | 1,660 to 1,750 s (three runs and up to five other jobs) | 37,576 / 10,249 |
+| bit latches of 14 devices, clock chain of five standard cells (commit bbae54f) | 952 s | 2,014 to 2,147 s (CI, up to eight at once) | 37,576 / 10,249 |
+| 15-device bit latch with its read tap, clock chain of one delay buffer and two inverters, no coarse output stage | 755 s | 825 to 927 s (CI, four at once) | 33,612 / 7,883 |
 
-The bit latches double the core's device count and the rejected time points
-(doc/notes/adc-steps-bit-latch-cost.md). The aim of 6 minutes a run alone is not reached and is
-listed in `signoff/pending`.
+The shorter clock chain is most of the cut (25 % fewer iterations in the same window); the
+latch, the coarse comparator's output stage and the drain and source resistances add little
+(doc/notes/adc-steps-run-time.md). The run is 21 % shorter than before on the same machine. The
+same deck took 60 % more CPU time with the machine full than as its only run, so CI runs at most
+four simulations at once.
 
 ### Run time of CI
 
-The whole `.ci/run` on a fresh clone of commit 607d1bf on this 8-core machine, with ../shared
-beside it and an empty HOME, took 3,863 s (64 minutes, wall time; 17,834 s of user CPU time),
-measured with `/usr/bin/time`, and ended with both configurations SIGNOFF OPEN and exit 0. For
-about 20 of those minutes two other adc_steps runs shared the machine. Of that, signoff's spec
-group of schedinterp took 3,531 s and its fault check 241 s (the cdac6 fault now reruns one model
-sample instead of nine). The spec group's long path is adc_steps: its six runs (three corners,
-three seeds) took 2,014 to 2,147 s each side by side, and model_agree's own adc_steps run only
-started after them. CI is above the 30 minutes it aims at, which is listed in `signoff/pending`.
+The whole `.ci/run` on a fresh clone of commit 90cf54e on this 8-core machine, with ../shared
+beside it, an empty HOME and nothing else running, took 2,205 s (36.8 minutes, wall time) and
+8,286 s of CPU time (8,190 s user and 96 s system), measured with `/usr/bin/time`, and ended with
+both configurations SIGNOFF OPEN and exit 0. Of the CPU time, the six adc_steps runs took 5,292 s
+(825 to 927 s each), the ten model runs 1,361 s (117 to 156 s each), and the routed flow 593 s. The
+fault check took 150 s of wall time. On a 2-core machine the same CPU time is about 70 minutes,
+inside CI's 120. The flow starts after the simulations and runs alone for its last 10 minutes,
+so the wall time on 8 cores is above the 30 minutes that CI aims at, which is listed in
+`signoff/pending`.
 
 ## Sign-off
 
@@ -172,7 +181,8 @@ its extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. Whil
 the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists each open row with its figure and
 reason.
 
-Four faults are planted, each a patch that the fault check applies to a copy:
+Four faults are planted, each a patch that the fault check applies to a copy. CI's run of commit
+90cf54e caught all three of schedinterp's and dynamp's one:
 
 | Fault | Configuration | Must fail |
 |---|---|---|
@@ -182,7 +192,7 @@ Four faults are planted, each a patch that the fault check applies to a copy:
 | one drain column of the amplifier's input pair landed on the other side's drain in `layout/dynamp.tcl` | dynamp | LVS |
 
 With the shift capacitor fault applied, the model bench at tt without mismatch gave a DNL of
-1.10 LSB against 0.29 LSB without it (`signoff sim signoff/schedinterp.toml model --corner tt
+1.10 LSB against 0.29 LSB without it in an earlier run (`signoff sim signoff/schedinterp.toml model --corner tt
 --samples 0` on a patched copy). The fault is aimed at that one run rather than at the nine
 samples of the dnl row, which it also moves (1.07 to 1.35 LSB in an earlier CI run). The
 sacmp_p fault replaces an earlier one on dynamp's schematic (fine array b wired with its outputs
@@ -210,11 +220,15 @@ make datasheet-plots  # doc/*.png from the last whole signoff run
 ```
 
 `make converter-tt` builds the xschem netlists, the layout and the controller, runs `adc_steps`
-at tt without mismatch and prints its figures, then every output code with the raw coarse and
-fine codes behind it.
+at tt without mismatch (about 15 minutes), prints its figures and then every output code with
+the raw coarse and fine codes behind it. It is a designer's run, not a sign-off: it fails only
+when the simulation or its post script does. `signoff sim`, which it calls, also judges rows that
+hold other corners and then exits 1, which the target ignores (listed in `signoff/pending` as
+sim_row_corners).
 
 CI (`.ci/run`) installs the Python packages, builds everything, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`signoff run` on each configuration in `signoff/` with at most four simulations at once, and
+prints `signoff/pending`.
 
 ## Layout of the repository
 

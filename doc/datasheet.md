@@ -56,18 +56,23 @@ dvalid stays high for three cycles and dout holds until the next code.
 Each comparator is strobed on a rising edge of clk_bit, and its decision sets one of two bit
 latches beside the array's switch drivers, so the array settles from the decision until the next
 strobe with no logic in the way. The controller arms the latch pair of a bit with its pointer from
-the falling edge before the strobe to the falling edge after it, clears the latches when an array
-returns to its reset state, and reads the comparators on the falling edge only to record the
-codes. A comparator that has not decided by then is recorded as a 0, its bit's pointer stays up
-one more cycle, and a tie force sets the bit's 0 side. Each SAR has three tie lines, for the bits
-whose index modulo 3 is 0, 1 and 2, so that a force can never reach the next bit, whose pointer is
-already up. The strobe enables leave the controller on rising edges and are held by a latch in
-the core that is transparent only while the bit clock is low, so a strobe is never cut short.
+the falling edge before the strobe to one cycle after the falling edge that follows it. At that
+falling edge it forces the bit's 0 side, whatever the comparator did: a latch already set blocks
+its partner, so the force sets the 0 side only where no rail has risen, and every bit ends with
+exactly one latch set. A cycle later the controller reads the bit from its up latch, through a
+buffered tap in the latch cell, so the code always matches the array. Only the seventh decision
+of a fine SAR, which moves no array, is read from its comparator's output stage on the same edge
+as the SAR's last array bit; equal outputs count as a 0. Each SAR has three tie lines, for the
+bits whose index modulo 3 is 0, 1 and 2, so that a force never reaches the bit before or after.
+The latches are cleared when an array returns to its reset state. The strobe enables leave the
+controller on rising edges and are held by a latch in the core that is transparent only while
+the bit clock is low, so a strobe is never cut short.
 
 Every output of the controller must arrive between 0.7 ns and its corner's budget after clk_bit
 falls: the budget puts pointers, clears and forces in place 0.3 ns before the next strobe at
-ss_cold, and the lower bound keeps the next bit's pointer down until the comparators' rails have
-fallen after a strobe.
+ss_cold, and the lower bound keeps the next bit's pointer below the latch's 0.4 V until every
+comparator rail is below 0.3 V, with 0.15 ns to spare at ff_hot. A latch tap is read at least
+a cycle after it settles, and the seventh decisions are timed against the strobe's rising edge.
 
 | Controller output | Launched on | Budget after clk_bit falls (tt / ss_cold / ff_hot) | Routed, latest (ctrl_flow) |
 |---|---|---|---|
@@ -117,10 +122,9 @@ For example, at tt the amplifier gain is 5.39, so Dp - Dm is about 22 and R is 1
 
 ## Results
 
-Every figure comes from the CI run (`.ci/run`, whose `signoff run signoff/schedinterp.toml` and
-`signoff/dynamp.toml` make them) of commit 607d1bf, unless a row names another run. The commits
-after it changed documents, a comment and the form of one measurement function, whose tests and
-figures on CI's own waveforms are unchanged. "Extracted" means the drawn amplifier's extracted netlist
+Every figure comes from the CI run (`.ci/run` on a fresh clone, whose `signoff run
+signoff/schedinterp.toml` and `signoff/dynamp.toml` make them) of commit 90cf54e, unless a row
+names another run. "Extracted" means the drawn amplifier's extracted netlist
 (capacitance only) with every other block from its schematic, "schematic" means xschem netlists
 with junction areas and estimated wire loads, and "model" means the real-number model with its
 parameters from block simulations at the same corner and mismatch seed. The limits are the
@@ -130,31 +134,32 @@ specification's; the rows below the line are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| line_typ, line_corners: 12 stepped inputs, worst distance from the best-fit line (LSB) | 1.5 at tt, 3 | 0.59 | 0.37 | 0.77 | extracted |
-| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.74, 0.59, 0.48 | | | extracted |
-| full_scale (Vpp) | 1.9 to 2.1 | 2.019 | 2.048 | 1.987 | extracted |
-| power from vdd and every reference (mW) | 0.6 at tt | 0.417 | 0.354 | 0.515 | extracted |
+| line_typ, line_corners: 12 stepped inputs, worst distance from the best-fit line (LSB) | 1.5 at tt, 3 | 0.74 | 0.40 | 0.86 | extracted |
+| line_mismatch: the same at tt, three mismatch seeds (LSB) | 3 | 0.74, 0.65, 0.98 | | | extracted |
+| full_scale (Vpp) | 1.9 to 2.1 | 2.018 | 2.046 | 1.987 | extracted |
+| power from vdd and every reference (mW) | 0.6 at tt | 0.418 | 0.355 | 0.513 | extracted |
 | amp_gain, loaded by a cdac7 pair | 4 to 8 | 5.39 | 6.99 | 4.56 | extracted |
-| noise, input-referred at 85 °C, estimate (µV rms) | 450 | 235 | 215 | 257 | extracted |
+| noise, input-referred at 85 °C, estimate (µV rms) | 450 | 237 | 217 | 259 | extracted |
 | boot_startup: first track phase's gate drive over the steady one | at least 0.95 | 1.000 | 1.000 | 1.000 | schematic |
 | amp_gain_max; at ss, -40 °C, 1.98 V | 7.3 | 5.39 | 6.99; 7.27 | 4.56 | extracted |
 | amp_compression: gain at ±45 mV over gain at ±5 mV | 0.97 to 1.03 | 1.012 | 0.993 | 1.009 | extracted |
-| dp_minus_dm: mean Dp - Dm of the stepped conversions | 16 to 32 | 22.6 | 27.9 | 20.1 | extracted |
-| strobe_after_sample: switch opening to first coarse strobe (ns) | at least 1 | 3.25 | 3.33 | 3.23 | extracted |
-| plate_cm_shift: coarse plates' common mode, conversions less calibration (mV) | ±10 | -1.3 | -1.0 | -2.0 | extracted |
-| sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 28 | 144 | 64 | schematic |
-| cmp_decision_coarse, _fine: 0.5 mV input (ns) | 1.5 | 0.43, 0.59 | 0.61, 0.97 | 0.33, 0.47 | schematic |
-| bitlatch_delay: comparator rail to switch driver input (ns) | 0.4 | 0.18 | 0.27 | 0.14 | schematic |
-| bitlatch_false_sets, _missed_sets, _clear_failures | 0 | 0 | 0 | 0 | schematic |
+| dp_minus_dm: mean Dp - Dm of the stepped conversions | 16 to 32 | 22.9 | 28.3 | 20.1 | extracted |
+| strobe_after_sample: switch opening to first coarse strobe (ns) | at least 1 | 3.23 | 3.31 | 3.21 | extracted |
+| plate_cm_shift: coarse plates' common mode, conversions less calibration (mV) | ±10 | -1.3 | -0.8 | -2.3 | extracted |
+| sampler_error: 4.9 MHz sine, rms after a sine fit (µV) | 300 | 31 | 47 | 25 | schematic |
+| cmp_decision_coarse, _fine: 0.5 mV input, to the rising rail and to the output stage (ns) | 1.5 | 0.30, 0.54 | 0.40, 0.89 | 0.24, 0.43 | schematic |
+| bitlatch_delay: comparator rail to switch driver input (ns) | 0.4 | 0.22 | 0.32 | 0.17 | schematic |
+| bitlatch_false_sets (with the rail race), _missed_sets, _clear_failures | 0 | 0 | 0 | 0 | schematic |
 | strobes_missing, strobes_extra, of 461 enabled strobes | 0 | 0, 0 | 0, 0 | 0, 0 | extracted |
-| ctrl_bench_delay: controller delay that adc_steps carries (ns) | at least the budget (1.45, 2.8, 1.0) | 1.89 | 2.82 | 1.50 | kit's standard cells |
-| rail_reset_ff_hot: latest comparator rail falling through half the supply after clk_bit falls (ns) | 0.7 | | | 0.67 | extracted |
+| ctrl_bench_delay: controller delay that adc_steps carries (ns) | at least the budget (1.45, 2.8, 1.0) | 1.84 | 2.90 | 1.45 | kit's standard cells |
+| rail_reset_ff_hot: latest comparator rail below 0.3 V after clk_bit falls (ns) | 0.52 | | | 0.48 | extracted |
+| rail_off_ff_hot: the same for the bit latch bench's own sacmp_p (ns) | 0.52 | | | 0.36 | schematic |
 | cmp_wrong_decisions at 0.5 mV | 0 | 0 | 0 | 0 | schematic |
-| boot_device_voltage: largest device voltage in bootsw (V) | 1.98 | 1.933 | 1.929; 2.139 at 1.98 V, missed | 2.139, missed | schematic |
+| boot_device_voltage: largest device voltage in bootsw (V) | 1.98 | 1.935 | 1.948; 2.142 at 1.98 V, missed | 2.134, missed | schematic |
 
 The drawn amplifier passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in
 `signoff/dynamp.toml`. At tt the 12 stepped inputs from -0.92 to 0.94 V give the codes 23, 71,
-124, 177, 220, 256, 300, 340, 383, 411, 454 and 494. Each step is applied from reset, so the
+124, 176, 220, 256, 300, 340, 383, 411, 454 and 494. Each step is applied from reset, so the
 calibration runs with -0.92 V at the pins.
 
 ### Model
@@ -166,11 +171,11 @@ decks' `.noise` estimates, doubled for what `.noise` cannot see, so the SNDR is 
 
 | Row | Limit | tt, seeds 1 / 2 / 3 | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sndr: 4.9 MHz, -0.5 dBFS (dB) | at least 50 | 54.49 / 54.66 / 54.61 | 54.69 / 54.38 / 54.56 | 54.29 / 53.66 / 53.30 |
-| dnl: largest magnitude (LSB) | 0.8 | 0.24 / 0.21 / 0.19 | 0.19 / 0.25 / 0.19 | 0.27 / 0.56 / 0.23 |
-| sndr_stretch (dB) | at least 53, stretch | 54.49 / 54.66 / 54.61 | 54.69 / 54.38 / 54.56 | 54.29 / 53.66 / 53.30 |
-| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.34 / 0.42 / 0.94, missed | 0.15 / 0.38 / 0.20 | 0.24 / 0.22 / 0.49 |
-| model_agreement: codes of the 12 stepped inputs against the transistors (LSB) | 1 at tt | 1 | | |
+| sndr: 4.9 MHz, -0.5 dBFS (dB) | at least 50 | 53.75 / 54.41 / 54.42 | 54.51 / 54.33 / 54.45 | 54.41 / 53.84 / 53.66 |
+| dnl: largest magnitude (LSB) | 0.8 | 0.53 / 0.23 / 0.25 | 0.26 / 0.26 / 0.13 | 0.20 / 0.41 / 0.58 |
+| sndr_stretch (dB) | at least 53, stretch | 53.75 / 54.41 / 54.42 | 54.51 / 54.33 / 54.45 | 54.41 / 53.84 / 53.66 |
+| gain_spread: SNDR change at 0.7 and 1.3 times the gain (dB) | 0.7, stretch | 0.90, missed / 0.29 / 0.25 | 0.43 / 0.37 / 0.14 | 0.22 / 0.33 / 0.80, missed |
+| model_agreement: codes of the 12 stepped inputs against the transistors of the same adc_steps run (LSB) | 1 at tt | 1 | | |
 | dnl_nominal: DNL at tt without mismatch (LSB) | 0.8 | 0.29 | | |
 
 The model now sets each bit latch after the comparator's measured decision delay and carries the
@@ -178,8 +183,9 @@ settling error that each array's measured step response leaves at the next strob
 decks decision.sp and settling.sp); at tt that error is below 10^-7 of an array LSB. Each seed
 draws its own noise, where the earlier model drew seed 1's noise for every seed, so the seeds'
 figures moved. At tt the model's codes of the stepped inputs are 23, 71, 125, 177, 221, 256, 299,
-339, 382, 410, 453 and 494 (the model's parameters of the tt run without mismatch, outside CI),
-against the transistors' codes above. The largest INL is 0.37 LSB at tt (seed 1) and 0.80 LSB at
+339, 382, 410, 453 and 494 (adc_steps at tt in CI, with the model's parameters from the same
+corner and the controller delay that the transistor run measured), against the transistors' codes
+above. The largest INL is 0.60 LSB at tt (seed 1) and 0.94 LSB at
 ff_hot (seed 3).
 
 `make model-sweep` runs the same bench over 30 mismatch seeds at each corner and over input
@@ -219,19 +225,21 @@ the SNDR and DNL rows hold on every seed.
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | ctrl_bench: failures of the self-checking bench | 0 | 0 | ctrl_tb (Icarus, around the model) |
-| ctrl_bench_checks: distinct checks made | at least 16 | 30 | ctrl_tb |
+| ctrl_bench_checks: distinct checks made | at least 16 | 31 | ctrl_tb |
 | ctrl_reset: unknown outputs after reset | 0 | 0 | ctrl_reset (Icarus) |
 | ctrl_reset_checked: output bits watched | at least 10 | 72 | ctrl_reset |
 | ctrl_route: routing violations | 0 | 0 | ctrl_flow (stock flow, sky130hd) |
-| ctrl_slack_slow: worse of ss_n40C_1v60 and ss_100C_1v60, 5 % derate (ns) | at least 0 | 0.074 | ctrl_flow |
-| ctrl_slack_fast: worse of ff_n40C_1v95 and ff_100C_1v95, 5 % derate (ns) | at least 0 | 0.014 | ctrl_flow |
-| ctrl_routed_tt, _ss_cold, _ff_hot: latest output at the corner's Liberty (ns) | 1.45, 2.8, 1.0 | 1.34, 2.70, 0.93 | ctrl_flow |
-| ctrl_routed_early_ff_hot: earliest output at ff_100C_1v95 (ns) | at least 0.7 | 0.74 | ctrl_flow |
+| ctrl_slack_slow: worse of ss_n40C_1v60 and ss_100C_1v60, 5 % derate (ns) | at least 0 | 0.065 | ctrl_flow |
+| ctrl_slack_fast: worse of ff_n40C_1v95 and ff_100C_1v95, 5 % derate (ns) | at least 0 | 0.025 | ctrl_flow |
+| ctrl_routed_tt, _ss_cold, _ff_hot: latest output at the corner's Liberty (ns) | 1.45, 2.8, 1.0 | 1.38, 2.73, 0.97 | ctrl_flow |
+| ctrl_routed_early_ff_hot: earliest output at ff_100C_1v95 (ns) | at least 0.7 | 0.75 | ctrl_flow |
 
-The routed controller has 2,032 cells (21,798 µm² of cells on a 56,615 µm² die). Its clock tree
-takes 0.50 to 0.66 ns at tt_025C_1v80, 0.96 to 1.24 ns at ss_n40C_1v60 and 0.36 to 0.47 ns at
-ff_100C_1v95. The slow slack is set by the pointers at ss_n40C_1v60, the fast one by the 0.7 ns
-lower bound at ff_n40C_1v95.
+The routed controller has 2,398 cells (25,267 µm² of cells on a 66,224 µm² die). Its clock tree
+takes 0.54 to 0.68 ns at tt_025C_1v80, 1.04 to 1.31 ns at ss_n40C_1v60 and 0.38 to 0.49 ns at
+ff_100C_1v95. The slow slack is set by the calibration datapath at ss_n40C_1v60, the fast one by
+the 0.7 ns lower bound at ff_n40C_1v95, which the placement meets by 25 ps with no hold repair
+(doc/notes/ctrl-fall-hold.md). A latch tap must be at the controller's pin 0.98 ns before the
+falling edge that reads it at ss_n40C_1v60, and a seventh decision 0.19 ns before it.
 
 ## Area
 
@@ -246,20 +254,20 @@ cell. The controller's area is the die of its routed flow.
 | cdac7 | 4 | 1,744 | 6,976 | estimate |
 | bootsw | 2 | 2,068 | 4,136 | estimate |
 | cdac6 | 2 | 1,904 | 3,808 | estimate |
-| bitlatch | 36 | 115 | 4,140 | estimate |
-| sacmp_p | 2 | 736 | 1,472 | estimate |
-| sacmp | 1 | 483 | 483 | estimate |
-| analog blocks | | | 24,035 | |
-| sar_ctrl | 1 | 56,615 | 56,615 | die of the routed controller (ctrl_flow) |
-| total, before top-level wiring | | | 80,650 | about 0.08 mm² |
+| bitlatch | 36 | 112 | 4,032 | estimate |
+| sacmp_p | 2 | 782 | 1,564 | estimate |
+| sacmp | 1 | 399 | 399 | estimate |
+| analog blocks | | | 23,935 | |
+| sar_ctrl | 1 | 66,224 | 66,224 | die of the routed controller (ctrl_flow) |
+| total, before top-level wiring | | | 90,159 | about 0.09 mm² |
 
-The controller is two thirds of the area. Its cells take 39 % of its die, so a tighter
+The controller is nearly three quarters of the area. Its cells take 38 % of its die, so a tighter
 floorplan would shrink it.
 
 ## Plots
 
-The plots are made by `python/plot_datasheet.py` from CI's `spec/values.csv` and the model's
-records of the tt run without mismatch (`make datasheet-plots`).
+The plots are made by `python/plot_datasheet.py` (`make datasheet-plots`) from `spec/values.csv`
+and the model's records at tt with mismatch seed 1 of the CI run of commit 90cf54e.
 
 ![Output spectrum of the model at tt](spectrum.png)
 
@@ -273,18 +281,14 @@ records of the tt run without mismatch (`make datasheet-plots`).
 
 These are listed in `signoff/pending` and stay open:
 
-- The routed controller reads the comparators 0.17 to 0.26 ns before clk_bit falls at
-  ff_100C_1v95 and 0.85 to 1.08 ns before it at ss_n40C_1v60, because its input path is longer
-  than its clock tree, while adc_steps reads them after the edge. A decision that lands in
-  between would set its bit latch while the controller records a 0. It needs an input near
-  0.1 nV at ss_cold and cannot happen at ff_hot, but no bench shows it (cmp_read_deadline).
-- bootsw's devices see up to 2.139 V at ff_hot and at ss, -40 °C, 1.98 V, above the 1.98 V
-  of the project's boot_device_voltage rows, because its logic nodes ring past the rails.
+- bootsw's devices see up to 2.134 V at ff_hot and 2.142 V at ss, -40 °C, 1.98 V, above the
+  1.98 V of the project's boot_device_voltage rows, because its logic nodes ring past the rails.
 - bootsw still kicks its input by 10 to 30 mV when it opens; the plate common mode moves by
-  only -1.0 to -2.0 mV between calibration and conversion (plate_cm_shift).
+  only -0.8 to -2.3 mV between calibration and conversion (plate_cm_shift).
 - cdac7 is not drawn, so the amplifier's amp_gain row in its own configuration is judged on a
   partly schematic netlist.
-- One adc_steps run takes about 28 minutes of CPU time beside other runs against an aim of 6
-  minutes alone, one sample of the model bench about 3 minutes, and the whole CI run more than
-  the 30 minutes it aims at.
-- The stretch rows sndr_stretch and gain_spread, where a seed misses them (see Model).
+- The whole CI run takes 37 minutes on 8 cores, more than the 30 minutes it aims at, in
+  8,286 s of CPU time.
+- `signoff sim` judges rows outside their corners (a `tool:` row), so `make converter-tt`
+  stands on its own post script.
+- The stretch row gain_spread, where a seed misses it (see Model).

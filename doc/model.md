@@ -140,7 +140,7 @@ find. That doubles the count to about 12,300 conversions.
 | Bench | Runs | Figures |
 |---|---|---|
 | model | block decks, then the sine at gain scales 1, 0.7 and 1.3 and the transition levels | sndr_db, dnl_lsb, sndr_change_db, inl_lsb, sfdr_db, thd_db, signal_dbfs, sndr_7_db, sndr_13_db, gain_cal, gain_conv, amp_offset_mv, cmp_*_offset_mv, c6_settle_tau_ns, c6_settle_delay_ns, c6_settle_lsb, c7_*, cmp_c_delay_ns, cmp_f_delay_ns, cmp_*_regen_ps, latch_delay_ns, strobe_delay_ns, ctrl_delay_ns, r_gain, cal_delta_mean, cal_errors |
-| model_agree | block decks at tt, adc_steps itself, then the model on the same 12 inputs | code_diff_lsb, code_diff_signed_lsb, worst_step |
+| adc_steps (at tt without a mismatch sample) | the whole converter on transistors, then the block decks and the model on the same 12 inputs, with the controller delay that the transistor run measured | code_diff_lsb, code_diff_signed_lsb, worst_step, model_ctrl_delay_ns |
 | model_frequency (sweep/model_sweep.toml) | block decks, then sines of 103 to 2047 cycles (0.25 to 4.997 MHz) | sndr_*mhz_db, sfdr_*mhz_db |
 
 c6_settle_lsb and c7_settle_lsb are what is left of each array's MSB step at the next
@@ -203,8 +203,9 @@ Dp − Dm of exactly 16, R = 256) that the design review's S6 expected; the same
 with sample 1's noise draws give 0.03 dB. Until the fix in
 doc/notes/model-params-loaded-event.md every sample drew sample 1's noise in its sines.
 
-model_agree at tt gives 2 LSB against the limit of 1, and the cause is open
-(`doc/notes/model-agreement-gain.md`).
+model_agreement at tt was 2 LSB in the first cut; the held charge's gain measured by the
+coarse-stage deck brought it to 1 LSB (`doc/notes/model-agreement-gain.md`), and CI's run of
+commit 90cf54e gives 1 LSB from adc_steps' own tt run.
 
 The planted fault `tests/faults/shift_cap_two_units.patch` draws the shift capacitor of
 cdac6 as two units. Run at tt without mismatch (`signoff sim signoff/schedinterp.toml model

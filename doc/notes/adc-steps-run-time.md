@@ -211,3 +211,10 @@ fourth differs from the deck as it stood (177), which moves the line error from 
 they are 26, 74, 126, 178, 221, 256, 299, 339, 381, 409, 451 and 491, and at ff_hot 19, 68, 122,
 175, 220, 256, 301, 342, 385, 413, 457 and 498. latest_rail_reset_ns fell too, with both the
 lighter rails and the sacmp_p of the same run; we did not separate the two.
+
+## In CI
+
+CI's run of commit 90cf54e (`.ci/run` on a fresh clone, four simulations at once on the 8-core
+machine, nothing else running) took 825 to 927 s of CPU time for each of the six adc_steps runs
+(cpu.txt of each run), against 2,014 to 2,147 s for the deck before in a CI run with up to eight
+at once. The whole CI took 8,286 s of CPU time.
