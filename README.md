@@ -220,7 +220,8 @@ make datasheet-plots  # doc/*.png from the last whole signoff run
 ```
 
 `make converter-tt` builds the xschem netlists, the layout and the controller, runs `adc_steps`
-at tt without mismatch (about 15 minutes), prints its figures and then every output code with
+at tt without mismatch (on a fresh clone of commit 4d11b82 with an empty HOME it took 12.8 minutes
+and 767 s of CPU time and exited 0), prints its figures and then every output code with
 the raw coarse and fine codes behind it. It is a designer's run, not a sign-off: it fails only
 when the simulation or its post script does. `signoff sim`, which it calls, also judges rows that
 hold other corners and then exits 1, which the target ignores (listed in `signoff/pending` as
