@@ -260,7 +260,7 @@ def bench_steps(header, netlist, folder):
     differences = [model - core for model, core in zip(model_codes, core_codes)]
     worst = max(range(STEPS), key=lambda k: abs(differences[k]))
     for k in range(STEPS):
-        print(f"step {k}: {inputs[k]:+.6f} V, transistors {core_codes[k]}, model {model_codes[k]}")
+        print(f"step {k}: model {model_codes[k]}, transistors {core_codes[k]}")
     print_figure("code_diff_lsb", abs(differences[worst]))
     print_figure("code_diff_signed_lsb", differences[worst])
     print_figure("worst_step", worst)
