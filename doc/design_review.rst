@@ -590,3 +590,22 @@ edge falls after its bit's force and before its clear (coarse LSB forced at
 falling edge 8, read at 9, cleared at 14; ping's bit 1 forced at 1, read at 2;
 pong's forced at 4, read at 5); the 0.52 ns bound's arithmetic; and the bench's
 controller delay is never earlier than the routed one at any corner.
+
+Datasheet
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A calibration held while temperature or supply moves misses the SNDR
+       and DNL limits; the datasheet did not say so.
+     - minor
+     - Datasheet and README: pulse rst_n after a move.
+     - Not covered: no bench moves conditions after calibration.

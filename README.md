@@ -11,7 +11,8 @@ mean over their difference is the residue as a fraction of a coarse LSB and the 
 gain cancels. This is the digital interpolation of *A 0.5-to-1 V 9-bit 15-to-90 MS/s
 Digitally Interpolated Pipelined-SAR ADC Using Dynamic Amplifier* (Lin, Xu, Miyahara,
 Matsuzawa), Section II.A, equation (1). One SystemVerilog controller sequences the three
-SARs, calibrates the denominator at start-up and forms the output code.
+SARs, calibrates the denominator at start-up (and again on each reset, which the user pulses
+after the temperature or supply has moved) and forms the output code.
 
 ```
  vcm ──50 Ω──────────┐ (calibration copy)

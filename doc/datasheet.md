@@ -3,7 +3,8 @@
 schedinterp is a 9-bit, 10 MS/s pipelined-SAR analog-to-digital converter for SKY130, made as a
 hard macro for the receive path of a wireline PHY. It converts a 2 Vpp differential input about a
 0.9 V common mode, runs from 1.62 to 1.98 V over -40 to 85 °C, and needs no trimming: a start-up
-calibration of about 1.1 µs measures the only gain that matters.
+calibration of about 1.1 µs measures the only gain that matters at the temperature and supply
+where it runs, and is repeated by a pulse on rst_n after either has moved.
 
 A 6-bit coarse SAR resolves the sample on its own capacitor array. The residue left there is
 shifted by +½ and then by -½ coarse LSB, and one open-loop dynamic amplifier amplifies each copy
@@ -23,7 +24,7 @@ Using Dynamic Amplifier*, Lin, Xu, Miyahara and Matsuzawa, Section II.A).
 | inp, inn | analog input | 0.9 V ± 0.5 V each | differential input, 2 Vpp full scale |
 | clk_bit | input | logic | 160 MHz bit clock |
 | clk_smp | input | logic | 10 MHz sampling clock |
-| rst_n | input | logic | asynchronous reset, low active; calibration starts on release |
+| rst_n | input | logic | asynchronous reset, low active; calibration starts on release; pulsed to calibrate again after the temperature or supply moves |
 | dout[8:0] | output | logic | output code, offset binary |
 | dvalid | output | logic | high for three bit cycles while dout holds a new code |
 | cal_busy | output | logic | high while calibrating |
@@ -99,9 +100,9 @@ midscale, the residue in coarse LSB and the output code are
     X = 8 (D1 + ½ + f) - offset,   dout = clamp(round(X), 0, 511)
 
 Dp - Dm is four times the amplifier gain A, which lies between 4.5 and 7.3. The controller
-multiplies by R = 2^12/(Dp - Dm), found once at start-up, so each sample costs one shift-and-add
-multiply over the idle cycles. Because the fine SARs see the residue amplified, their
-comparators' offset and noise count A times less. The amplifier's own offset shifts Dp and Dm
+multiplies by R = 2^12/(Dp - Dm), found by the calibration after reset, so each sample costs one
+shift-and-add multiply over the idle cycles. Because the fine SARs see the residue amplified,
+their comparators' offset and noise count A times less. The amplifier's own offset shifts Dp and Dm
 alike and drops out of f.
 
 Fine SARs a and b swap the ping and pong roles every sample. The difference of their comparators'
@@ -119,6 +120,13 @@ default R for A = 5.7 is used. cal_busy falls between two samples, and the next 
 first output.
 
 For example, at tt the amplifier gain is 5.39, so Dp - Dm is about 22 and R is 182 (2^12/22.5).
+
+R is valid at the temperature and supply at which it was found, because the amplifier gain
+follows both (amp_gain under Results). A gain that has moved since calibration scales f with it,
+so the code steps at every coarse boundary: back where the gain has risen, with missing codes
+where it has fallen. A calibration held while the die moves across the temperature range fails
+the SNDR and DNL limits, so rst_n must be pulsed to calibrate again after the temperature or
+supply has moved. The controller does not track the gain between calibrations.
 
 ## Results
 
