@@ -162,15 +162,16 @@ four simulations at once.
 
 ### Run time of CI
 
-The whole `.ci/run` on a fresh clone of commit 90cf54e on this 8-core machine, with ../shared
-beside it, an empty HOME and nothing else running, took 2,205 s (36.8 minutes, wall time) and
-8,286 s of CPU time (8,190 s user and 96 s system), measured with `/usr/bin/time`, and ended with
-both configurations SIGNOFF OPEN and exit 0. Of the CPU time, the six adc_steps runs took 5,292 s
-(825 to 927 s each), the ten model runs 1,361 s (117 to 156 s each), and the routed flow 593 s. The
-fault check took 150 s of wall time. On a 2-core machine the same CPU time is about 70 minutes,
-inside CI's 120. The flow starts after the simulations and runs alone for its last 10 minutes,
-so the wall time on 8 cores is above the 30 minutes that CI aims at, which is listed in
-`signoff/pending`.
+The whole `.ci/run` on a fresh clone of commit c6e13d8 on this 8-core machine, with ../shared
+beside it, an empty HOME and nothing else running, took 1,996 s (33.3 minutes, wall time) and
+7,493 s of CPU time (7,425 s user and 68 s system), measured with `/usr/bin/time`, and ended with
+both configurations SIGNOFF OPEN and exit 0. Of the CPU time, the six adc_steps runs took 4,577 s
+(709 to 790 s each), the ten model runs 1,287 s (114 to 145 s each), and the routed flow 635 s. The
+fault check took 152 s of wall time. On a 2-core machine the same CPU time is about 63 minutes,
+inside CI's 120. The flow starts after the simulations and then runs for about 6 minutes, so the
+wall time on 8 cores is above the 30 minutes that CI aims at, which is listed in
+`signoff/pending`. Its line, full-scale, power, gain, noise, SNDR, DNL, slack and routed-delay
+figures, the ones compared, equal those of the run of 90cf54e that the tables above come from.
 
 ## Sign-off
 

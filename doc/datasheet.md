@@ -295,8 +295,8 @@ These are listed in `signoff/pending` and stay open:
   only -0.8 to -2.3 mV between calibration and conversion (plate_cm_shift).
 - cdac7 is not drawn, so the amplifier's amp_gain row in its own configuration is judged on a
   partly schematic netlist.
-- The whole CI run takes 37 minutes on 8 cores, more than the 30 minutes it aims at, in
-  8,286 s of CPU time.
+- The whole CI run took 33 minutes on 8 cores (commit c6e13d8), more than the 30 minutes it
+  aims at, in 7,493 s of CPU time.
 - `signoff sim` judges rows outside their corners (a `tool:` row), so `make converter-tt`
   stands on its own post script.
 - The stretch row gain_spread, where a seed misses it (see Model).
